@@ -1,0 +1,75 @@
+* BAMPS lin bench: peaks above baseline for 4, 0.5, 1, 2 and 3 fC from the sensor, in
+* one transient, 600 ns apart (each baseline taken just before its pulse); the line
+* a + bQ by least squares; nonlin_pct = largest abs(V - a - bQ)/(a + bQ), in %.
+* The first pulse (4 fC at tq) is also the trim search's.
+.include ../spice/bamps_channel.spice
+.include sensor.inc
+.include nodeset.inc
+* supply, pins and load: pd and the trim bits through 1 kOhm, the test step through 50 Ohm
+.param tb0=0 tb1=0 tb2=0
+vsup vdd 0 {vdd}
+vpd pdd 0 0
+rpd pdd pd 1k
+vtp tpd 0 0
+rtp tpd tp 50
+vt0 t0d 0 {tb0*vdd}
+rt0 t0d t0 1k
+vt1 t1d 0 {tb1*vdd}
+rt1 t1d t1 1k
+vt2 t2d 0 {tb2*vdd}
+rt2 t2d t2 1k
+xch vdd 0 in tp pd t0 t1 t2 out bamps_channel
+cl out 0 1p
+.param tq=400n
+.csparam trim_tq={tq}
+xs in 0 bamps_sensor il=10n
+xq in 0 bamps_charge qe=4 tq={tq}
+xq1 in 0 bamps_charge qe=0.5 tq={tq+600n}
+xq2 in 0 bamps_charge qe=1 tq={tq+1200n}
+xq3 in 0 bamps_charge qe=2 tq={tq+1800n}
+xq4 in 0 bamps_charge qe=3 tq={tq+2400n}
+.control
+set n_out = "v(out)"
+set trim_out = $n_out
+let nonlin_pct = 0
+let code = 0
+let q = vector(5)
+let pk = vector(5)
+let q[0] = 4
+let q[1] = 0.5
+let q[2] = 1
+let q[3] = 2
+let q[4] = 3
+let j = 0
+let t0 = 0
+let w0 = 0
+let w1 = 0
+let w2 = 0
+let w_end = trim_tq + 2900n
+.include trim.inc
+tran 0.05n $&w_end
+while j lt 5
+  let t0 = trim_tq + j*600n
+  let w0 = t0 - 50n
+  let w1 = t0 - 5n
+  let w2 = t0 + 100n
+  meas tran l_base avg $n_out from=$&w0 to=$&w1
+  meas tran l_top max $n_out from=$&t0 to=$&w2
+  let pk[j] = (l_top - l_base)*1e3
+  let j = j + 1
+end
+* least squares a + bQ
+let sx = 5*mean(q)
+let sy = 5*mean(pk)
+let sxx = 5*mean(q*q)
+let sxy = 5*mean(q*pk)
+let b = (5*sxy - sx*sy)/(5*sxx - sx*sx)
+let a = (sy - b*sx)/5
+let fit = a + b*q
+let nonlin_pct = vecmax(abs(pk - fit)/fit)*100
+let code = trim_code
+print q pk fit
+print nonlin_pct
+print code
+.endc
+.end

@@ -1,0 +1,67 @@
+* BAMPS tpeak bench: peaking time, charge arrival (middle of the 4 fC current pulse) to
+* the output peak. The code is chosen at 27 C, 1.5 V in this run (trim.inc), then held
+* at the corner's supply and temperature. Prints t_p at every code at the corner
+* (tp_code0..7, ns), code, tpeak_ns (trimmed code), tpeak_untrimmed_ns (code 4).
+.include ../spice/bamps_channel.spice
+.include sensor.inc
+.include nodeset.inc
+* supply, pins and load: pd and the trim bits through 1 kOhm, the test step through 50 Ohm
+.param tb0=0 tb1=0 tb2=0
+vsup vdd 0 {vdd}
+vpd pdd 0 0
+rpd pdd pd 1k
+vtp tpd 0 0
+rtp tpd tp 50
+vt0 t0d 0 {tb0*vdd}
+rt0 t0d t0 1k
+vt1 t1d 0 {tb1*vdd}
+rt1 t1d t1 1k
+vt2 t2d 0 {tb2*vdd}
+rt2 t2d t2 1k
+xch vdd 0 in tp pd t0 t1 t2 out bamps_channel
+cl out 0 1p
+.param tq=100n
+.csparam trim_tq={tq}
+xs in 0 bamps_sensor il=10n
+xq in 0 bamps_charge qe=4 tq={tq}
+.control
+set n_out = "v(out)"
+set trim_out = $n_out
+let tpeak_ns = 0
+let tpeak_untrimmed_ns = 0
+let code = 0
+let tp_all = vector(8)*0
+let tp_found = vector(8)*0
+let k = 0
+let v = 0
+let w_end = trim_tq + 80n
+.include trim.inc
+* every code at the corner: each transient stops 80 ns after the charge
+while k lt 8
+  let v = k - 2*floor(k/2)
+  alterparam tb0 = $&v
+  let v = floor(k/2) - 2*floor(k/4)
+  alterparam tb1 = $&v
+  let v = floor(k/4)
+  alterparam tb2 = $&v
+  reset
+  tran 50p $&w_end
+  meas tran p_tpk max_at $n_out from=$&trim_tq to=$&w_end
+  let tp_all[k] = (p_tpk - trim_tq)*1e9
+  let tp_found[k] = p_tpk lt (w_end - 0.5n)
+  destroy $curplot
+  let v = tp_all[k]
+  echo "tp_code$&k = $&v"
+  let k = k + 1
+end
+* leave the chosen code on the pins
+let code = trim_code
+let tpeak_ns = tp_all[trim_code]
+let tpeak_untrimmed_ns = tp_all[4]
+let peak_in_window = tp_found[trim_code]
+print code
+print peak_in_window
+print tpeak_ns
+print tpeak_untrimmed_ns
+.endc
+.end

@@ -1,0 +1,9 @@
+* BAMPS channel, the hard macro: bias core and one slice.
+* Hand-written level above the xschem leaves; includes the slice.
+.include bamps_slice.spice
+.subckt bamps_channel vdd vss in tp pd t0 t1 t2 out
+xbias vdd vss pd vbp vcas bamps_bias
+xslice vdd vss in tp pd t0 t1 t2 out vbp vcas bamps_slice
+XCW_vbp vbp vss cparasitic C=20f ; core to slice, ~100 um
+XCW_vcas vcas vss cparasitic C=20f ; core to slice, ~100 um
+.ends

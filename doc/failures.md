@@ -1,0 +1,59 @@
+# Design failures met while building BAMPS
+
+Each entry: what failed, its cause, and the fix. Runs named are the schematic's, at tt unless
+said; "scratch" runs were single-block decks outside the project.
+
+## Preamplifier
+
+1. **The conveyor loop rang.** A 0.5 fC step at vo undershot by 12% (scratch, preamp alone).
+   Cause: the clamp PMOS that limits Q3's collector had its gate on Q1's collector `c1`; its
+   20 um gate coupled the node y into the cascode's emitter, a local loop around Q2 and Q3.
+   Fix: the clamp's gate moved to a quiet reference `vk` (an rppd drop of a PTAT current,
+   held by 0.5 pF); the undershoot fell to 2% (bench stab at tt: step_undershoot_pct = 1.96).
+2. **The clamp conducted in normal operation at ff_hot.** With its gate on `c1`, 16.6 uA
+   flowed at ff, 1.6 V, 85 C. Cause: y sits at vdd - V_SG(M5), which rises with vdd, while
+   c1 does not. Fix: the same `vk` reference, PTAT so that vk + V_SG(clamp) stays near 1.25 V;
+   the leak at ff_hot is 3.9 uA, and Q3's largest Vce for +40 fC is 1.29 V at tt (bench vce).
+3. **The clamp was too weak.** With a 10/0.5 um clamp, y rose to 1.39 V (tt) and 1.40 V
+   (ff_hot) for +40 fC. Cause: sg13_hv PMOS needed V_SG = 0.88 V for 40 uA. Fix: 40/0.5 um.
+4. **The pole at y (M5's diode) slowed and shaped the conveyor.** M5 as 50 units of 2/2 um
+   put ~0.7 pF on a node whose conductance is only gm5 at 7 uA. Fix: M5 is 10 units of
+   1/0.5 um in parallel and M6 five such units in series (gamma = 50 with one unit shape).
+5. **Wake-up was slow (4 us).** The vbp filter (160 kOhm, 2 pF, 0.5 MHz) had to settle from
+   vdd after power-down. Fix (partial): 50 kOhm and 1 pF in the preamp, 100 kOhm and 0.3 pF
+   in the shaper; the channel still wakes in 2.66 us at tt (row wakeup pending).
+
+## Shaper (from its first and second cuts)
+
+6. **Slow, non-linear P-node pole.** With the bias subtracted at P (the mended plan), P
+   carries only signal and pedestal: 80 fF against 5.6 uS gave a 14 ns pole and 7.8%
+   nonlinearity. Fix: smaller P devices and a cascoded Md/Mm (C_P ~ 30 fF); nonlinearity
+   1.19% at tt (bench lin).
+7. **A pedestal proportional to the bias starved P at low codes.** Fix: a fixed pedestal unit
+   into node A that has no copy at P.
+8. **The replica's output filter slew-limited its wake-up (2.4 us).** Fix: the replica's
+   copy at 0.66 uA with a 200 kOhm filter resistor; it settles in ~1 us.
+9. **The trim range is narrow (19.0-23.4 ns at tt).** Cause: the P-node pole and the output
+   follower's pole do not move with the code. Still open (see signoff/pending).
+
+## Bias core
+
+10. **The start-up locked on.** A sense sink stronger than the sense copy held the injector
+    on (6.15 uA unit current). Fix: the sink's gate moved onto vbp.
+11. **vcas sagged under base-current load at ss_cold (74 mV).** Fix: a full unit source.
+
+## Simulation
+
+12. **Operating points stalled or settled on false solutions.** The channel's DC operating
+    point stopped with "timestep too small" (npn13G2 self-heating nodes at NaN), or converged
+    on a false state with `in` at -0.6 V and Q1's collector above vdd (its ideal 10 nA sink
+    holding `in` down), so .noise ran on a dead channel and gave ENC = 73 e.
+    Fixes: selft=0 on every npn13G2 (P*rth below 0.2 K: Q3 34 uW x 6.1 kK/W); the options
+    rshunt=1e12 and gmin=1e-10 (1 TOhm to every node, 70 pA at most per junction, against a
+    150 nA base current); the sensor's leakage falls to zero within ~50 mV of 0 V, as a real
+    sensor's does when its bias collapses; operating-point hints in bench/nodeset.inc; and
+    each trim step reloads the circuit (alterparam and reset) instead of altering sources,
+    so every operating point starts again from the hints.
+13. **A step in `tran` sometimes stopped at its stop time** with "timestep too small" on the
+    stand-in channel (npn13G2 plus a pulse source). Mitigation: 50 ps steps with no explicit
+    tmax in the short transients; not seen on the transistor channel.
