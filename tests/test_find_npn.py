@@ -1,4 +1,8 @@
-"""Tests of tools/find_npn.py and tools/vce_max.py on the inputs in tests/cases/."""
+"""Tests of tools/find_npn.py and tools/vce_max.py on the inputs in tests/cases/.
+
+The *.rawtxt cases are ngspice ASCII raw files of five time points written by hand for these
+tests, not simulation output.
+"""
 
 import subprocess
 import sys
@@ -60,8 +64,8 @@ def test_fails_clearly(deck, says):
 
 
 @pytest.mark.parametrize("raw, device, time", [
-    ("vce_q1_worst.raw", "xa.xq1", 2e-6),
-    ("vce_q2_worst.raw", "xq2", 2e-6),
+    ("vce_q1_worst.rawtxt", "xa.xq1", 2e-6),
+    ("vce_q2_worst.rawtxt", "xq2", 2e-6),
 ])
 def test_vce_max_picks_the_worst_in_either_order(raw, device, time):
     found = vce_max.worst(find_npn.find(CASES / "vce_two.sp"), vce_max.read_raw(CASES / raw))
@@ -74,20 +78,20 @@ def test_vce_max_picks_the_worst_in_either_order(raw, device, time):
 
 
 def test_vce_max_command():
-    done = run("vce_max.py", "--deck", "vce_two.sp", "--raw", "vce_q2_worst.raw")
+    done = run("vce_max.py", "--deck", "vce_two.sp", "--raw", "vce_q2_worst.rawtxt")
     assert done.returncode == 0, done.stderr
     assert "vce_max_v = 1.2\n" in done.stdout
     assert "worst npn13G2: xq2, collector v(c2), emitter v(e2)" in done.stdout
 
 
 def test_vce_max_from_a_later_time():
-    found = vce_max.worst(find_npn.find(CASES / "vce_two.sp"), vce_max.read_raw(CASES / "vce_q1_worst.raw"), 2.5e-6)
+    found = vce_max.worst(find_npn.find(CASES / "vce_two.sp"), vce_max.read_raw(CASES / "vce_q1_worst.rawtxt"), 2.5e-6)
     assert found[0][2] == "xq2" and found[0][0] == pytest.approx(0.90) and found[0][1] == pytest.approx(3e-6)
 
 
 @pytest.mark.parametrize("raw, says", [
-    ("vce_garbled.raw", "garbled number"),
-    ("vce_no_such.raw", "no such file"),
+    ("vce_garbled.rawtxt", "garbled number"),
+    ("vce_no_such.rawtxt", "no such file"),
     ("npn_none.sp", "the header ends before its data"),
 ])
 def test_vce_max_fails_on_bad_input(raw, says):
@@ -97,13 +101,13 @@ def test_vce_max_fails_on_bad_input(raw, says):
 
 
 def test_vce_max_fails_when_a_node_is_not_saved():
-    done = run("vce_max.py", "--deck", "npn_two_level.sp", "--raw", "vce_q1_worst.raw")
+    done = run("vce_max.py", "--deck", "npn_two_level.sp", "--raw", "vce_q1_worst.rawtxt")
     assert done.returncode != 0
     assert "has no v(" in done.stderr
 
 
 def test_vce_max_reads_binary_raw(tmp_path):
-    text = (CASES / "vce_q1_worst.raw").read_text()
+    text = (CASES / "vce_q1_worst.rawtxt").read_text()
     head, _, values = text.partition("Values:\n")
     numbers = [float(word) for i, word in enumerate(values.split()) if i % 7]
     import array

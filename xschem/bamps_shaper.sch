@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {npn13G2 self-heating off (selft=0): P*rth <= 5 uW * 11.3 kK/W = 0.06 K here; with it on the operating point stalls (doc/failures.md).} -400 -600 0 0 0.3 0.3 {}
-T {Current-mode shaper, second cut. iin (= node A) takes the preamp output current; C1 + gates} -400 -560 0 0 0.3 0.3 {}
+T {Current-mode shaper. iin (= node A) takes the preamp output current; C1 + gates} -400 -560 0 0 0.3 0.3 {}
 T {integrate it against the diode Md (tau2 = C_A*n*V_T/I, Md in weak inversion so gm ~ I_code).} -400 -520 0 0 0.3 0.3 {}
 T {Md and its copy Mm are cascoded from one bias vcn (Mcd, Mc): equal V_DS, and Mm's large drain} -400 -480 0 0 0.3 0.3 {}
 T {is hidden from P. At P a copy of the code current (same unit array) is subtracted; Mp carries} -400 -440 0 0 0.3 0.3 {}
@@ -13,7 +13,7 @@ T {the pedestal (XPED into A) plus the signal and is mirrored x4 (Msh) into R2 ~
 T {Trim: I_code = (2 + code) units of ~ 2.35 uA: 4.7 .. 21 uA; code up -> tau2 down -> t_p down.} -400 -360 0 0 0.3 0.3 {}
 T {Beta replica: npn Qr at Q1 density, base current x50, copied, low-passed, sunk at A (DR1, DR8).} -400 -320 0 0 0.3 0.3 {}
 T {Known limit: P rests at ~ 0.3 uA (pedestal) with ~ 25 fF: a ~ 4-5 ns pole at rest that speeds up} -400 -280 0 0 0.3 0.3 {}
-T {with the signal; it and the output follower's pole (~ 2.8 ns) narrow the trim (see report).} -400 -240 0 0 0.3 0.3 {}
+T {with the signal; it and the output follower's pole (~ 2.8 ns) narrow the trim (signoff/pending: trim_range).} -400 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 1 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 1 {name=p3 lab=iin}

@@ -66,7 +66,12 @@ it, and `doc/failures.md` keeps the design failures met while building.
     make test     # the project's tests (pytest), then `signoff run` on each configuration in signoff/
     make sim BENCH=enc CORNER=ss_cold    # one bench at one corner
 
-`make test` is what CI runs (`.ci/run`, with an empty HOME).
+`make test` is what CI runs (`.ci/run`, with an empty HOME). The project's own measurement
+code has short tests in `tests/` (pytest): the search of every npn13G2 and the largest Vce
+(`tools/find_npn.py`, `tools/vce_max.py`), the trim search (`bench/trim.inc`) against a brute-force
+sweep of a stand-in, the stab bench's loop-gain arithmetic on a loop with a known answer, and the
+sensor's shot noise against 2qI. One planted fault, `tests/faults/gamma_mirror.patch` (a slip in
+the gamma mirror), must fail the row pulse_tt; signoff plants it in a copy.
 
 ## Tools the project needs
 
