@@ -78,7 +78,7 @@ the gamma mirror), must fail the row pulse_tt; signoff plants it in a copy.
 - `signoff`, the sign-off command of this machine (`signoff help`): it runs the benches at the
   locked corners and mismatch samples and holds every figure to the specification's rows,
   locked in `signoff/bamps.limits.toml` and `signoff/preamp.limits.toml` (copies of the
-  specification's lock, never edited here). Its last line is the verdict, and **only SIGNOFF
-  PASS is signed off**; SIGNOFF OPEN means that everything that failed is on the pending list.
+  specification's lock, never edited here). Its last line is the verdict, and
+  **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that everything that failed is on the pending list.
 - xschem and ngspice 45 with the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`; Python 3 with pytest
   for the project's own tests; GNU make.
