@@ -4,8 +4,9 @@
 #   make sim BENCH=enc CORNER=tt one bench at one corner
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := bamps_bias bamps_preamp bamps_shaper bamps_outbuf bamps_calcap
+CELLS := bamps_bias bamps_prebias bamps_preamp bamps_shaper bamps_outbuf bamps_calcap
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

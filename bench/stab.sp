@@ -19,7 +19,8 @@ Rt0 t0 0 1k
 Rt1 t1 0 1k
 Rt2 t2 vdd 1k
 xbias vdd 0 pd vbp vcas bamps_bias
-xpre vdd 0 in fb vo iout vbp vcas pd bamps_preamp
+xpb vdd 0 vbp vcas vbpf vcasf vk bamps_prebias
+xpre vdd 0 in fb vo iout vbpf vcasf vk pd bamps_preamp
 xsh vdd 0 iout sh vbp t0 t1 t2 pd bamps_shaper
 Cw_iout iout 0 10f
 xsens in 0 bamps_sensor il=10n
@@ -32,7 +33,7 @@ Iinj 0 fb DC 0 AC {ai}
 .nodeset v(xbias.cb)=0.425 v(xbias.eb)=0.055 v(xbias.ep)=0.057 v(xbias.nb)=0.700
 .nodeset v(iout)=0.601 v(sh)=0.075 v(vo)=0.047 v(fb)=0.047
 .nodeset v(xpre.c1)=0.413 v(xpre.gn)=0.796
-.nodeset v(xpre.vbpf)=0.435 v(xpre.vk)=0.493 v(xpre.y)=0.769
+.nodeset v(vbpf)=0.435 v(vk)=0.493 v(xpre.y)=0.769
 .nodeset v(xsh.br)=0.727 v(xsh.cr)=0.679 v(xsh.dd)=0.418
 .nodeset v(xsh.m5)=0.887 v(xsh.mm)=0.426 v(xsh.p)=0.881
 .nodeset v(xsh.sped)=0.918 v(xsh.vbpf)=0.435 v(xsh.vcn)=1.222

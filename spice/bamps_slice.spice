@@ -1,12 +1,13 @@
 * BAMPS slice: one channel without its bias core (calibration capacitor, preamplifier, shaper,
-* output stage). Hand-written level above the xschem leaves in build/spice/.
+* output stage). The preamplifier's bias filters and clamp reference sit in bamps_prebias. Hand-written level above the xschem leaves in build/spice/.
 * fb and vo of the preamplifier are joined here; they are two ports so that the stability
 * bench can break the loop between them.
 * Wire loads are estimates (cap_cpara follows the corner) for a slice about 150 um x 120 um:
 * ~0.1 fF/um of minimum-width metal over substrate, plus the gate or junction at each far end.
 .subckt bamps_slice vdd vss in tp pd t0 t1 t2 out vbp vcas
 xcal tp in bamps_calcap
-xpre vdd vss in vo vo iout vbp vcas pd bamps_preamp
+xpb vdd vss vbp vcas vbpf vcasf vk bamps_prebias
+xpre vdd vss in vo vo iout vbpf vcasf vk pd bamps_preamp
 xsh vdd vss iout sh vbp t0 t1 t2 pd bamps_shaper
 xob vdd vss sh out vbp pd bamps_outbuf
 XCW_in in vss cparasitic C=20f ; input net: Ccal, Cf and Q1's base, ~100 um with the sensor's pad not counted

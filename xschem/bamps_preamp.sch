@@ -16,9 +16,10 @@ C {iopin.sym} -400 80 0 1 {name=p3 lab=in}
 C {iopin.sym} -400 120 0 1 {name=p4 lab=fb}
 C {iopin.sym} -400 160 0 1 {name=p5 lab=vo}
 C {iopin.sym} -400 200 0 1 {name=p6 lab=iout}
-C {iopin.sym} -400 240 0 1 {name=p7 lab=vbp}
+C {iopin.sym} -400 240 0 1 {name=p7 lab=vbpf}
 C {iopin.sym} -400 280 0 1 {name=p8 lab=vcas}
-C {iopin.sym} -400 320 0 1 {name=p9 lab=pd}
+C {iopin.sym} -400 320 0 1 {name=p9 lab=vk}
+C {iopin.sym} -400 360 0 1 {name=p10 lab=pd}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 20 -30 0 1 {name=l_Q1_C lab=c1}
 C {lab_pin.sym} -20 0 0 0 {name=l_Q1_B lab=in}
@@ -55,43 +56,43 @@ C {lab_pin.sym} 680 260 0 0 {name=l_MS5_G lab=pd}
 C {lab_pin.sym} 720 230 0 1 {name=l_MS5_S lab=vdd}
 C {lab_pin.sym} 720 260 0 1 {name=l_MS5_B lab=vdd}
 T {MS5: pd switch in M5's source, scaled with M5 so the ratio holds} 790 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 260 0 0 {name=M5 model=sg13_hv_pmos spiceprefix=X w=3u l=1.5u ng=1 m=10}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 260 0 0 {name=M5 model=sg13_hv_pmos spiceprefix=X w=1.5u l=0.75u ng=1 m=10}
 C {lab_pin.sym} 1420 290 0 1 {name=l_M5_D lab=y}
 C {lab_pin.sym} 1380 260 0 0 {name=l_M5_G lab=y}
 C {lab_pin.sym} 1420 230 0 1 {name=l_M5_S lab=s5}
 C {lab_pin.sym} 1420 260 0 1 {name=l_M5_B lab=vdd}
-T {M5: conveyor diode: 10 units of 3/1.5; 4.5 um2 units keep gamma and 1/k within 2 % (sigma) at a ~2 ns pole at y} 1490 240 0 0 0.2 0.2 {}
+T {M5: conveyor diode: 10 units of 1.5/0.75; larger units match better but slow the pole at y, and the conveyor loop rings (doc/failures.md)} 1490 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 260 0 0 {name=MS6 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 2120 290 0 1 {name=l_MS6_D lab=s6}
 C {lab_pin.sym} 2080 260 0 0 {name=l_MS6_G lab=pd}
 C {lab_pin.sym} 2120 230 0 1 {name=l_MS6_S lab=vdd}
 C {lab_pin.sym} 2120 260 0 1 {name=l_MS6_B lab=vdd}
 T {MS6: pd switch in M6's source} 2190 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M6A model=sg13_hv_pmos spiceprefix=X w=3u l=1.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M6A model=sg13_hv_pmos spiceprefix=X w=1.5u l=0.75u ng=1 m=1}
 C {lab_pin.sym} 20 550 0 1 {name=l_M6A_D lab=m6a}
 C {lab_pin.sym} -20 520 0 0 {name=l_M6A_G lab=y}
 C {lab_pin.sym} 20 490 0 1 {name=l_M6A_S lab=s6}
 C {lab_pin.sym} 20 520 0 1 {name=l_M6A_B lab=vdd}
 T {M6A: M6 = 5 units in series = M5/50 (gamma = 50): same unit and inversion level as M5} 90 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 520 0 0 {name=M6B model=sg13_hv_pmos spiceprefix=X w=3u l=1.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 520 0 0 {name=M6B model=sg13_hv_pmos spiceprefix=X w=1.5u l=0.75u ng=1 m=1}
 C {lab_pin.sym} 720 550 0 1 {name=l_M6B_D lab=m6b}
 C {lab_pin.sym} 680 520 0 0 {name=l_M6B_G lab=y}
 C {lab_pin.sym} 720 490 0 1 {name=l_M6B_S lab=m6a}
 C {lab_pin.sym} 720 520 0 1 {name=l_M6B_B lab=vdd}
 T {M6B: M6, second of five} 790 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 520 0 0 {name=M6C model=sg13_hv_pmos spiceprefix=X w=3u l=1.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 520 0 0 {name=M6C model=sg13_hv_pmos spiceprefix=X w=1.5u l=0.75u ng=1 m=1}
 C {lab_pin.sym} 1420 550 0 1 {name=l_M6C_D lab=m6c}
 C {lab_pin.sym} 1380 520 0 0 {name=l_M6C_G lab=y}
 C {lab_pin.sym} 1420 490 0 1 {name=l_M6C_S lab=m6b}
 C {lab_pin.sym} 1420 520 0 1 {name=l_M6C_B lab=vdd}
 T {M6C: M6, third of five} 1490 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 520 0 0 {name=M6D model=sg13_hv_pmos spiceprefix=X w=3u l=1.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 520 0 0 {name=M6D model=sg13_hv_pmos spiceprefix=X w=1.5u l=0.75u ng=1 m=1}
 C {lab_pin.sym} 2120 550 0 1 {name=l_M6D_D lab=m6d}
 C {lab_pin.sym} 2080 520 0 0 {name=l_M6D_G lab=y}
 C {lab_pin.sym} 2120 490 0 1 {name=l_M6D_S lab=m6c}
 C {lab_pin.sym} 2120 520 0 1 {name=l_M6D_B lab=vdd}
 T {M6D: M6, fourth of five} 2190 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=M6E model=sg13_hv_pmos spiceprefix=X w=3u l=1.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=M6E model=sg13_hv_pmos spiceprefix=X w=1.5u l=0.75u ng=1 m=1}
 C {lab_pin.sym} 20 810 0 1 {name=l_M6E_D lab=in}
 C {lab_pin.sym} -20 780 0 0 {name=l_M6E_G lab=y}
 C {lab_pin.sym} 20 750 0 1 {name=l_M6E_S lab=m6d}
@@ -103,12 +104,12 @@ C {lab_pin.sym} 680 780 0 0 {name=l_MS7_G lab=pd}
 C {lab_pin.sym} 720 750 0 1 {name=l_MS7_S lab=vdd}
 C {lab_pin.sym} 720 780 0 1 {name=l_MS7_B lab=vdd}
 T {MS7: pd switch in M7 source, scaled with M7} 790 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 780 0 0 {name=M7 model=sg13_hv_pmos spiceprefix=X w=3u l=1.5u ng=1 m=2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 780 0 0 {name=M7 model=sg13_hv_pmos spiceprefix=X w=1.5u l=0.75u ng=1 m=2}
 C {lab_pin.sym} 1420 810 0 1 {name=l_M7_D lab=iout}
 C {lab_pin.sym} 1380 780 0 0 {name=l_M7_G lab=y}
 C {lab_pin.sym} 1420 750 0 1 {name=l_M7_S lab=s7}
 C {lab_pin.sym} 1420 780 0 1 {name=l_M7_B lab=vdd}
-T {M7: M7 = M5/5 (k = 5): two units; k = 10 would need 2x the unit area for 2 % on 1/k} 1490 760 0 0 0.2 0.2 {}
+T {M7: M7 = M5/5 (k = 5): two units, half the 1/k spread of one} 1490 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2100 780 0 0 {name=RF model=rppd spiceprefix=X body=vss w=2u l=7.45u b=0 m=1}
 C {lab_pin.sym} 2100 750 0 1 {name=l_RF_P lab=fb}
 C {lab_pin.sym} 2100 810 0 1 {name=l_RF_M lab=vss}
@@ -123,28 +124,6 @@ C {lab_pin.sym} 680 1040 0 0 {name=l_MC_G lab=vk}
 C {lab_pin.sym} 720 1010 0 1 {name=l_MC_S lab=vss}
 C {lab_pin.sym} 720 1040 0 1 {name=l_MC_B lab=y}
 T {MC: clamp: takes I_s (40 uA at V_SG ~ 0.8 V) when a positive charge starves Q3, so y <= vk + V_SG ~ 1.3 V (DR6); own well} 790 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1040 0 0 {name=MK model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=1}
-C {lab_pin.sym} 1420 1070 0 1 {name=l_MK_D lab=vk}
-C {lab_pin.sym} 1380 1040 0 0 {name=l_MK_G lab=vbpf}
-C {lab_pin.sym} 1420 1010 0 1 {name=l_MK_S lab=vdd}
-C {lab_pin.sym} 1420 1040 0 1 {name=l_MK_B lab=vdd}
-T {MK: clamp reference: half a unit, 2.5 uA PTAT} 1490 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 1040 0 0 {name=RK model=rppd spiceprefix=X body=vss w=0.5u l=380u b=0 m=1}
-C {lab_pin.sym} 2100 1010 0 1 {name=l_RK_P lab=vk}
-C {lab_pin.sym} 2100 1070 0 1 {name=l_RK_M lab=vss}
-T {RK: 200 kOhm: vk = 0.5 V at tt, PTAT, so vk + V_SG (falling with T) stays near 1.25 V} 2190 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CK model=cap_cmim spiceprefix=X w=18u l=18u m=1}
-C {lab_pin.sym} 0 1270 0 1 {name=l_CK_c0 lab=vk}
-C {lab_pin.sym} 0 1330 0 1 {name=l_CK_c1 lab=vss}
-T {CK: 0.5 pF holds vk against the clamp's gate coupling from y} 90 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1300 0 0 {name=RB model=rppd spiceprefix=X body=vss w=0.5u l=96u b=0 m=1}
-C {lab_pin.sym} 700 1270 0 1 {name=l_RB_P lab=vbp}
-C {lab_pin.sym} 700 1330 0 1 {name=l_RB_M lab=vbpf}
-T {RB: bias filter R = 50 kOhm (DR2)} 790 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1300 0 0 {name=CB model=cap_cmim spiceprefix=X w=26u l=26u m=1}
-C {lab_pin.sym} 1400 1270 0 1 {name=l_CB_c0 lab=vbpf}
-C {lab_pin.sym} 1400 1330 0 1 {name=l_CB_c1 lab=vdd}
-T {CB: bias filter C = 1 pF (+0.8 pF of gates): corner ~1.8 MHz, 1/10 of the shaping band, settles in the 2 us wake-up (DR2, DR7)} 1490 1280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1300 0 0 {name=MKP model=sg13_hv_pmos spiceprefix=X w=0.5u l=20u ng=1 m=1}
 C {lab_pin.sym} 2120 1330 0 1 {name=l_MKP_D lab=in}
 C {lab_pin.sym} 2080 1300 0 0 {name=l_MKP_G lab=pdb}
