@@ -42,32 +42,22 @@ meas tran e_base avg $n_sh from=$&w_b0 to=$&w_b1
 meas tran e_top max $n_sh from=$&trim_tq to=$&w_p1
 * volts at sh per electron: 4 fC is 4e-15/1.602176634e-19 electrons
 let gain_uv_per_e = (e_top - e_base)/(4e-15/1.602176634e-19)*1e6
+let lv_from = w_b0
+let lv_to = w_b1
+.include levels.inc
 destroy $curplot
 reset
 noise $n_sh vtp dec 20 1k 10G 1
-* per-device shares of the noise power at sh, in % (design review DR2), for the devices whose
-* integrated noise ngspice 45 sums correctly: the npn13G2 (built-in VBIC) and the sensor's
-* shot-noise resistor. Its per-device sums for the kit's OSDI devices (PSP MOS, r3_cmc
-* resistors) read far above the total, so the MOS and rppd shares are not listed; they make
-* up the rest (signoff/pending: enc_noise_shares).
-let share_q1_pct = 100*({onoise_total_q.xch.xslice.xpre.xq1.qnpn13g2}/onoise_total)^2
-let share_q2_pct = 100*({onoise_total_q.xch.xslice.xpre.xq2.qnpn13g2}/onoise_total)^2
-let share_q3_pct = 100*({onoise_total_q.xch.xslice.xpre.xq3.qnpn13g2}/onoise_total)^2
-let share_replica_pct = 100*({onoise_total_q.xch.xslice.xsh.xqr.qnpn13g2}/onoise_total)^2
-let share_core_pct = 100*(({onoise_total_q.xch.xbias.xqa.qnpn13g2})^2 + ({onoise_total_q.xch.xbias.xqb.qnpn13g2})^2 + ({onoise_total_q.xch.xbias.xqp.qnpn13g2})^2 + ({onoise_total_q.xch.xbias.xqs.qnpn13g2})^2)/onoise_total^2
-let share_leakage_pct = 100*({onoise_total_r.xs.rn}/onoise_total)^2
+* write the sources for tools/noise_shares.py (shares by block)
+setplot noise2
+set filetype=ascii
+write noise.raw all
 let noise_uv = onoise_total*1e6
 let enc_e = noise_uv/gain_uv_per_e
 let code = trim_code
 print gain_uv_per_e
 print noise_uv
 print enc_e
-print share_q1_pct
-print share_q2_pct
-print share_q3_pct
-print share_replica_pct
-print share_core_pct
-print share_leakage_pct
 print code
 .endc
 .end

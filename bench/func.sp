@@ -46,6 +46,9 @@ meas tran f_tpk max_at $n_out from=$&trim_tq to=$&w_p1
 meas tran f_shb avg $n_sh from=$&w_b0 to=$&w_b1
 meas tran f_shp max $n_sh from=$&trim_tq to=$&w_p1
 meas tran f_low min $n_out from=$&f_tpk to=$&w_end
+let lv_from = w_b0
+let lv_to = w_b1
+.include levels.inc
 let peak_mv = (f_top - f_base)*1e3
 let sh_base_mv = f_shb*1e3
 let sh_peak_mv = f_shp*1e3
