@@ -51,6 +51,9 @@ while j lt 5
   let bl[j] = k_base
   if j eq 0
     let amp0 = k_top - k_base
+    let lv_from = w_b0
+    let lv_to = w_b1
+.include levels.inc
   end
   destroy $curplot
   let j = j + 1

@@ -48,6 +48,9 @@ let w2 = 0
 let w_end = trim_tq + 2900n
 .include trim.inc
 tran 0.05n $&w_end
+let lv_from = trim_tq - 50n
+let lv_to = trim_tq - 5n
+.include levels.inc
 while j lt 5
   let t0 = trim_tq + j*600n
   let w0 = t0 - 50n

@@ -1,5 +1,5 @@
 * BAMPS power bench: vdd times the average supply current over 8..10 us of an idle
-* transient that starts from zero (uic: every node at 0 V, the supply on at t = 0),
+* transient that starts from zero (uic: every node at 0 V, the supply ramped in 0.2 us),
 * bias core included, trimmed code, sensor with 10 nA.
 .include ../spice/bamps_channel.spice
 .include sensor.inc
@@ -16,7 +16,7 @@ rt2 t2d t2 1k
 xch vdd 0 in tp pd t0 t1 t2 out bamps_channel
 cl out 0 1p
 .param tb0=0 tb1=0 tb2=0
-vsup vdd 0 {vdd}
+vsup vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vpd pdd 0 0
 rpd pdd pd 1k
 .param tq=100n
@@ -30,8 +30,13 @@ set trim_out = $n_out
 let power_uw = 0
 let code = 0
 .include trim.inc
+* ramp the supply: a step at t = 0 from the all-zero state stalls the bias core's npn
+alter vsup pwl = [ 0 0 0.2u $&trim_vc ]
 tran 2n 10u uic
 meas tran p_isup avg i(vsup) from=8u to=10u
+let lv_from = 8u
+let lv_to = 10u
+.include levels.inc
 let power_uw = -p_isup*trim_vc*1e6
 let code = trim_code
 print power_uw

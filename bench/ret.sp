@@ -37,6 +37,9 @@ meas tran r_top max $n_out from=$&trim_tq to=$&w_p1
 meas tran r_tpk max_at $n_out from=$&trim_tq to=$&w_p1
 let r_at = r_tpk + 200n
 meas tran r_v find $n_out at=$&r_at
+let lv_from = w_b0
+let lv_to = w_b1
+.include levels.inc
 let residue_pct = abs(r_v - r_base)/(r_top - r_base)*100
 let code = trim_code
 print residue_pct
