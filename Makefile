@@ -2,6 +2,7 @@
 #   make                         netlist the leaves, then the typical pulse (func at tt)
 #   make test                    the project's tests, then `signoff run` on each configuration
 #   make sim BENCH=enc CORNER=tt one bench at one corner
+#   make crossings               each block's shortest bench at the crossings, into doc/crossings.md
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -14,7 +15,7 @@ PYTHON ?= python3
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: all netlist pulse test unit signoff sim clean
+.PHONY: all netlist pulse test unit signoff sim crossings clean
 all: netlist pulse
 
 netlist: $(NETLISTS)
@@ -39,6 +40,28 @@ signoff: netlist
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: unit signoff
+
+# Crossings of process, supply, temperature and passives, outside CI
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_cold_high ss_bcs ff_wcs
+CROSS_BENCHES := start stab func tpeak lin enc wake
+JOBS ?= 6
+crossings: netlist
+	@mkdir -p build/crossings
+	@for c in $(CROSSINGS); do \
+	  echo "== crossing $$c"; \
+	  signoff sim bench/crossings.toml $(CROSS_BENCHES) --corner $$c --samples 0 -j 1 \
+	    --out build/crossings/$$c > build/crossings/$$c.log 2>&1 & \
+	  while [ $$(jobs -r | wc -l) -ge $(JOBS) ]; do sleep 5; done; \
+	done; wait
+	@{ sed -n '1,/^<!-- tables -->/p' doc/crossings.head.md; \
+	  echo "Made by \`make crossings\` on $$(date -u +%Y-%m-%d) from the schematic (\`signoff sim bench/crossings.toml\`)."; \
+	  for c in $(CROSSINGS); do \
+	    echo; echo "## $$c"; echo; \
+	    grep -A8 "^name = \"$$c\"" bench/crossings.toml | sed -n 's/^\(process\|vdd\|temp\|res\) = \(.*\)/\1 \2/p' | tr '\n' ' ' | sed 's/^/Corner: /'; echo; echo; \
+	    if [ -f build/crossings/$$c/spec/table.md ]; then cat build/crossings/$$c/spec/table.md; \
+	    else echo "No table: the run failed, see its log."; grep -v '^$$' build/crossings/$$c.log | tail -5 | sed 's/^/    /'; fi; \
+	  done; } > doc/crossings.md
+	@echo "doc/crossings.md written"
 
 clean:
 	rm -rf build spec
