@@ -57,3 +57,21 @@ said; "scratch" runs were single-block decks outside the project.
 13. **A step in `tran` sometimes stopped at its stop time** with "timestep too small" on the
     stand-in channel (npn13G2 plus a pulse source). Mitigation: 50 ps steps with no explicit
     tmax in the short transients; not seen on the transistor channel.
+
+## Second step
+
+14. **The conveyor loop rang with larger gamma-mirror units.** With M5, M6 and M7 drawn from
+    3/1.5 um units (for a 2 % spread of gamma), the preamp's closed-loop step undershot by
+    77 % (bench stab at tt, `step_undershoot_pct`; 32 % with 2/1 um units, 14 % with 1.5/0.75,
+    2 % with the first cut's 1/0.5). Cause: M6 is five units in series at 0.14 uA, and each of
+    its inner nodes charges through the transconductance of a 0.14 uA device. A probe at tt
+    showed M6's current peaking 13 ns after vo's, a delay inside a loop whose own time
+    constant is 10 ns. Fix: 1.5/0.75 um units (func at tt: 0.6 to 1 % undershoot at `out`).
+    The spread of the feedback pole is then 2.5 % (sigma/mean, ten samples), above the 2 %
+    budget (`signoff/pending`).
+15. **The channel's operating point failed after the vcas filter was added.** The new node
+    at Q2's base had no hint, and ngspice fell back to a transient operating point that
+    stopped with "timestep too small". Fix: a hint for `vcasf` in `bench/nodeset.inc`.
+16. **The power bench stalled at its first step.** Its transient started from the all-zero
+    state with the supply already at vdd, and the bias core's npn stalled ("timestep too
+    small" at 20 ps) with the second-step shaper. Fix: the supply ramps in 0.2 us.
