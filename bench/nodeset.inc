@@ -3,8 +3,9 @@
 * loop has ~80 dB of gain around a base current of 0.15 uA, and without a first guess ngspice's
 * operating point falls into a false solution or stops (doc/failures.md). These lines steer the
 * solver's first iterations only; they do not change the circuit.
-.nodeset v(in)=0.727 v(xch.vbp)=0.435 v(xch.vcas)=1.140 v(xch.xslice.vcasf)=1.140 v(xch.xbias.bb)=0.708
+.nodeset v(in)=0.727 v(xch.vbp)=0.437 v(xch.vcas)=1.140 v(xch.xslice.vcasf)=1.140 v(xch.xbias.bb)=0.708
 .nodeset v(xch.xbias.cb)=0.425 v(xch.xbias.eb)=0.055 v(xch.xbias.ep)=0.057 v(xch.xbias.nb)=0.700
+.nodeset v(xch.xbias.s)=1.33 v(xch.xbias.g)=0 v(xch.xbias.cr)=0.70 v(xch.xbias.er)=0.06
 .nodeset v(xch.xslice.iout)=0.601 v(xch.xslice.sh)=0.075 v(xch.xslice.vo)=0.047
 .nodeset v(xch.xslice.xob.vbpf)=0.435 v(xch.xslice.xpre.c1)=0.413 v(xch.xslice.xpre.gn)=0.796
 .nodeset v(xch.xslice.vbpf)=0.435 v(xch.xslice.vk)=0.493 v(xch.xslice.xpre.y)=0.769
