@@ -1,13 +1,19 @@
 #!/usr/bin/env python3
 """Noise shares by block at the shaper output.
 
-    noise_shares.py --raw RAW
+    noise_shares.py --raw RAW --netlist CELLS
 
 RAW is the integrated-noise plot of an ngspice .noise run, written as an ASCII rawfile
 (`setplot noise2`, `set filetype=ascii`, `write FILE all`). Every noise source of every
 device has its own vector onoise_total_<device>_<source>; those vectors add as powers to
 onoise_total. Per-device vectors (onoise_total_<device>) are not summed, since for the
 kit's OSDI devices they hold an input-referred figure.
+
+CELLS is the netlist of the cells that were simulated. The preamplifier's devices are sorted
+by what they connect to, since an extracted preamplifier names them X0, X1 and so on: the
+npn13G2 whose base is `in` is Q1; the cascode (collector on `gn`) and the PMOS sources
+on `gn` are Q1's load; whatever touches the conveyor's nets is the conveyor; the rest
+(keeper, power-down switches) is counted as other. Other blocks are sorted by instance path.
 
 Prints one line a block, `share_<block>_pct = x`, then `share_sum_pct`. Exits 1 on a
 missing or garbled rawfile, one without onoise_total, or sources that do not add up to
@@ -21,10 +27,11 @@ import sys
 from pathlib import Path
 
 # Blocks by instance path; the first match wins.
+PREAMP = r"\.xslice\.xpre\.([^.]+)\."
 BLOCKS = [
-    ("q1", r"\.xslice\.xpre\.xq1\."),
-    ("load", r"\.xslice\.xpre\.x(q2|mpl)\."),
-    ("conveyor", r"\.xslice\.xpre\.x(q3|m5|m6[a-e]|m7|ms5|ms6|ms7|mps|rf|cf|mc)\."),
+    ("q1", None),
+    ("load", None),
+    ("conveyor", None),
     ("shaper", r"\.xslice\.xsh\."),
     ("output", r"\.xslice\.xob\."),
     ("bias", r"\.xbias\.|\.xslice\.xpb\."),
@@ -78,14 +85,56 @@ def strip_vector(name):
     return (match.group(1) if match else name).lower()
 
 
-def block_of(device):
+CONVEYOR_NETS = {"y", "s5", "s6", "s7", "m6a", "m6b", "m6c", "m6d", "iout", "fb", "vo"}
+
+
+def preamp_blocks(netlist):
+    """{instance name in lower case: block} for the devices of subcircuit bamps_preamp."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no such file")
+    text = path.read_text(errors="replace").lower()
+    # join continuation lines
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(r"^\.subckt\s+bamps_preamp\b(.*?)^\.ends", text, re.S | re.M)
+    if not match:
+        raise NoiseError(f"{path}: no subcircuit bamps_preamp")
+    blocks = {}
+    for line in match.group(1).splitlines()[1:]:
+        fields = line.split()
+        if not fields or not fields[0].startswith("x"):
+            continue
+        name, model = fields[0], next((f for f in fields[1:] if "=" not in f and f in
+                                       ("sg13_hv_pmos", "sg13_hv_nmos", "npn13g2", "rppd", "cap_cmim")), None)
+        if model is None:
+            continue
+        nodes = fields[1:fields.index(model)]
+        if model == "npn13g2" and nodes[1] == "in":
+            blocks[name] = "q1"
+        elif model == "npn13g2" and nodes[0] == "gn":
+            blocks[name] = "load"
+        elif model == "sg13_hv_pmos" and "gn" in (nodes[0], nodes[2]) and nodes[1] == "vbpf":
+            blocks[name] = "load"
+        elif CONVEYOR_NETS & set(nodes):
+            blocks[name] = "conveyor"
+        else:
+            blocks[name] = OTHER
+    if "q1" not in blocks.values():
+        raise NoiseError(f"{path}: no npn13G2 with its base on in in bamps_preamp")
+    return blocks
+
+
+def block_of(device, preamp):
+    match = re.search(PREAMP, device)
+    if match:
+        return preamp.get(match.group(1), OTHER)
     for block, pattern in BLOCKS:
-        if re.search(pattern, device):
+        if pattern and re.search(pattern, device):
             return block
     return OTHER
 
 
-def shares(vectors):
+def shares(vectors, preamp):
     """{block: % of the noise power}, and the sources' sum in % of onoise_total."""
     output = [(strip_vector(n), v) for n, v in vectors]
     output = [(n, v) for n, v in output if n.startswith("onoise_total")]
@@ -108,7 +157,7 @@ def shares(vectors):
         if name == "onoise_total" or name in prefixes:
             continue
         device = name[len("onoise_total_"):]
-        block = block_of(device)
+        block = block_of(device, preamp)
         power[block] = power.get(block, 0.0) + value * value
     if not power:
         raise NoiseError("no per-source vectors onoise_total_<device>_<source>")
@@ -119,9 +168,10 @@ def shares(vectors):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--raw", required=True)
+    parser.add_argument("--netlist", required=True)
     args = parser.parse_args(argv)
     try:
-        result, total = shares(read_ascii_raw(args.raw))
+        result, total = shares(read_ascii_raw(args.raw), preamp_blocks(args.netlist))
     except NoiseError as error:
         print(f"noise_shares: {error}", file=sys.stderr)
         return 1
