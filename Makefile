@@ -2,22 +2,28 @@
 #   make                         netlist the leaves, then the typical pulse (func at tt)
 #   make test                    the project's tests, then `signoff run` on each configuration
 #   make sim BENCH=enc CORNER=tt one bench at one corner
+#   make layout                  the drawn preamplifier, build/gds/bamps_preamp.gds
+#   make layout-png              its plot, doc/bamps_preamp_layout.png
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bamps_bias bamps_prebias bamps_preamp bamps_shaper bamps_outbuf bamps_calcap
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+SUBCKTS := $(CELLS:%=build/spice/subckt/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/gds/bamps_preamp.gds
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: all netlist pulse test unit signoff sim clean
+.PHONY: all netlist layout layout-png pulse test unit signoff sim clean
 all: netlist pulse
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(SUBCKTS)
 
 # xschem needs a ~/.xschem; several runs in one second need the undo stack in memory.
 build/spice/%.spice: xschem/%.sch xschem/%.sym
@@ -25,6 +31,31 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/spice -N $*.spice $< > build/spice/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; cat build/spice/$*.log; exit 1; }
+
+# The same netlists as plain subcircuits, for decks that include a cell which a configuration
+# does not list (signoff/preamp.toml holds only the drawn preamplifier).
+build/spice/subckt/%.spice: build/spice/%.spice
+	@mkdir -p build/spice/subckt
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+layout: $(LAYOUT)
+
+build/gds/bamps_npn.gds: layout/bamps_klayout.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/bamps_klayout.py -rd mode=cells -rd out=$@
+
+# Magic runs in an empty folder: a stale .mag there would be loaded in place of a new cell.
+$(LAYOUT): layout/bamps_preamp.tcl layout/bamps_klayout.py build/gds/bamps_npn.gds
+	rm -rf build/layout $@ && mkdir -p build/layout
+	cd build/layout && NPN_GDS=../gds/bamps_npn.gds OUT_GDS=../gds/bamps_preamp.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bamps_preamp.tcl < /dev/null > magic.log 2>&1; \
+	  grep '^bamps_preamp:' magic.log || true
+	@test -s $@ || { echo "Magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+	$(KLAYOUT) -r layout/bamps_klayout.py -rd mode=extblock -rd gds=$@
+
+# The layout plot in doc/ (a generated file, committed)
+layout-png: $(LAYOUT)
+	$(KLAYOUT) -r layout/bamps_klayout.py -rd mode=png -rd gds=$(LAYOUT) -rd out=doc/bamps_preamp_layout.png
 
 pulse: netlist
 	signoff sim signoff/bamps.toml func --corner tt
@@ -35,7 +66,7 @@ sim: netlist
 unit: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: unit signoff
