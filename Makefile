@@ -3,22 +3,28 @@
 #   make test                    the project's tests, then `signoff run` on each configuration
 #   make sim BENCH=enc CORNER=tt one bench at one corner
 #   make crossings               each block's shortest bench at the crossings, into doc/crossings.md
+#   make layout                  the drawn preamplifier, build/gds/bamps_preamp.gds
+#   make layout-png              its plot, doc/bamps_preamp_layout.png
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bamps_bias bamps_prebias bamps_preamp bamps_shaper bamps_outbuf bamps_calcap
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+SUBCKTS := $(CELLS:%=build/spice/subckt/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/gds/bamps_preamp.gds
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: all netlist pulse test unit signoff sim crossings clean
+.PHONY: all netlist layout layout-png pulse test unit rules signoff sim crossings clean
 all: netlist pulse
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(SUBCKTS)
 
 # xschem needs a ~/.xschem; several runs in one second need the undo stack in memory.
 build/spice/%.spice: xschem/%.sch xschem/%.sym
@@ -26,6 +32,31 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/spice -N $*.spice $< > build/spice/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; cat build/spice/$*.log; exit 1; }
+
+# The same netlists as plain subcircuits, for decks that include a cell which a configuration
+# does not list (signoff/preamp.toml holds only the drawn preamplifier).
+build/spice/subckt/%.spice: build/spice/%.spice
+	@mkdir -p build/spice/subckt
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+layout: $(LAYOUT)
+
+build/gds/bamps_npn.gds: layout/bamps_klayout.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/bamps_klayout.py -rd mode=cells -rd out=$@
+
+# Magic runs in an empty folder: a stale .mag there would be loaded in place of a new cell.
+$(LAYOUT): layout/bamps_preamp.tcl layout/bamps_klayout.py build/gds/bamps_npn.gds
+	rm -rf build/layout $@ && mkdir -p build/layout
+	cd build/layout && NPN_GDS=../gds/bamps_npn.gds OUT_GDS=../gds/bamps_preamp.gds \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bamps_preamp.tcl < /dev/null > magic.log 2>&1; \
+	  grep '^bamps_preamp:' magic.log || true
+	@test -s $@ || { echo "Magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+	$(KLAYOUT) -r layout/bamps_klayout.py -rd mode=extblock -rd gds=$@
+
+# The layout plot in doc/ (a generated file, committed)
+layout-png: $(LAYOUT)
+	$(KLAYOUT) -r layout/bamps_klayout.py -rd mode=png -rd gds=$(LAYOUT) -rd out=doc/bamps_preamp_layout.png
 
 pulse: netlist
 	signoff sim signoff/bamps.toml func --corner tt
@@ -36,16 +67,20 @@ sim: netlist
 unit: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-test: unit signoff
+# The project's own measure of LU.b and the wide-line spacing on the drawn preamplifier
+rules: layout
+	$(PYTHON) tools/rule_check.py $(LAYOUT) --cell bamps_preamp
+
+test: unit rules signoff
 
 # Crossings of process, supply, temperature and passives, outside CI
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_cold_high ss_bcs ff_wcs
 CROSS_BENCHES := start stab func tpeak lin enc wake
 JOBS ?= 6
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do \
 	  echo "== crossing $$c"; \
@@ -54,7 +89,7 @@ crossings: netlist
 	  while [ $$(jobs -r | wc -l) -ge $(JOBS) ]; do sleep 5; done; \
 	done; wait
 	@{ sed -n '1,/^<!-- tables -->/p' doc/crossings.head.md; \
-	  echo "Made by \`make crossings\` on $$(date -u +%Y-%m-%d) from the schematic (\`signoff sim bench/crossings.toml\`)."; \
+	  echo "Made by \`make crossings\` on $$(date -u +%Y-%m-%d) from the schematic with the preamplifier extracted (\`signoff sim bench/crossings.toml\`)."; \
 	  for c in $(CROSSINGS); do \
 	    echo; echo "## $$c"; echo; \
 	    grep -A8 "^name = \"$$c\"" bench/crossings.toml | sed -n 's/^\(process\|vdd\|temp\|res\) = \(.*\)/\1 \2/p' | tr '\n' ' ' | sed 's/^/Corner: /'; echo; echo; \

@@ -88,7 +88,8 @@ def disk(radius_dbu, sides=64):
 
 
 def lu_b(layout, top):
-    """N+ areas outside NWell with parts beyond the reach of every substrate tie."""
+    """N+ areas outside NWell with parts beyond the reach of every substrate tie, and the
+    counts of N+ areas and ties that were measured."""
     dbu = layout.dbu
     activ = region(layout, top, ACTIV)
     nwell = region(layout, top, NWELL)
@@ -98,7 +99,7 @@ def lu_b(layout, top):
     ties = ties.interacting(region(layout, top, CONT))
     reach = ties.minkowski_sum(disk(TIE_REACH_UM / dbu)) if not ties.is_empty() else db.Region()
     reach.merge()
-    return n_plus - reach
+    return n_plus - reach, n_plus.count(), ties.count()
 
 
 def on_wide(edge, wide_grown):
@@ -115,11 +116,12 @@ def wide_space(layout, top, metal, wider_um, run_um, space_um):
     # an opening by the width leaves the parts wider than it
     wide = shapes.sized(-half).sized(half)
     if wide.is_empty():
-        return []
+        return [], 0
     wide_grown = wide.sized(2)
     pairs = shapes.space_check(round(space_um / dbu), False, db.Metrics.Projection, None,
                                round(run_um / dbu) + 1, None)
-    return [p for p in pairs.each() if on_wide(p.first, wide_grown) or on_wide(p.second, wide_grown)]
+    found = [p for p in pairs.each() if on_wide(p.first, wide_grown) or on_wide(p.second, wide_grown)]
+    return found, wide.count()
 
 
 def main(argv=None):
@@ -137,7 +139,8 @@ def main(argv=None):
     failed = False
 
     # Tie distance
-    lost = lu_b(layout, top)
+    lost, areas, ties = lu_b(layout, top)
+    print(f"rule_check: LU.b over {areas} N+ areas outside NWell and {ties} substrate ties")
     print(f"lu_b_violations = {lost.count()}")
     for polygon in lost.each():
         box = polygon.bbox()
@@ -147,7 +150,8 @@ def main(argv=None):
 
     # Wide-line spacing
     for metal, wider, run, space in WIDE_RULES:
-        found = wide_space(layout, top, metal, wider, run, space)
+        found, wide = wide_space(layout, top, metal, wider, run, space)
+        print(f"rule_check: {metal}, {wide} parts wider than {wider:g} um")
         name = f"wide_space_{metal}_{str(space).replace('.', 'p')}_violations"
         print(f"{name} = {len(found)}")
         for pair in found:
