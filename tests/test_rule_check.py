@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "tools" / "rule_check.py"
