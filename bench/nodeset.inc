@@ -5,10 +5,11 @@
 * solver's first iterations only; they do not change the circuit.
 .nodeset v(in)=0.727 v(xch.vbp)=0.435 v(xch.vcas)=1.140 v(xch.xslice.vcasf)=1.140 v(xch.xbias.bb)=0.708
 .nodeset v(xch.xbias.cb)=0.425 v(xch.xbias.eb)=0.055 v(xch.xbias.ep)=0.057 v(xch.xbias.nb)=0.700
-.nodeset v(xch.xslice.iout)=0.601 v(xch.xslice.sh)=0.075 v(xch.xslice.vo)=0.047
-.nodeset v(xch.xslice.xob.vbpf)=0.435 v(xch.xslice.xpre.c1)=0.413 v(xch.xslice.xpre.gn)=0.796
+.nodeset v(xch.xslice.vo)=0.047
+.nodeset v(xch.xslice.xpre.c1)=0.413 v(xch.xslice.xpre.gn)=0.796
 .nodeset v(xch.xslice.vbpf)=0.435 v(xch.xslice.vk)=0.493 v(xch.xslice.xpre.y)=0.769
-.nodeset v(xch.xslice.xsh.br)=0.727 v(xch.xslice.xsh.cr)=0.679 v(xch.xslice.xsh.dd)=0.418
-.nodeset v(xch.xslice.xsh.m5)=0.887 v(xch.xslice.xsh.mm)=0.426 v(xch.xslice.xsh.p)=0.881
-.nodeset v(xch.xslice.xsh.sped)=0.918 v(xch.xslice.xsh.vbpf)=0.435 v(xch.xslice.xsh.vcn)=1.222
-.nodeset v(xch.xslice.xsh.x)=0.623 v(xch.xslice.xsh.y)=0.623
+.nodeset v(xch.xslice.iout)=0.900 v(xch.xslice.sh)=0.115 v(xch.xslice.xob.vbpf)=0.435
+.nodeset v(xch.xslice.xsh.p)=0.755 v(xch.xslice.xsh.sbp)=1.000 v(xch.xslice.xsh.vc)=0.534 v(xch.xslice.xsh.vcf)=0.534
+.nodeset v(xch.xslice.xsh.nr)=0.716 v(xch.xslice.xsh.vbpf)=0.435 v(xch.xslice.xsh.vcn)=1.222 v(xch.xslice.xsh.sped)=1.041
+.nodeset v(xch.xslice.xsh.dd)=0.434 v(xch.xslice.xsh.mm)=0.431 v(xch.xslice.xsh.br)=0.745 v(xch.xslice.xsh.cr)=0.676
+.nodeset v(xch.xslice.xsh.m5)=0.855 v(xch.xslice.xsh.x)=0.620 v(xch.xslice.xsh.y)=0.620

@@ -4,362 +4,401 @@ K {}
 V {}
 S {}
 E {}
-T {npn13G2 self-heating off (selft=0): P*rth <= 5 uW * 11.3 kK/W = 0.06 K here; with it on the operating point stalls (doc/failures.md).} -400 -600 0 0 0.3 0.3 {}
-T {Current-mode shaper. iin (= node A) takes the preamp output current; C1 + gates} -400 -560 0 0 0.3 0.3 {}
-T {integrate it against the diode Md (tau2 = C_A*n*V_T/I, Md in weak inversion so gm ~ I_code).} -400 -520 0 0 0.3 0.3 {}
-T {Md and its copy Mm are cascoded from one bias vcn (Mcd, Mc): equal V_DS, and Mm's large drain} -400 -480 0 0 0.3 0.3 {}
-T {is hidden from P. At P a copy of the code current (same unit array) is subtracted; Mp carries} -400 -440 0 0 0.3 0.3 {}
-T {the pedestal (XPED into A) plus the signal and is mirrored x4 (Msh) into R2 ~ 50 kOhm at sh.} -400 -400 0 0 0.3 0.3 {}
-T {Trim: I_code = (2 + code) units of ~ 2.35 uA: 4.7 .. 21 uA; code up -> tau2 down -> t_p down.} -400 -360 0 0 0.3 0.3 {}
-T {Beta replica: npn Qr at Q1 density, base current x50, copied, low-passed, sunk at A (DR1, DR8).} -400 -320 0 0 0.3 0.3 {}
-T {Known limit: P rests at ~ 0.3 uA (pedestal) with ~ 25 fF: a ~ 4-5 ns pole at rest that speeds up} -400 -280 0 0 0.3 0.3 {}
-T {with the signal; it and the output follower's pole (~ 2.8 ns) narrow the trim (signoff/pending: trim_range).} -400 -240 0 0 0.3 0.3 {}
-C {iopin.sym} -400 0 0 1 {name=p1 lab=vdd}
-C {iopin.sym} -400 40 0 1 {name=p2 lab=vss}
-C {iopin.sym} -400 80 0 1 {name=p3 lab=iin}
-C {iopin.sym} -400 120 0 1 {name=p4 lab=sh}
-C {iopin.sym} -400 160 0 1 {name=p5 lab=vbp}
-C {iopin.sym} -400 200 0 1 {name=p6 lab=t0}
-C {iopin.sym} -400 240 0 1 {name=p7 lab=t1}
-C {iopin.sym} -400 280 0 1 {name=p8 lab=t2}
-C {iopin.sym} -400 320 0 1 {name=p9 lab=pd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MIP model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 30 0 1 {name=l_MIP_D lab=pdb}
-C {lab_pin.sym} -20 0 0 0 {name=l_MIP_G lab=pd}
-C {lab_pin.sym} 20 -30 0 1 {name=l_MIP_S lab=vdd}
-C {lab_pin.sym} 20 0 0 1 {name=l_MIP_B lab=vdd}
-T {MIP: pd inverter (static, no current)} 90 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MIN model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 720 -30 0 1 {name=l_MIN_D lab=pdb}
-C {lab_pin.sym} 680 0 0 0 {name=l_MIN_G lab=pd}
-C {lab_pin.sym} 720 30 0 1 {name=l_MIN_S lab=vss}
-C {lab_pin.sym} 720 0 0 1 {name=l_MIN_B lab=vss}
-T {MIN: pd inverter} 790 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MI0P model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 1420 30 0 1 {name=l_MI0P_D lab=tb0}
-C {lab_pin.sym} 1380 0 0 0 {name=l_MI0P_G lab=t0}
-C {lab_pin.sym} 1420 -30 0 1 {name=l_MI0P_S lab=vdd}
-C {lab_pin.sym} 1420 0 0 1 {name=l_MI0P_B lab=vdd}
-T {MI0P: t0 inverter: tb0 low closes the bit-0 switches} 1490 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MI0N model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 2120 -30 0 1 {name=l_MI0N_D lab=tb0}
-C {lab_pin.sym} 2080 0 0 0 {name=l_MI0N_G lab=t0}
-C {lab_pin.sym} 2120 30 0 1 {name=l_MI0N_S lab=vss}
-C {lab_pin.sym} 2120 0 0 1 {name=l_MI0N_B lab=vss}
-T {MI0N: t0 inverter} 2190 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MI1P model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 290 0 1 {name=l_MI1P_D lab=tb1}
-C {lab_pin.sym} -20 260 0 0 {name=l_MI1P_G lab=t1}
-C {lab_pin.sym} 20 230 0 1 {name=l_MI1P_S lab=vdd}
-C {lab_pin.sym} 20 260 0 1 {name=l_MI1P_B lab=vdd}
-T {MI1P: t1 inverter} 90 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 260 0 0 {name=MI1N model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 720 230 0 1 {name=l_MI1N_D lab=tb1}
-C {lab_pin.sym} 680 260 0 0 {name=l_MI1N_G lab=t1}
-C {lab_pin.sym} 720 290 0 1 {name=l_MI1N_S lab=vss}
-C {lab_pin.sym} 720 260 0 1 {name=l_MI1N_B lab=vss}
-T {MI1N: t1 inverter} 790 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 260 0 0 {name=MI2P model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 1420 290 0 1 {name=l_MI2P_D lab=tb2}
-C {lab_pin.sym} 1380 260 0 0 {name=l_MI2P_G lab=t2}
-C {lab_pin.sym} 1420 230 0 1 {name=l_MI2P_S lab=vdd}
-C {lab_pin.sym} 1420 260 0 1 {name=l_MI2P_B lab=vdd}
-T {MI2P: t2 inverter} 1490 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 260 0 0 {name=MI2N model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 2120 230 0 1 {name=l_MI2N_D lab=tb2}
-C {lab_pin.sym} 2080 260 0 0 {name=l_MI2N_G lab=t2}
-C {lab_pin.sym} 2120 290 0 1 {name=l_MI2N_S lab=vss}
-C {lab_pin.sym} 2120 260 0 1 {name=l_MI2N_B lab=vss}
-T {MI2N: t2 inverter} 2190 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=RB model=rppd spiceprefix=X body=vss w=0.5u l=192u b=0 m=1}
-C {lab_pin.sym} 0 490 0 1 {name=l_RB_P lab=vbp}
-C {lab_pin.sym} 0 550 0 1 {name=l_RB_M lab=vbpf}
-T {RB: bias filter R ~ 100 kOhm (DR2); 100k with a small C, not 160k x 2 pF: less charge pulled from the core at wake-up} 90 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 520 0 0 {name=CB model=cap_cmim spiceprefix=X w=14u l=14u m=1}
-C {lab_pin.sym} 700 490 0 1 {name=l_CB_c0 lab=vbpf}
-C {lab_pin.sym} 700 550 0 1 {name=l_CB_c1 lab=vdd}
-T {CB: bias filter C ~ 0.3 pF + ~1.3 pF of unit gates: corner ~ 1 MHz, tau ~ 0.16 us (was 160k x 2 pF, 3.7 us wake)} 790 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 520 0 0 {name=MPV model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 1420 550 0 1 {name=l_MPV_D lab=vbpf}
-C {lab_pin.sym} 1380 520 0 0 {name=l_MPV_G lab=pdb}
-C {lab_pin.sym} 1420 490 0 1 {name=l_MPV_S lab=vdd}
-C {lab_pin.sym} 1420 520 0 1 {name=l_MPV_B lab=vdd}
-T {MPV: pd: filtered gates to vdd, every unit off} 1490 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 520 0 0 {name=BF model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=2}
-C {lab_pin.sym} 2120 550 0 1 {name=l_BF_D lab=sbf}
-C {lab_pin.sym} 2080 520 0 0 {name=l_BF_G lab=vbpf}
-C {lab_pin.sym} 2120 490 0 1 {name=l_BF_S lab=vdd}
-C {lab_pin.sym} 2120 520 0 1 {name=l_BF_B lab=vdd}
-T {BF: fixed 2 units (~4.7 uA): code current (2 + code) units, 4.7 .. 21 uA; 2 not 1.5, for code 0 linearity} 2190 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=SBF model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 810 0 1 {name=l_SBF_D lab=iin}
-C {lab_pin.sym} -20 780 0 0 {name=l_SBF_G lab=pd}
-C {lab_pin.sym} 20 750 0 1 {name=l_SBF_S lab=sbf}
-C {lab_pin.sym} 20 780 0 1 {name=l_SBF_B lab=vdd}
-T {SBF: series switch of the fixed part, open in pd} 90 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 780 0 0 {name=B0 model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=1}
-C {lab_pin.sym} 720 810 0 1 {name=l_B0_D lab=sb0}
-C {lab_pin.sym} 680 780 0 0 {name=l_B0_G lab=vbpf}
-C {lab_pin.sym} 720 750 0 1 {name=l_B0_S lab=vdd}
-C {lab_pin.sym} 720 780 0 1 {name=l_B0_B lab=vdd}
-T {B0: bit 0: 1 unit (~2.35 uA, w4/l4 at vbp)} 790 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 780 0 0 {name=SB0 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 1420 810 0 1 {name=l_SB0_D lab=iin}
-C {lab_pin.sym} 1380 780 0 0 {name=l_SB0_G lab=tb0}
-C {lab_pin.sym} 1420 750 0 1 {name=l_SB0_S lab=sb0}
-C {lab_pin.sym} 1420 780 0 1 {name=l_SB0_B lab=vdd}
-T {SB0: bit-0 switch} 1490 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 780 0 0 {name=B1 model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=2}
-C {lab_pin.sym} 2120 810 0 1 {name=l_B1_D lab=sb1}
-C {lab_pin.sym} 2080 780 0 0 {name=l_B1_G lab=vbpf}
-C {lab_pin.sym} 2120 750 0 1 {name=l_B1_S lab=vdd}
-C {lab_pin.sym} 2120 780 0 1 {name=l_B1_B lab=vdd}
-T {B1: bit 1: 2 units} 2190 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=SB1 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=2}
-C {lab_pin.sym} 20 1070 0 1 {name=l_SB1_D lab=iin}
-C {lab_pin.sym} -20 1040 0 0 {name=l_SB1_G lab=tb1}
-C {lab_pin.sym} 20 1010 0 1 {name=l_SB1_S lab=sb1}
-C {lab_pin.sym} 20 1040 0 1 {name=l_SB1_B lab=vdd}
-T {SB1: bit-1 switch} 90 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1040 0 0 {name=B2 model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=4}
-C {lab_pin.sym} 720 1070 0 1 {name=l_B2_D lab=sb2}
-C {lab_pin.sym} 680 1040 0 0 {name=l_B2_G lab=vbpf}
-C {lab_pin.sym} 720 1010 0 1 {name=l_B2_S lab=vdd}
-C {lab_pin.sym} 720 1040 0 1 {name=l_B2_B lab=vdd}
-T {B2: bit 2: 4 units} 790 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1040 0 0 {name=SB2 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=4}
-C {lab_pin.sym} 1420 1070 0 1 {name=l_SB2_D lab=iin}
-C {lab_pin.sym} 1380 1040 0 0 {name=l_SB2_G lab=tb2}
-C {lab_pin.sym} 1420 1010 0 1 {name=l_SB2_S lab=sb2}
-C {lab_pin.sym} 1420 1040 0 1 {name=l_SB2_B lab=vdd}
-T {SB2: bit-2 switch} 1490 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1040 0 0 {name=C1 model=cap_cmim spiceprefix=X w=38u l=38u m=1}
-C {lab_pin.sym} 2100 1010 0 1 {name=l_C1_c0 lab=iin}
-C {lab_pin.sym} 2100 1070 0 1 {name=l_C1_c1 lab=vss}
-T {C1: C1 ~ 2.2 pF (+ ~0.4 pF of Md, Mm gates): tau2 = C_A*n*V_T/I ~ 33 / 17 / 13 ns at code 0 / 4 / 7} 2190 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MD model=sg13_hv_nmos spiceprefix=X w=160u l=1u ng=8 m=1}
-C {lab_pin.sym} 20 1270 0 1 {name=l_MD_D lab=dd}
-C {lab_pin.sym} -20 1300 0 0 {name=l_MD_G lab=iin}
-C {lab_pin.sym} 20 1330 0 1 {name=l_MD_S lab=vss}
-C {lab_pin.sym} 20 1300 0 1 {name=l_MD_B lab=vss}
-T {MD: diode at A, W/L 160 in weak inversion (gm/I ~ 23/V at 13 uA): gm follows the code current, tau2 carries the trim} 90 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1300 0 0 {name=MCD model=sg13_hv_nmos spiceprefix=X w=10u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 720 1270 0 1 {name=l_MCD_D lab=iin}
-C {lab_pin.sym} 680 1300 0 0 {name=l_MCD_G lab=vcn}
-C {lab_pin.sym} 720 1330 0 1 {name=l_MCD_S lab=dd}
-C {lab_pin.sym} 720 1300 0 1 {name=l_MCD_B lab=vss}
-T {MCD: Md cascode (= Mc): Md and Mm both sit at V_DS = vcn - V_GS ~ 0.3 V, no systematic mirror error} 790 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1300 0 0 {name=PED model=sg13_hv_pmos spiceprefix=X w=1u l=9u ng=1 m=1}
-C {lab_pin.sym} 1420 1330 0 1 {name=l_PED_D lab=sped}
-C {lab_pin.sym} 1380 1300 0 0 {name=l_PED_G lab=vbpf}
-C {lab_pin.sym} 1420 1270 0 1 {name=l_PED_S lab=vdd}
-C {lab_pin.sym} 1420 1300 0 1 {name=l_PED_B lab=vdd}
-T {PED: pedestal unit ~ 0.3 uA into A, not copied at P: keeps Mp conducting, ~ 80 mV at sh (tt)} 1490 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1300 0 0 {name=SPED model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 2120 1330 0 1 {name=l_SPED_D lab=iin}
-C {lab_pin.sym} 2080 1300 0 0 {name=l_SPED_G lab=pd}
-C {lab_pin.sym} 2120 1270 0 1 {name=l_SPED_S lab=sped}
-C {lab_pin.sym} 2120 1300 0 1 {name=l_SPED_B lab=vdd}
-T {SPED: its switch, open in pd} 2190 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MTA model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 1530 0 1 {name=l_MTA_D lab=iin}
-C {lab_pin.sym} -20 1560 0 0 {name=l_MTA_G lab=pd}
-C {lab_pin.sym} 20 1590 0 1 {name=l_MTA_S lab=vss}
-C {lab_pin.sym} 20 1560 0 1 {name=l_MTA_B lab=vss}
-T {MTA: pd: A to vss} 90 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1560 0 0 {name=MM model=sg13_hv_nmos spiceprefix=X w=160u l=1u ng=8 m=1}
-C {lab_pin.sym} 720 1530 0 1 {name=l_MM_D lab=mm}
-C {lab_pin.sym} 680 1560 0 0 {name=l_MM_G lab=iin}
-C {lab_pin.sym} 720 1590 0 1 {name=l_MM_S lab=vss}
-C {lab_pin.sym} 720 1560 0 1 {name=l_MM_B lab=vss}
-T {MM: = Md (1:1): P gets bias + pedestal + signal} 790 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1560 0 0 {name=MC model=sg13_hv_nmos spiceprefix=X w=10u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 1420 1530 0 1 {name=l_MC_D lab=p}
-C {lab_pin.sym} 1380 1560 0 0 {name=l_MC_G lab=vcn}
-C {lab_pin.sym} 1420 1590 0 1 {name=l_MC_S lab=mm}
-C {lab_pin.sym} 1420 1560 0 1 {name=l_MC_B lab=vss}
-T {MC: cascode: hides Mm drain (~0.1 pF) from the P node; w10 for V_GS < vcn - 0.25 V at 23 uA} 1490 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1560 0 0 {name=VCS model=sg13_hv_pmos spiceprefix=X w=1u l=6u ng=1 m=1}
-C {lab_pin.sym} 2120 1590 0 1 {name=l_VCS_D lab=svc}
-C {lab_pin.sym} 2080 1560 0 0 {name=l_VCS_G lab=vbpf}
-C {lab_pin.sym} 2120 1530 0 1 {name=l_VCS_S lab=vdd}
-C {lab_pin.sym} 2120 1560 0 1 {name=l_VCS_B lab=vdd}
-T {VCS: cascode bias current ~ 0.3 uA (PTAT unit, long)} 2190 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1820 0 0 {name=VCW model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 1850 0 1 {name=l_VCW_D lab=vcn}
-C {lab_pin.sym} -20 1820 0 0 {name=l_VCW_G lab=pd}
-C {lab_pin.sym} 20 1790 0 1 {name=l_VCW_S lab=svc}
-C {lab_pin.sym} 20 1820 0 1 {name=l_VCW_B lab=vdd}
-T {VCW: its switch, open in pd} 90 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1820 0 0 {name=VCD model=sg13_hv_nmos spiceprefix=X w=0.5u l=20u ng=1 m=1}
-C {lab_pin.sym} 720 1790 0 1 {name=l_VCD_D lab=vcn}
-C {lab_pin.sym} 680 1820 0 0 {name=l_VCD_G lab=vcn}
-C {lab_pin.sym} 720 1850 0 1 {name=l_VCD_S lab=vss}
-C {lab_pin.sym} 720 1820 0 1 {name=l_VCD_B lab=vss}
-T {VCD: cascode bias diode, long: vcn ~ 1.1 V (tt), 1.18 (ss_cold), 1.04 (ff_hot)} 790 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1820 0 0 {name=VCT model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 1420 1790 0 1 {name=l_VCT_D lab=vcn}
-C {lab_pin.sym} 1380 1820 0 0 {name=l_VCT_G lab=pd}
-C {lab_pin.sym} 1420 1850 0 1 {name=l_VCT_S lab=vss}
-C {lab_pin.sym} 1420 1820 0 1 {name=l_VCT_B lab=vss}
-T {VCT: pd: vcn low (cascodes off)} 1490 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1820 0 0 {name=MTD model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 2120 1790 0 1 {name=l_MTD_D lab=dd}
-C {lab_pin.sym} 2080 1820 0 0 {name=l_MTD_G lab=pd}
-C {lab_pin.sym} 2120 1850 0 1 {name=l_MTD_S lab=vss}
-C {lab_pin.sym} 2120 1820 0 1 {name=l_MTD_B lab=vss}
-T {MTD: pd: dd low (else floating)} 2190 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2080 0 0 {name=MTM model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 2050 0 1 {name=l_MTM_D lab=mm}
-C {lab_pin.sym} -20 2080 0 0 {name=l_MTM_G lab=pd}
-C {lab_pin.sym} 20 2110 0 1 {name=l_MTM_S lab=vss}
-C {lab_pin.sym} 20 2080 0 1 {name=l_MTM_B lab=vss}
-T {MTM: pd: mm low (else floating)} 90 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 2080 0 0 {name=KF model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=2}
-C {lab_pin.sym} 720 2110 0 1 {name=l_KF_D lab=scf}
-C {lab_pin.sym} 680 2080 0 0 {name=l_KF_G lab=vbpf}
-C {lab_pin.sym} 720 2050 0 1 {name=l_KF_S lab=vdd}
-C {lab_pin.sym} 720 2080 0 1 {name=l_KF_B lab=vdd}
-T {KF: copy of the fixed 2 units, subtracted at P} 790 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2080 0 0 {name=SCF model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 1420 2110 0 1 {name=l_SCF_D lab=p}
-C {lab_pin.sym} 1380 2080 0 0 {name=l_SCF_G lab=pd}
-C {lab_pin.sym} 1420 2050 0 1 {name=l_SCF_S lab=scf}
-C {lab_pin.sym} 1420 2080 0 1 {name=l_SCF_B lab=vdd}
-T {SCF: its switch} 1490 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2080 0 0 {name=K0 model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=1}
-C {lab_pin.sym} 2120 2110 0 1 {name=l_K0_D lab=sc0}
-C {lab_pin.sym} 2080 2080 0 0 {name=l_K0_G lab=vbpf}
-C {lab_pin.sym} 2120 2050 0 1 {name=l_K0_S lab=vdd}
-C {lab_pin.sym} 2120 2080 0 1 {name=l_K0_B lab=vdd}
-T {K0: copy of bit 0} 2190 2060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2340 0 0 {name=SC0 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 2370 0 1 {name=l_SC0_D lab=p}
-C {lab_pin.sym} -20 2340 0 0 {name=l_SC0_G lab=tb0}
-C {lab_pin.sym} 20 2310 0 1 {name=l_SC0_S lab=sc0}
-C {lab_pin.sym} 20 2340 0 1 {name=l_SC0_B lab=vdd}
-T {SC0: its switch} 90 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 2340 0 0 {name=K1 model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=2}
-C {lab_pin.sym} 720 2370 0 1 {name=l_K1_D lab=sc1}
-C {lab_pin.sym} 680 2340 0 0 {name=l_K1_G lab=vbpf}
-C {lab_pin.sym} 720 2310 0 1 {name=l_K1_S lab=vdd}
-C {lab_pin.sym} 720 2340 0 1 {name=l_K1_B lab=vdd}
-T {K1: copy of bit 1} 790 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2340 0 0 {name=SC1 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=2}
-C {lab_pin.sym} 1420 2370 0 1 {name=l_SC1_D lab=p}
-C {lab_pin.sym} 1380 2340 0 0 {name=l_SC1_G lab=tb1}
-C {lab_pin.sym} 1420 2310 0 1 {name=l_SC1_S lab=sc1}
-C {lab_pin.sym} 1420 2340 0 1 {name=l_SC1_B lab=vdd}
-T {SC1: its switch} 1490 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2340 0 0 {name=K2 model=sg13_hv_pmos spiceprefix=X w=4u l=4u ng=1 m=4}
-C {lab_pin.sym} 2120 2370 0 1 {name=l_K2_D lab=sc2}
-C {lab_pin.sym} 2080 2340 0 0 {name=l_K2_G lab=vbpf}
-C {lab_pin.sym} 2120 2310 0 1 {name=l_K2_S lab=vdd}
-C {lab_pin.sym} 2120 2340 0 1 {name=l_K2_B lab=vdd}
-T {K2: copy of bit 2} 2190 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2600 0 0 {name=SC2 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=4}
-C {lab_pin.sym} 20 2630 0 1 {name=l_SC2_D lab=p}
-C {lab_pin.sym} -20 2600 0 0 {name=l_SC2_G lab=tb2}
-C {lab_pin.sym} 20 2570 0 1 {name=l_SC2_S lab=sc2}
-C {lab_pin.sym} 20 2600 0 1 {name=l_SC2_B lab=vdd}
-T {SC2: its switch} 90 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 2600 0 0 {name=MP model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 720 2630 0 1 {name=l_MP_D lab=p}
-C {lab_pin.sym} 680 2600 0 0 {name=l_MP_G lab=p}
-C {lab_pin.sym} 720 2570 0 1 {name=l_MP_S lab=vdd}
-C {lab_pin.sym} 720 2600 0 1 {name=l_MP_B lab=vdd}
-T {MP: P diode: pedestal + signal only (0.3 .. 1.1 uA); small gate, C_P ~ 25 fF} 790 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2600 0 0 {name=MPP model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 1420 2630 0 1 {name=l_MPP_D lab=p}
-C {lab_pin.sym} 1380 2600 0 0 {name=l_MPP_G lab=pdb}
-C {lab_pin.sym} 1420 2570 0 1 {name=l_MPP_S lab=vdd}
-C {lab_pin.sym} 1420 2600 0 1 {name=l_MPP_B lab=vdd}
-T {MPP: pd: P to vdd (Mp, Msh off)} 1490 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2600 0 0 {name=MSH model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=4}
-C {lab_pin.sym} 2120 2630 0 1 {name=l_MSH_D lab=sh}
-C {lab_pin.sym} 2080 2600 0 0 {name=l_MSH_G lab=p}
-C {lab_pin.sym} 2120 2570 0 1 {name=l_MSH_S lab=vdd}
-C {lab_pin.sym} 2120 2600 0 1 {name=l_MSH_B lab=vdd}
-T {MSH: Msh = 4 x Mp into R2 (n2 = 4, was 2): gain kept with R2 halved} 2190 2580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 2860 0 0 {name=R2 model=rppd spiceprefix=X body=vss w=0.5u l=96u b=0 m=1}
-C {lab_pin.sym} 0 2830 0 1 {name=l_R2_P lab=sh}
-C {lab_pin.sym} 0 2890 0 1 {name=l_R2_M lab=vss}
-T {R2: R2 ~ 50 kOhm (was 118k): n2*R2 ~ 200 kOhm; the sh pole ~ 1.5 ns} 90 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 2860 0 0 {name=MRS model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=2}
-C {lab_pin.sym} 720 2890 0 1 {name=l_MRS_D lab=cr}
-C {lab_pin.sym} 680 2860 0 0 {name=l_MRS_G lab=vbpf}
-C {lab_pin.sym} 720 2830 0 1 {name=l_MRS_S lab=vdd}
-C {lab_pin.sym} 720 2860 0 1 {name=l_MRS_B lab=vdd}
-T {MRS: 2 units = 10 uA into Qr, from the filtered vbpf (tracks the preamp load, which is filtered too)} 790 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1400 2860 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
-C {lab_pin.sym} 1420 2830 0 1 {name=l_QR_C lab=cr}
-C {lab_pin.sym} 1380 2860 0 0 {name=l_QR_B lab=br}
-C {lab_pin.sym} 1420 2890 0 1 {name=l_QR_E lab=vss}
-C {lab_pin.sym} 1420 2860 0 1 {name=l_QR_S lab=vss}
-T {QR: replica of Q1 at 10 uA per emitter: its base current tracks I_b/10 (selft default: 10 uA x 1 V)} 1490 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 2860 0 0 {name=CM model=cap_cmim spiceprefix=X w=3u l=3u m=1}
-C {lab_pin.sym} 2100 2830 0 1 {name=l_CM_c0 lab=cr}
-C {lab_pin.sym} 2100 2890 0 1 {name=l_CM_c1 lab=br}
-T {CM: Miller cap ~ 14 fF around Qr: the loop dominant pole (~ 1 MHz)} 2190 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3120 0 0 {name=MNR model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
-C {lab_pin.sym} 20 3090 0 1 {name=l_MNR_D lab=m5}
-C {lab_pin.sym} -20 3120 0 0 {name=l_MNR_G lab=cr}
-C {lab_pin.sym} 20 3150 0 1 {name=l_MNR_S lab=vss}
-C {lab_pin.sym} 20 3120 0 1 {name=l_MNR_B lab=vss}
-T {MNR: senses Qr collector, draws M5r current} 90 3100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 3120 0 0 {name=M5R model=sg13_hv_pmos spiceprefix=X w=1u l=2u ng=1 m=50}
-C {lab_pin.sym} 720 3150 0 1 {name=l_M5R_D lab=m5}
-C {lab_pin.sym} 680 3120 0 0 {name=l_M5R_G lab=m5}
-C {lab_pin.sym} 720 3090 0 1 {name=l_M5R_S lab=vdd}
-C {lab_pin.sym} 720 3120 0 1 {name=l_M5R_B lab=vdd}
-T {M5R: carries 50 x I_br = 5 x I_b (Q1) ~ 0.7 uA} 790 3100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 3120 0 0 {name=M6R model=sg13_hv_pmos spiceprefix=X w=1u l=2u ng=1 m=1}
-C {lab_pin.sym} 1420 3150 0 1 {name=l_M6R_D lab=br}
-C {lab_pin.sym} 1380 3120 0 0 {name=l_M6R_G lab=m5}
-C {lab_pin.sym} 1420 3090 0 1 {name=l_M6R_S lab=vdd}
-C {lab_pin.sym} 1420 3120 0 1 {name=l_M6R_B lab=vdd}
-T {M6R: M5r/50 feeds Qr base} 1490 3100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 3120 0 0 {name=M7R model=sg13_hv_pmos spiceprefix=X w=1u l=2u ng=1 m=50}
-C {lab_pin.sym} 2120 3150 0 1 {name=l_M7R_D lab=x}
-C {lab_pin.sym} 2080 3120 0 0 {name=l_M7R_G lab=m5}
-C {lab_pin.sym} 2120 3090 0 1 {name=l_M7R_S lab=vdd}
-C {lab_pin.sym} 2120 3120 0 1 {name=l_M7R_B lab=vdd}
-T {M7R: = M5r: the replica output} 2190 3100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3380 0 0 {name=MDR model=sg13_hv_nmos spiceprefix=X w=1u l=2u ng=1 m=5}
-C {lab_pin.sym} 20 3350 0 1 {name=l_MDR_D lab=x}
-C {lab_pin.sym} -20 3380 0 0 {name=l_MDR_G lab=x}
-C {lab_pin.sym} 20 3410 0 1 {name=l_MDR_S lab=vss}
-C {lab_pin.sym} 20 3380 0 1 {name=l_MDR_B lab=vss}
-T {MDR: output diode} 90 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 3380 0 0 {name=RR model=rppd spiceprefix=X body=vss w=0.5u l=385u b=0 m=1}
-C {lab_pin.sym} 700 3350 0 1 {name=l_RR_P lab=x}
-C {lab_pin.sym} 700 3410 0 1 {name=l_RR_M lab=y}
-T {RR: replica filter R ~ 200 kOhm} 790 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 3380 0 0 {name=CR model=cap_cmim spiceprefix=X w=18u l=18u m=1}
-C {lab_pin.sym} 1400 3350 0 1 {name=l_CR_c0 lab=y}
-C {lab_pin.sym} 1400 3410 0 1 {name=l_CR_c1 lab=vss}
-T {CR: replica filter C ~ 0.5 pF: corner ~ 1.3 MHz, cuts the 50x base shot noise (DR8)} 1490 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 3380 0 0 {name=MS model=sg13_hv_nmos spiceprefix=X w=1u l=2u ng=1 m=5}
-C {lab_pin.sym} 2120 3350 0 1 {name=l_MS_D lab=iin}
-C {lab_pin.sym} 2080 3380 0 0 {name=l_MS_G lab=y}
-C {lab_pin.sym} 2120 3410 0 1 {name=l_MS_S lab=vss}
-C {lab_pin.sym} 2120 3380 0 1 {name=l_MS_B lab=vss}
-T {MS: = Mdr: sinks 5*I_b (~ 0.7 uA at tt) at A} 2190 3360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3640 0 0 {name=MTC model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 3610 0 1 {name=l_MTC_D lab=cr}
-C {lab_pin.sym} -20 3640 0 0 {name=l_MTC_G lab=pd}
-C {lab_pin.sym} 20 3670 0 1 {name=l_MTC_S lab=vss}
-C {lab_pin.sym} 20 3640 0 1 {name=l_MTC_B lab=vss}
-T {MTC: pd: Qr collector to vss (DR6)} 90 3620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 3640 0 0 {name=MT5 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 720 3670 0 1 {name=l_MT5_D lab=m5}
-C {lab_pin.sym} 680 3640 0 0 {name=l_MT5_G lab=pdb}
-C {lab_pin.sym} 720 3610 0 1 {name=l_MT5_S lab=vdd}
-C {lab_pin.sym} 720 3640 0 1 {name=l_MT5_B lab=vdd}
-T {MT5: pd: M5r gate to vdd (M5r, M6r, M7r off)} 790 3620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3640 0 0 {name=MTX model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 1420 3610 0 1 {name=l_MTX_D lab=x}
-C {lab_pin.sym} 1380 3640 0 0 {name=l_MTX_G lab=pd}
-C {lab_pin.sym} 1420 3670 0 1 {name=l_MTX_S lab=vss}
-C {lab_pin.sym} 1420 3640 0 1 {name=l_MTX_B lab=vss}
-T {MTX: pd: replica output to vss} 1490 3620 0 0 0.2 0.2 {}
+T {Current-mode shaper: iin (node A) is integrated on C_A (C1 and the gates of MD, MM) against the diode MD, tau2 = C_A/gm(MD).} -400 -900 0 0 0.3 0.3 {}
+T {MD and MM run in strong inversion; MM copies the diode current to P, where MBP takes off the copy of the code current.} -400 -860 0 0 0.3 0.3 {}
+T {MP then carries the pedestal (PED, into A only) and the signal; MSH = 2 MP drives R2 at sh.} -400 -820 0 0 0.3 0.3 {}
+T {Trim: the reference (3 + b0 + 2 b1) units times (1 + 2 b2) sets the code current in MBA and MBP (code 0..7: 3..18 units).} -400 -780 0 0 0.3 0.3 {}
+T {Beta replica: QR at Q1 density, base current x25, filtered, sunk at A as 10 I_b by MS.} -400 -740 0 0 0.3 0.3 {}
+C {iopin.sym} -700 -500 0 1 {name=p0 lab=vdd}
+C {iopin.sym} -700 -460 0 1 {name=p1 lab=vss}
+C {iopin.sym} -700 -420 0 1 {name=p2 lab=iin}
+C {iopin.sym} -700 -380 0 1 {name=p3 lab=sh}
+C {iopin.sym} -700 -340 0 1 {name=p4 lab=vbp}
+C {iopin.sym} -700 -300 0 1 {name=p5 lab=t0}
+C {iopin.sym} -700 -260 0 1 {name=p6 lab=t1}
+C {iopin.sym} -700 -220 0 1 {name=p7 lab=t2}
+C {iopin.sym} -700 -180 0 1 {name=p8 lab=pd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -760 0 0 {name=MIP model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -640 0 0 {name=MIN model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
+N -280 -730 -280 -670 {}
+N -320 -760 -320 -640 {}
+C {lab_pin.sym} -280 -790 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} -280 -760 0 1 {name=l10 lab=vdd}
+C {lab_pin.sym} -280 -610 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} -280 -640 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} -320 -700 0 0 {name=l13 lab=pd}
+N -320 -700 -320 -760 {}
+C {lab_pin.sym} -280 -700 0 1 {name=l14 lab=pdb}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 -760 0 0 {name=MI0P model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 -640 0 0 {name=MI0N model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
+N -80 -730 -80 -670 {}
+N -120 -760 -120 -640 {}
+C {lab_pin.sym} -80 -790 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} -80 -760 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} -80 -610 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} -80 -640 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} -120 -700 0 0 {name=l19 lab=t0}
+N -120 -700 -120 -760 {}
+C {lab_pin.sym} -80 -700 0 1 {name=l20 lab=tb0}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -760 0 0 {name=MI1P model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -640 0 0 {name=MI1N model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
+N 120 -730 120 -670 {}
+N 80 -760 80 -640 {}
+C {lab_pin.sym} 120 -790 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 120 -760 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 120 -610 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 120 -640 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 80 -700 0 0 {name=l25 lab=t1}
+N 80 -700 80 -760 {}
+C {lab_pin.sym} 120 -700 0 1 {name=l26 lab=tb1}
+T {pd and bit inverters (static)} -320 -840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -300 -380 0 0 {name=RB model=rppd spiceprefix=X body=vss w=0.5u l=192u b=0 m=1}
+T {RB 100k: vbp low-pass (DR2)} -255 -388 0 0 0.16 0.16 {}
+C {sg13g2_pr/cap_cmim.sym} -300 -260 0 0 {name=CB model=cap_cmim spiceprefix=X w=14u l=14u m=1}
+T {CB 0.3 pF to vdd} -255 -268 0 0 0.16 0.16 {}
+N -300 -350 -300 -290 {}
+C {lab_pin.sym} -300 -410 0 0 {name=l27 lab=vbp}
+C {lab_pin.sym} -300 -230 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 -310 0 0 {name=MPV model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+T {pd: vbpf high} -155 -318 0 0 0.16 0.16 {}
+C {lab_pin.sym} -220 -310 0 0 {name=l29 lab=pdb}
+C {lab_pin.sym} -180 -340 0 1 {name=l30 lab=vdd}
+C {lab_pin.sym} -180 -310 0 1 {name=l31 lab=vdd}
+N -180 -280 -180 -290 {}
+N -180 -290 -300 -290 {}
+C {lab_wire.sym} -300 -290 0 0 {name=l32 lab=vbpf}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=RF model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=3}
+T {3 units, 0.55 uA each} 45 -408 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -280 0 0 {name=SRF model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
+N 20 -370 20 -310 {}
+C {lab_wire.sym} 20 -340 0 0 {name=l33 lab=srf}
+C {lab_pin.sym} -20 -400 0 0 {name=l34 lab=vbpf}
+C {lab_pin.sym} -20 -280 0 0 {name=l35 lab=pd}
+C {lab_pin.sym} 20 -430 0 1 {name=l36 lab=vdd}
+C {lab_pin.sym} 20 -400 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 20 -280 0 1 {name=l38 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 -400 0 0 {name=R0 model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=1}
+T {1 unit} 205 -408 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 -280 0 0 {name=SR0 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
+N 180 -370 180 -310 {}
+C {lab_wire.sym} 180 -340 0 0 {name=l39 lab=sr0}
+C {lab_pin.sym} 140 -400 0 0 {name=l40 lab=vbpf}
+C {lab_pin.sym} 140 -280 0 0 {name=l41 lab=tb0}
+C {lab_pin.sym} 180 -430 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 180 -400 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 180 -280 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 -400 0 0 {name=R1 model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=2}
+T {2 units} 365 -408 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 -280 0 0 {name=SR1 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=2}
+N 340 -370 340 -310 {}
+C {lab_wire.sym} 340 -340 0 0 {name=l45 lab=sr1}
+C {lab_pin.sym} 300 -400 0 0 {name=l46 lab=vbpf}
+C {lab_pin.sym} 300 -280 0 0 {name=l47 lab=tb1}
+C {lab_pin.sym} 340 -430 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 340 -400 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 340 -280 0 1 {name=l50 lab=vdd}
+N 20 -250 20 -200 {}
+N 20 -200 340 -200 {}
+N 340 -200 340 -250 {}
+N 180 -250 180 -200 {}
+C {lab_wire.sym} 60 -200 0 0 {name=l51 lab=nr}
+T {trim reference: 3 + b0 + 2 b1 units} -20 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 1 {name=NR model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1}
+T {NR: reference diode} 227 -108 0 0 0.16 0.16 {}
+N 340 -200 380 -200 {}
+N 380 -200 380 -130 {}
+N 380 -130 380 -150 {}
+N 380 -150 440 -150 {}
+N 440 -150 440 -100 {}
+N 440 -100 420 -100 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=MTN model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
+N 320 -130 320 -150 {}
+N 320 -150 380 -150 {}
+C {lab_pin.sym} 280 -100 0 0 {name=l52 lab=pd}
+C {lab_pin.sym} 320 -70 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 320 -100 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 380 -70 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 380 -100 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 -100 0 0 {name=NM model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1}
+T {NM: x1} 565 -108 0 0 0.16 0.16 {}
+N 420 -100 500 -100 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -40 0 0 {name=NM2 model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=2}
+T {NM2: x2 on b2} 745 -48 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -160 0 0 {name=SN2 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=2}
+N 720 -130 720 -70 {}
+C {lab_wire.sym} 720 -100 0 0 {name=l57 lab=sn2}
+N 500 -100 500 -40 {}
+N 500 -40 680 -40 {}
+C {lab_pin.sym} 680 -160 0 0 {name=l58 lab=t2}
+C {lab_pin.sym} 540 -70 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 540 -100 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 720 -10 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 720 -40 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 720 -160 0 1 {name=l63 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 -280 0 1 {name=PC model=sg13_hv_pmos spiceprefix=X w=14u l=3.5u ng=1 m=1}
+T {PC: code-current diode} 346 -288 0 0 0.16 0.16 {}
+N 520 -250 540 -250 {}
+N 540 -250 540 -130 {}
+N 720 -190 720 -220 {}
+N 720 -220 540 -220 {}
+N 520 -250 520 -230 {}
+N 520 -230 580 -230 {}
+N 580 -230 580 -280 {}
+N 580 -280 560 -280 {}
+C {lab_pin.sym} 520 -310 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} 520 -280 0 1 {name=l65 lab=vdd}
+C {lab_wire.sym} 540 -240 0 0 {name=l66 lab=vc}
+C {sg13g2_pr/rppd.sym} 640 -340 0 0 {name=RC model=rppd spiceprefix=X body=vss w=0.5u l=200u b=0 m=1}
+T {RC 100k} 685 -348 0 0 0.16 0.16 {}
+N 560 -280 640 -280 {}
+N 640 -280 640 -310 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -430 0 0 {name=CC model=cap_cmim spiceprefix=X w=10u l=10u m=1}
+T {CC 0.15 pF: code-current filter} 845 -438 0 0 0.16 0.16 {}
+N 640 -370 640 -460 {}
+N 640 -460 800 -460 {}
+C {lab_pin.sym} 800 -400 0 1 {name=l67 lab=vdd}
+C {lab_wire.sym} 700 -460 0 0 {name=l68 lab=vcf}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 -540 0 0 {name=MPC model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+T {pd: vcf high} 985 -548 0 0 0.16 0.16 {}
+N 960 -510 960 -460 {}
+N 960 -460 800 -460 {}
+C {lab_pin.sym} 920 -540 0 0 {name=l69 lab=pdb}
+C {lab_pin.sym} 960 -570 0 1 {name=l70 lab=vdd}
+C {lab_pin.sym} 960 -540 0 1 {name=l71 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -400 0 0 {name=MBA model=sg13_hv_pmos spiceprefix=X w=14u l=3.5u ng=1 m=4}
+T {MBA: 4 PC, code current into A} 1245 -408 0 0 0.16 0.16 {}
+N 960 -460 1100 -460 {}
+N 1100 -460 1100 -400 {}
+N 1100 -400 1180 -400 {}
+C {lab_pin.sym} 1220 -430 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 1220 -400 0 1 {name=l73 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -400 0 0 {name=PED model=sg13_hv_pmos spiceprefix=X w=1u l=9u ng=1 m=4}
+T {PED: pedestal 1.1 uA, A only} 1445 -408 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -280 0 0 {name=SPED model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
+N 1420 -370 1420 -310 {}
+C {lab_wire.sym} 1420 -340 0 0 {name=l74 lab=sped}
+C {lab_pin.sym} 1380 -400 0 0 {name=l75 lab=vbpf}
+C {lab_pin.sym} 1380 -280 0 0 {name=l76 lab=pd}
+C {lab_pin.sym} 1420 -430 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 1420 -400 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 1420 -280 0 1 {name=l79 lab=vdd}
+N 1220 -370 1220 -200 {}
+N 1220 -200 1420 -200 {}
+N 1420 -200 1420 -250 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -80 0 0 {name=MCD model=sg13_hv_nmos spiceprefix=X w=20u l=0.45u ng=1 m=1}
+T {MCD: cascode, V_DS(MD) = V_DS(MM)} 1245 -88 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 80 0 1 {name=MD model=sg13_hv_nmos spiceprefix=X w=36u l=7.5u ng=1 m=1}
+T {MD: diode, V_ov 0.25 V at code 3} 936 72 0 0 0.16 0.16 {}
+N 1220 -370 1220 -110 {}
+N 1220 -50 1220 50 {}
+N 1220 50 1180 50 {}
+C {lab_wire.sym} 1220 30 0 0 {name=l80 lab=dd}
+N 1220 80 1260 80 {}
+N 1260 80 1260 -200 {}
+C {lab_pin.sym} 1180 110 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 1180 80 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 1220 -80 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 1180 -80 0 0 {name=l84 lab=vcn}
+C {sg13g2_pr/cap_cmim.sym} 1100 60 0 0 {name=C1 model=cap_cmim spiceprefix=X w=10u l=10u m=1}
+T {C1 0.15 pF} 960 100 0 0 0.2 0.2 {}
+N 1100 30 1100 -200 {}
+N 1100 -200 1220 -200 {}
+C {lab_pin.sym} 1100 90 0 1 {name=l85 lab=vss}
+C {lab_wire.sym} 1300 -200 0 0 {name=l86 lab=iin}
+C {lab_pin.sym} 1220 -200 0 0 {name=l87 lab=iin}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1540 -80 0 0 {name=MTA model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+T {pd: A low} 1585 -88 0 0 0.16 0.16 {}
+N 1560 -110 1560 -200 {}
+N 1560 -200 1420 -200 {}
+C {lab_pin.sym} 1520 -80 0 0 {name=l88 lab=pd}
+C {lab_pin.sym} 1560 -50 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 1560 -80 0 1 {name=l90 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -80 0 0 {name=MS model=sg13_hv_nmos spiceprefix=X w=1u l=2u ng=1 m=10}
+T {MS: 2 MDR, sinks 10 I_b} 1745 -88 0 0 0.16 0.16 {}
+N 1720 -110 1720 -200 {}
+N 1720 -200 1560 -200 {}
+C {lab_pin.sym} 1680 -80 0 0 {name=l91 lab=y}
+C {lab_pin.sym} 1720 -50 0 1 {name=l92 lab=vss}
+C {lab_pin.sym} 1720 -80 0 1 {name=l93 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 80 0 0 {name=MM model=sg13_hv_nmos spiceprefix=X w=36u l=7.5u ng=1 m=1}
+T {MM: = MD} 1345 72 0 0 0.16 0.16 {}
+N 1220 80 1260 80 {}
+N 1260 80 1280 80 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -80 0 0 {name=MC model=sg13_hv_nmos spiceprefix=X w=20u l=0.45u ng=1 m=1}
+N 1320 -50 1320 50 {}
+C {lab_wire.sym} 1320 30 0 0 {name=l94 lab=mm}
+C {lab_pin.sym} 1280 -80 0 0 {name=l95 lab=vcn}
+C {lab_pin.sym} 1320 110 0 1 {name=l96 lab=vss}
+C {lab_pin.sym} 1320 80 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 1320 -80 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 260 0 0 {name=MTD model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 1020 230 0 1 {name=l99 lab=dd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 260 0 0 {name=MTM model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
+T {pd: dd, mm low} 1445 252 0 0 0.16 0.16 {}
+N 1420 230 1420 180 {}
+N 1420 180 1340 180 {}
+N 1340 180 1340 40 {}
+N 1340 40 1320 40 {}
+C {lab_pin.sym} 980 260 0 0 {name=l100 lab=pd}
+C {lab_pin.sym} 1020 290 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 1020 260 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 1380 260 0 0 {name=l103 lab=pd}
+C {lab_pin.sym} 1420 290 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} 1420 260 0 1 {name=l105 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -400 0 0 {name=VCS model=sg13_hv_pmos spiceprefix=X w=1u l=6u ng=1 m=1}
+T {VCS: 0.3 uA} 1945 -408 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -280 0 0 {name=VCW model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -60 0 0 {name=VCD model=sg13_hv_nmos spiceprefix=X w=0.5u l=20u ng=1 m=1}
+T {VCD: vcn ~ 1.2 V} 1945 -68 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 -60 0 0 {name=VCT model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+T {pd: vcn low} 2105 -68 0 0 0.16 0.16 {}
+N 1920 -370 1920 -310 {}
+C {lab_wire.sym} 1920 -340 0 0 {name=l106 lab=svc}
+N 1920 -250 1920 -90 {}
+N 1920 -90 1920 -120 {}
+N 1920 -120 1860 -120 {}
+N 1860 -120 1860 -60 {}
+N 1860 -60 1880 -60 {}
+N 2080 -90 2080 -120 {}
+N 2080 -120 1920 -120 {}
+C {lab_wire.sym} 1920 -200 0 0 {name=l107 lab=vcn}
+C {lab_pin.sym} 1880 -400 0 0 {name=l108 lab=vbpf}
+C {lab_pin.sym} 1880 -280 0 0 {name=l109 lab=pd}
+C {lab_pin.sym} 2040 -60 0 0 {name=l110 lab=pd}
+C {lab_pin.sym} 1920 -430 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 1920 -400 0 1 {name=l112 lab=vdd}
+C {lab_pin.sym} 1920 -280 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 1920 -30 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 1920 -60 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 2080 -30 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 2080 -60 0 1 {name=l117 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -400 0 0 {name=MBP model=sg13_hv_pmos spiceprefix=X w=14u l=3.5u ng=1 m=4}
+T {MBP: = MBA, code copy taken off at P} 2345 -408 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -280 0 0 {name=MBC model=sg13_hv_pmos spiceprefix=X w=16u l=0.45u ng=1 m=1}
+T {MBC: gate at vss, hides MBP drain from P} 2345 -288 0 0 0.16 0.16 {}
+N 2320 -370 2320 -310 {}
+C {lab_wire.sym} 2320 -340 0 0 {name=l118 lab=sbp}
+C {lab_pin.sym} 2280 -400 0 0 {name=l119 lab=vcf}
+C {lab_pin.sym} 2280 -280 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 2320 -430 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 2320 -400 0 1 {name=l122 lab=vdd}
+C {lab_pin.sym} 2320 -280 0 1 {name=l123 lab=vdd}
+N 2320 -250 2320 -160 {}
+N 2320 -160 1320 -160 {}
+N 1320 -160 1320 -110 {}
+C {lab_wire.sym} 2320 -190 0 0 {name=l124 lab=p}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -280 0 1 {name=MP model=sg13_hv_pmos spiceprefix=X w=3u l=0.8u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -280 0 0 {name=MSH model=sg13_hv_pmos spiceprefix=X w=3u l=0.8u ng=1 m=2}
+T {MSH: 2 MP} 2685 -288 0 0 0.16 0.16 {}
+T {MP: P diode} 2380 -240 0 0 0.2 0.2 {}
+N 2480 -250 2480 -160 {}
+N 2480 -160 2320 -160 {}
+N 2480 -250 2480 -220 {}
+N 2480 -220 2540 -220 {}
+N 2540 -220 2540 -280 {}
+N 2540 -280 2520 -280 {}
+N 2520 -280 2620 -280 {}
+C {lab_pin.sym} 2480 -310 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 2480 -280 0 1 {name=l126 lab=vdd}
+C {lab_pin.sym} 2660 -310 0 1 {name=l127 lab=vdd}
+C {lab_pin.sym} 2660 -280 0 1 {name=l128 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -520 0 0 {name=MPP model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+T {pd: P high} 2545 -528 0 0 0.16 0.16 {}
+N 2520 -490 2520 -460 {}
+N 2520 -460 2560 -460 {}
+N 2560 -460 2560 -280 {}
+C {lab_pin.sym} 2480 -520 0 0 {name=l129 lab=pdb}
+C {lab_pin.sym} 2520 -550 0 1 {name=l130 lab=vdd}
+C {lab_pin.sym} 2520 -520 0 1 {name=l131 lab=vdd}
+C {sg13g2_pr/rppd.sym} 2660 -100 0 0 {name=R2 model=rppd spiceprefix=X body=vss w=0.5u l=100u b=0 m=1}
+T {R2 52k: 2 R2 = 104k to sh} 2705 -108 0 0 0.16 0.16 {}
+N 2660 -250 2660 -130 {}
+C {lab_pin.sym} 2660 -70 0 1 {name=l132 lab=vss}
+N 2660 -250 2660 -200 {}
+N 2660 -200 2800 -200 {}
+C {lab_pin.sym} 2800 -200 0 1 {name=l133 lab=sh}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MRS model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=4}
+T {MRS: 20 uA into QR} 45 492 0 0 0.16 0.16 {}
+C {sg13g2_pr/npn13G2.sym} 0 660 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+T {QR: Q1 density} 45 652 0 0 0.16 0.16 {}
+N 20 530 20 630 {}
+C {lab_wire.sym} 20 580 0 0 {name=l134 lab=cr}
+C {lab_pin.sym} -20 500 0 0 {name=l135 lab=vbpf}
+C {lab_pin.sym} 20 470 0 1 {name=l136 lab=vdd}
+C {lab_pin.sym} 20 500 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 20 690 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 20 660 0 1 {name=l139 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -60 640 0 0 {name=CM model=cap_cmim spiceprefix=X w=3u l=3u m=1}
+T {CM 14 fF: loop pole} -200 700 0 0 0.2 0.2 {}
+N -60 610 20 610 {}
+N -60 670 -60 660 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -160 500 0 0 {name=M6R model=sg13_hv_pmos spiceprefix=X w=1u l=2u ng=1 m=1}
+T {M6R: base feed} -330 490 0 0 0.2 0.2 {}
+N -140 530 -140 660 {}
+N -140 660 -20 660 {}
+C {lab_wire.sym} -100 660 0 0 {name=l140 lab=br}
+C {lab_pin.sym} -140 470 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} -140 500 0 1 {name=l142 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 500 0 1 {name=M5R model=sg13_hv_pmos spiceprefix=X w=1u l=2u ng=1 m=25}
+T {M5R = 25 M6R: 25 I_br} 120 390 0 0 0.2 0.2 {}
+N -180 500 -180 440 {}
+N -180 440 380 440 {}
+N 300 440 300 500 {}
+N 300 500 260 500 {}
+N 220 530 220 560 {}
+N 220 560 280 560 {}
+N 280 560 280 500 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 500 0 0 {name=M7R model=sg13_hv_pmos spiceprefix=X w=1u l=2u ng=1 m=25}
+T {M7R: = M5R, 0.8 uA} 525 492 0 0 0.16 0.16 {}
+N 260 500 460 500 {}
+C {lab_pin.sym} 220 470 0 1 {name=l143 lab=vdd}
+C {lab_pin.sym} 220 500 0 1 {name=l144 lab=vdd}
+C {lab_pin.sym} 500 470 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 500 500 0 1 {name=l146 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 340 0 0 {name=MT5 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+T {pd: m5 high} 405 332 0 0 0.16 0.16 {}
+N 380 370 380 440 {}
+C {lab_pin.sym} 340 340 0 0 {name=l147 lab=pdb}
+C {lab_pin.sym} 380 310 0 1 {name=l148 lab=vdd}
+C {lab_pin.sym} 380 340 0 1 {name=l149 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 760 0 0 {name=MNR model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
+T {MNR: senses cr} 120 820 0 0 0.2 0.2 {}
+N 220 530 220 730 {}
+C {lab_wire.sym} 220 620 0 0 {name=l150 lab=m5}
+N 180 760 120 760 {}
+N 120 760 120 610 {}
+N 120 610 20 610 {}
+C {lab_pin.sym} 220 790 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 220 760 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 760 0 0 {name=MTC model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+N 380 730 380 700 {}
+N 380 700 120 700 {}
+C {lab_pin.sym} 340 760 0 0 {name=l153 lab=pd}
+C {lab_pin.sym} 380 790 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 380 760 0 1 {name=l155 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 760 0 0 {name=MDR model=sg13_hv_nmos spiceprefix=X w=1u l=2u ng=1 m=5}
+T {MDR: output diode} 430 820 0 0 0.2 0.2 {}
+N 500 530 500 730 {}
+N 460 760 440 760 {}
+N 440 760 440 700 {}
+N 440 700 500 700 {}
+C {lab_pin.sym} 500 790 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 500 760 0 1 {name=l157 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 760 0 0 {name=MTX model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+N 660 730 660 640 {}
+N 660 640 500 640 {}
+C {lab_pin.sym} 620 760 0 0 {name=l158 lab=pd}
+C {lab_pin.sym} 660 790 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 660 760 0 1 {name=l160 lab=vss}
+C {lab_wire.sym} 580 640 0 0 {name=l161 lab=x}
+C {sg13g2_pr/rppd.sym} 800 690 0 0 {name=RR model=rppd spiceprefix=X body=vss w=0.5u l=385u b=0 m=1}
+T {RR 200k} 845 682 0 0 0.16 0.16 {}
+N 800 660 800 640 {}
+N 800 640 660 640 {}
+C {sg13g2_pr/cap_cmim.sym} 800 810 0 0 {name=CR model=cap_cmim spiceprefix=X w=21u l=21u m=1}
+T {CR 0.65 pF: replica filter} 845 802 0 0 0.16 0.16 {}
+N 800 720 800 780 {}
+C {lab_pin.sym} 800 840 0 1 {name=l162 lab=vss}
+N 800 720 960 720 {}
+C {lab_pin.sym} 960 720 0 1 {name=l163 lab=y}
+C {lab_wire.sym} 880 720 0 0 {name=l164 lab=y}
