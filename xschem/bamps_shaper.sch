@@ -6,8 +6,8 @@ S {}
 E {}
 T {Current-mode shaper: iin (node A) is integrated on C_A (C1 and the gates of MD, MM) against the diode MD, tau2 = C_A/gm(MD).} -400 -900 0 0 0.3 0.3 {}
 T {MD and MM run in strong inversion; MM copies the diode current to P, where MBP takes off the copy of the code current.} -400 -860 0 0 0.3 0.3 {}
-T {MP then carries the pedestal (PED, into A only) and the signal; MSH = 2 MP drives R2 at sh.} -400 -820 0 0 0.3 0.3 {}
-T {Trim: the reference (3 + b0 + 2 b1) units times (1 + 2 b2) sets the code current in MBA and MBP (code 0..7: 3..18 units).} -400 -780 0 0 0.3 0.3 {}
+T {MP then carries the pedestal (PED, into A only) and the signal; MSH = 2 MP drives R2 at sh through the cascode MSC.} -400 -820 0 0 0.3 0.3 {}
+T {Trim: the reference (2 + b0 + 2 b1) units times (1 + 3 b2) sets the code current in MBA and MBP (code 0..7: 2..20 units).} -400 -780 0 0 0.3 0.3 {}
 T {Beta replica: QR at Q1 density, base current x25, filtered, sunk at A as 10 I_b by MS.} -400 -740 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -500 0 1 {name=p0 lab=vdd}
 C {iopin.sym} -700 -460 0 1 {name=p1 lab=vss}
@@ -67,8 +67,8 @@ C {lab_pin.sym} -180 -310 0 1 {name=l31 lab=vdd}
 N -180 -280 -180 -290 {}
 N -180 -290 -300 -290 {}
 C {lab_wire.sym} -300 -290 0 0 {name=l32 lab=vbpf}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=RF model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=3}
-T {3 units, 0.55 uA each} 45 -408 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=RF model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=2}
+T {2 units, 0.55 uA each} 45 -408 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -280 0 0 {name=SRF model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
 N 20 -370 20 -310 {}
 C {lab_wire.sym} 20 -340 0 0 {name=l33 lab=srf}
@@ -102,7 +102,7 @@ N 20 -200 340 -200 {}
 N 340 -200 340 -250 {}
 N 180 -250 180 -200 {}
 C {lab_wire.sym} 60 -200 0 0 {name=l51 lab=nr}
-T {trim reference: 3 + b0 + 2 b1 units} -20 -480 0 0 0.2 0.2 {}
+T {trim reference: 2 + b0 + 2 b1 units} -20 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 1 {name=NR model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1}
 T {NR: reference diode} 227 -108 0 0 0.16 0.16 {}
 N 340 -200 380 -200 {}
@@ -122,9 +122,9 @@ C {lab_pin.sym} 380 -100 0 1 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -100 0 0 {name=NM model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1}
 T {NM: x1} 565 -108 0 0 0.16 0.16 {}
 N 420 -100 500 -100 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -40 0 0 {name=NM2 model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=2}
-T {NM2: x2 on b2} 745 -48 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -160 0 0 {name=SN2 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -40 0 0 {name=NM2 model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=3}
+T {NM2: x3 on b2} 745 -48 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -160 0 0 {name=SN2 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=3}
 N 720 -130 720 -70 {}
 C {lab_wire.sym} 720 -100 0 0 {name=l57 lab=sn2}
 N 500 -100 500 -40 {}
@@ -187,8 +187,8 @@ N 1220 -200 1420 -200 {}
 N 1420 -200 1420 -250 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -80 0 0 {name=MCD model=sg13_hv_nmos spiceprefix=X w=20u l=0.45u ng=1 m=1}
 T {MCD: cascode, V_DS(MD) = V_DS(MM)} 1245 -88 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 80 0 1 {name=MD model=sg13_hv_nmos spiceprefix=X w=36u l=7.5u ng=1 m=1}
-T {MD: diode, V_ov 0.25 V at code 3} 936 72 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 80 0 1 {name=MD model=sg13_hv_nmos spiceprefix=X w=24u l=5u ng=1 m=1}
+T {MD: diode, V_ov 0.25 V at code 3, 120 um2} 936 72 0 0 0.16 0.16 {}
 N 1220 -370 1220 -110 {}
 N 1220 -50 1220 50 {}
 N 1220 50 1180 50 {}
@@ -199,8 +199,8 @@ C {lab_pin.sym} 1180 110 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1180 80 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 1220 -80 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1180 -80 0 0 {name=l84 lab=vcn}
-C {sg13g2_pr/cap_cmim.sym} 1100 60 0 0 {name=C1 model=cap_cmim spiceprefix=X w=10u l=10u m=1}
-T {C1 0.15 pF} 960 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 60 0 0 {name=C1 model=cap_cmim spiceprefix=X w=17u l=17u m=1}
+T {C1 0.45 pF: sets tau2 with MD} 960 100 0 0 0.2 0.2 {}
 N 1100 30 1100 -200 {}
 N 1100 -200 1220 -200 {}
 C {lab_pin.sym} 1100 90 0 1 {name=l85 lab=vss}
@@ -220,7 +220,7 @@ N 1720 -200 1560 -200 {}
 C {lab_pin.sym} 1680 -80 0 0 {name=l91 lab=y}
 C {lab_pin.sym} 1720 -50 0 1 {name=l92 lab=vss}
 C {lab_pin.sym} 1720 -80 0 1 {name=l93 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 80 0 0 {name=MM model=sg13_hv_nmos spiceprefix=X w=36u l=7.5u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 80 0 0 {name=MM model=sg13_hv_nmos spiceprefix=X w=24u l=5u ng=1 m=1}
 T {MM: = MD} 1345 72 0 0 0.16 0.16 {}
 N 1220 80 1260 80 {}
 N 1260 80 1280 80 {}
@@ -310,13 +310,17 @@ N 2560 -460 2560 -280 {}
 C {lab_pin.sym} 2480 -520 0 0 {name=l129 lab=pdb}
 C {lab_pin.sym} 2520 -550 0 1 {name=l130 lab=vdd}
 C {lab_pin.sym} 2520 -520 0 1 {name=l131 lab=vdd}
-C {sg13g2_pr/rppd.sym} 2660 -100 0 0 {name=R2 model=rppd spiceprefix=X body=vss w=0.5u l=100u b=0 m=1}
-T {R2 52k: 2 R2 = 104k to sh} 2705 -108 0 0 0.16 0.16 {}
-N 2660 -250 2660 -130 {}
+C {sg13g2_pr/rppd.sym} 2660 -100 0 0 {name=R2 model=rppd spiceprefix=X body=vss w=0.5u l=75u b=0 m=1}
+T {R2 39k: 2 R2 = 78k to sh} 2705 -108 0 0 0.16 0.16 {}
 C {lab_pin.sym} 2660 -70 0 1 {name=l132 lab=vss}
-N 2660 -250 2660 -200 {}
-N 2660 -200 2800 -200 {}
-C {lab_pin.sym} 2800 -200 0 1 {name=l133 lab=sh}
+N 2660 -250 2660 -190 {}
+C {lab_wire.sym} 2660 -220 0 0 {name=l165 lab=shc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -160 0 0 {name=MSC model=sg13_hv_pmos spiceprefix=X w=6u l=0.45u ng=1 m=1}
+T {MSC: cascode, V_SD(MSH) near V_SG(MP)} 2685 -188 0 0 0.16 0.16 {}
+C {lab_pin.sym} 2620 -160 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} 2660 -160 0 1 {name=l167 lab=vdd}
+N 2660 -130 2800 -130 {}
+C {lab_pin.sym} 2800 -130 0 1 {name=l133 lab=sh}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MRS model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=4}
 T {MRS: 20 uA into QR} 45 492 0 0 0.16 0.16 {}
 C {sg13g2_pr/npn13G2.sym} 0 660 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
