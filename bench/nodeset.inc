@@ -8,8 +8,8 @@
 .nodeset v(xch.xslice.vo)=0.047
 .nodeset v(xch.xslice.xpre.c1)=0.413 v(xch.xslice.xpre.gn)=0.796
 .nodeset v(xch.xslice.vbpf)=0.435 v(xch.xslice.vk)=0.493 v(xch.xslice.xpre.y)=0.769
-.nodeset v(xch.xslice.iout)=0.900 v(xch.xslice.sh)=0.115 v(xch.xslice.xob.vbpf)=0.435
-.nodeset v(xch.xslice.xsh.p)=0.755 v(xch.xslice.xsh.sbp)=1.000 v(xch.xslice.xsh.vc)=0.534 v(xch.xslice.xsh.vcf)=0.534
-.nodeset v(xch.xslice.xsh.nr)=0.716 v(xch.xslice.xsh.vbpf)=0.435 v(xch.xslice.xsh.vcn)=1.222 v(xch.xslice.xsh.sped)=1.041
-.nodeset v(xch.xslice.xsh.dd)=0.434 v(xch.xslice.xsh.mm)=0.431 v(xch.xslice.xsh.br)=0.745 v(xch.xslice.xsh.cr)=0.676
+.nodeset v(xch.xslice.iout)=0.886 v(xch.xslice.sh)=0.085 v(xch.xslice.xob.vbpf)=0.435
+.nodeset v(xch.xslice.xsh.p)=0.755 v(xch.xslice.xsh.sbp)=0.991 v(xch.xslice.xsh.vc)=0.552 v(xch.xslice.xsh.vcf)=0.552
+.nodeset v(xch.xslice.xsh.nr)=0.683 v(xch.xslice.xsh.vbpf)=0.435 v(xch.xslice.xsh.vcn)=1.222 v(xch.xslice.xsh.sped)=1.037
+.nodeset v(xch.xslice.xsh.dd)=0.439 v(xch.xslice.xsh.mm)=0.436 v(xch.xslice.xsh.shc)=0.907 v(xch.xslice.xsh.br)=0.745 v(xch.xslice.xsh.cr)=0.676
 .nodeset v(xch.xslice.xsh.m5)=0.855 v(xch.xslice.xsh.x)=0.620 v(xch.xslice.xsh.y)=0.620
