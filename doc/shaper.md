@@ -46,19 +46,42 @@ to code 7. Only the gate `vcf` is shared by A and P, so an error in the chain mo
 
 ## Measured figures
 
+The second round (commits 0c9e52a to fb7c2e5) made four changes. MD and MM are 24/5 um (120 um2
+each) with C1 at 0.45 pF, so that tau2 is shorter at the same gm. The trim law is (2 + b0 + 2 b1)
+times (1 + 3 b2) units, from 2 to 20. A cascode MSC (gate on vss) holds the drain of MSH near the
+V_SG of MP, which removes the channel-length error of MSH from the gain. The shaper lines of
+`bench/nodeset.inc` follow the new operating point.
+
+Runs `r2*` are on commit 96b284d (R2 at 39k). Runs `r3*` are on commit fb7c2e5 (R2 at 52k), each
+`signoff sim signoff/bamps.toml BENCH --corner C --samples 0 --out build/signoff/RUN`.
+
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| 4 fC at `out` (func) | 194.8 mV | 170.0 mV | 179.9 mV | s2 |
-| `sh` baseline, absolute peak | 113 / 318 mV | 94 / 273 mV | 139 / 328 mV | s2 |
-| t_p, code 0 to code 7 | 23.7 to 20.5 ns | op failed at code 0; 25.4 to 22.7 ns | 23.9 to 19.7 ns | s2 |
-| trimmed code, t_p | 7, 20.5 ns | 7 | 4, 20.9 ns | s2 |
-| linearity (lin) | 3.47 % | 3.78 % | 1.93 % | s2 |
-| ENC (enc), code 7 | 608 e (Q1 61 %) | not run | not run | s3 |
-| power (power) | no value: the uic transient stops at 20 ps in the core's QP | | | s3 |
+| 4 fC at `out` (func), R2 39k | 130.4 mV, code 2 | 134.6 mV, code 4 | 104.3 mV, code 0 | r2f, r2fs, r2ff |
+| 4 fC at `out` (func), R2 52k | not run | not run | 159.6 mV, code 1 | r3ff |
+| `sh` baseline, peak at 39k | 86 / 223 mV | 71 / 214 mV | 103 / 212 mV | r2f, r2fs, r2ff |
+| t_p, code 0 to code 7 at 39k | 21.3 to 17.7 ns | 23.5 to 19.5 ns | 21.6 to 17.0 ns | r2t, r2ts, r2tf |
+| trimmed code, t_p at 39k | 2, 19.9 ns | 4, 20.6 ns | 0, 21.6 ns | r2t, r2ts, r2tf |
+| linearity (lin) at 39k | 1.92 % | 2.12 % | 2.68 % | r2, r2ls, r2lf |
+| linearity (lin) at 52k | see below | not run | 2.86 %, code 1 | r3lf |
+| ENC (enc) at 39k | 568 e, code 2 (Q1 63 %) | not run | not run | r2e |
+| return (ret) at 39k | 0.019 % | not run | not run | r2r |
+| baseline shift (leak) at 39k | 5.3 % | not run | not run | r2k |
 
-The following were taken with C1 at 0.73 pF instead of 0.15 pF (the run `s_tt`, at tt): ENC
-611 e, return 0.009 %, baseline shift 5.4 %, wake-up 2.47 us (the core settles in 1.76 us and
-`sh` in 2.48 us after the release).
+## What is still open
+
+The trim covers 3.6 ns at tt (21.3 to 17.7 ns), against 7.5 ns. The top codes give little
+(code 6 and code 7 differ by 0.05 ns at tt), because MM runs close to the edge of saturation at
+20 units. The poles at P and `sh` are not yet under 2 ns. In scratch decks at tt, code 7, the
+pole at P was 4.6 to 5.6 ns. The cascode MBC (gate on vss) is close to the linear region at P
+near 0.9 V, so the drain of MBP loads P, and taking MBC out made P slower (6.6 ns). Linearity,
+mismatch at P, the noise shares, power at the trimmed code, and the `sh` window at 1.4 V were not
+measured in this round, and no mismatch run (`--samples 10`) was made.
+
+The preamplifier delivers less charge per fC at 4 fC than at 0.5 fC: in a scratch deck at tt,
+code 7, the charge at `iout` was 9.12 fC per fC at 0.5 fC and 8.85 fC per fC at 4 fC, which is
+1.93 % by the linearity metric before any shaping. A faster and more linear shaper exposes this:
+every change in this round that sped up P made the channel's linearity worse.
 
 ## Poles
 
