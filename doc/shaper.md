@@ -63,7 +63,8 @@ Runs `r2*` are on commit 96b284d (R2 at 39k). Runs `r3*` are on commit fb7c2e5 (
 | t_p, code 0 to code 7 at 39k | 21.3 to 17.7 ns | 23.5 to 19.5 ns | 21.6 to 17.0 ns | r2t, r2ts, r2tf |
 | trimmed code, t_p at 39k | 2, 19.9 ns | 4, 20.6 ns | 0, 21.6 ns | r2t, r2ts, r2tf |
 | linearity (lin) at 39k | 1.92 % | 2.12 % | 2.68 % | r2, r2ls, r2lf |
-| linearity (lin) at 52k | see below | not run | 2.86 %, code 1 | r3lf |
+| linearity (lin) at 52k | 2.98 %, code 4 | not run | 2.86 %, code 1 | r3lt, r3lf |
+| t_p, code 0 to code 7 at 52k | 22.3 to 18.8 ns, trimmed code 4 at 19.7 ns | not run | not run | r3tt |
 | ENC (enc) at 39k | 568 e, code 2 (Q1 63 %) | not run | not run | r2e |
 | return (ret) at 39k | 0.019 % | not run | not run | r2r |
 | baseline shift (leak) at 39k | 5.3 % | not run | not run | r2k |
@@ -126,3 +127,9 @@ through tau2, is the larger part.
 At ss_cold, `sh` rests at 94 mV and reaches 273 mV with 4 fC (run s2), and 4 sigma at code 7
 adds 68 mV: about 0.34 V against a follower that leaves about 0.3 V. The window is not met
 with margin and has not been checked at 1.4 V and 85 C.
+## Choosing R2
+
+At 52k the pulse at ff_hot has margin (160 mV, code 1), but linearity at tt is 2.98 % at
+code 4, with no margin under the 3 % row. At 39k linearity is 1.92 to 2.68 % at the three corners,
+but ff_hot trims to code 0 and gives 104 mV. Neither value meets both margins. The branch holds
+52k, and 39k is commit 96b284d.
