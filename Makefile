@@ -18,6 +18,7 @@ PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/gds/bamps_preamp.gds
+SIMNET := build/extracted/bamps_preamp.selft0.spice
 BENCH ?= func
 CORNER ?= tt
 
@@ -39,7 +40,7 @@ build/spice/subckt/%.spice: build/spice/%.spice
 	@mkdir -p build/spice/subckt
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(SIMNET)
 
 build/gds/bamps_npn.gds: layout/bamps_klayout.py
 	@mkdir -p build/gds
@@ -53,6 +54,14 @@ $(LAYOUT): layout/bamps_preamp.tcl layout/bamps_klayout.py build/gds/bamps_npn.g
 	  grep '^bamps_preamp:' magic.log || true
 	@test -s $@ || { echo "Magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
 	$(KLAYOUT) -r layout/bamps_klayout.py -rd mode=extblock -rd gds=$@
+
+# Magic's extraction with the npn13G2's self-heating off, as in the schematics (selft=0; the
+# extraction cannot carry an instance parameter, and with self-heating on the operating point
+# ends in NaN at ss_cold)
+$(SIMNET): $(LAYOUT) build/spice/bamps_preamp.spice
+	signoff extract layout/extract.toml bamps_preamp > build/extracted.log 2>&1 || { tail -20 build/extracted.log; exit 1; }
+	sed -E '/^X[^ ]* .* npn13g2 /I s/$$/ selft=0/' build/extracted/bamps_preamp.spice > $@
+	@test $$(grep -ci 'npn13g2 .*selft=0' $@) -eq 3 || { echo "$@: expected three npn13G2 with selft=0"; exit 1; }
 
 # The layout plot in doc/ (a generated file, committed)
 layout-png: $(LAYOUT)

@@ -1,8 +1,8 @@
 # BAMPS preamplifier layout
 
 # Gamma mirror unit (M5, M6, M7 and the dummies)
-set unit_w 1.5
-set unit_l 0.75
+set unit_w 1.0
+set unit_l 0.5
 
 set npn_gds [expr {[info exists env(NPN_GDS)] ? $env(NPN_GDS) : "build/gds/bamps_npn.gds"}]
 set out_gds [expr {[info exists env(OUT_GDS)] ? $env(OUT_GDS) : "build/gds/bamps_preamp.gds"}]

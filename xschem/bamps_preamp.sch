@@ -56,43 +56,43 @@ C {lab_pin.sym} 680 260 0 0 {name=l_MS5_G lab=pd}
 C {lab_pin.sym} 720 230 0 1 {name=l_MS5_S lab=vdd}
 C {lab_pin.sym} 720 260 0 1 {name=l_MS5_B lab=vdd}
 T {MS5: pd switch in M5's source, scaled with M5 so the ratio holds} 790 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 260 0 0 {name=M5 model=sg13_hv_pmos spiceprefix=X w=1.5u l=0.75u ng=1 m=10}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 260 0 0 {name=M5 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=10}
 C {lab_pin.sym} 1420 290 0 1 {name=l_M5_D lab=y}
 C {lab_pin.sym} 1380 260 0 0 {name=l_M5_G lab=y}
 C {lab_pin.sym} 1420 230 0 1 {name=l_M5_S lab=s5}
 C {lab_pin.sym} 1420 260 0 1 {name=l_M5_B lab=vdd}
-T {M5: conveyor diode: 10 units of 1.5/0.75; larger units match better but slow the pole at y, and the conveyor loop rings (doc/failures.md)} 1490 240 0 0 0.2 0.2 {}
+T {M5: conveyor diode: 10 units of 1/0.5; larger units match better but delay M6, and the conveyor loop rings and compresses (doc/failures.md)} 1490 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 260 0 0 {name=MS6 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 2120 290 0 1 {name=l_MS6_D lab=s6}
 C {lab_pin.sym} 2080 260 0 0 {name=l_MS6_G lab=pd}
 C {lab_pin.sym} 2120 230 0 1 {name=l_MS6_S lab=vdd}
 C {lab_pin.sym} 2120 260 0 1 {name=l_MS6_B lab=vdd}
 T {MS6: pd switch in M6's source} 2190 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M6A model=sg13_hv_pmos spiceprefix=X w=1.5u l=0.75u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M6A model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 20 550 0 1 {name=l_M6A_D lab=m6a}
 C {lab_pin.sym} -20 520 0 0 {name=l_M6A_G lab=y}
 C {lab_pin.sym} 20 490 0 1 {name=l_M6A_S lab=s6}
 C {lab_pin.sym} 20 520 0 1 {name=l_M6A_B lab=vdd}
 T {M6A: M6 = 5 units in series = M5/50 (gamma = 50): same unit and inversion level as M5} 90 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 520 0 0 {name=M6B model=sg13_hv_pmos spiceprefix=X w=1.5u l=0.75u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 520 0 0 {name=M6B model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 720 550 0 1 {name=l_M6B_D lab=m6b}
 C {lab_pin.sym} 680 520 0 0 {name=l_M6B_G lab=y}
 C {lab_pin.sym} 720 490 0 1 {name=l_M6B_S lab=m6a}
 C {lab_pin.sym} 720 520 0 1 {name=l_M6B_B lab=vdd}
 T {M6B: M6, second of five} 790 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 520 0 0 {name=M6C model=sg13_hv_pmos spiceprefix=X w=1.5u l=0.75u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 520 0 0 {name=M6C model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 1420 550 0 1 {name=l_M6C_D lab=m6c}
 C {lab_pin.sym} 1380 520 0 0 {name=l_M6C_G lab=y}
 C {lab_pin.sym} 1420 490 0 1 {name=l_M6C_S lab=m6b}
 C {lab_pin.sym} 1420 520 0 1 {name=l_M6C_B lab=vdd}
 T {M6C: M6, third of five} 1490 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 520 0 0 {name=M6D model=sg13_hv_pmos spiceprefix=X w=1.5u l=0.75u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 520 0 0 {name=M6D model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 2120 550 0 1 {name=l_M6D_D lab=m6d}
 C {lab_pin.sym} 2080 520 0 0 {name=l_M6D_G lab=y}
 C {lab_pin.sym} 2120 490 0 1 {name=l_M6D_S lab=m6c}
 C {lab_pin.sym} 2120 520 0 1 {name=l_M6D_B lab=vdd}
 T {M6D: M6, fourth of five} 2190 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=M6E model=sg13_hv_pmos spiceprefix=X w=1.5u l=0.75u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=M6E model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
 C {lab_pin.sym} 20 810 0 1 {name=l_M6E_D lab=in}
 C {lab_pin.sym} -20 780 0 0 {name=l_M6E_G lab=y}
 C {lab_pin.sym} 20 750 0 1 {name=l_M6E_S lab=m6d}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 680 780 0 0 {name=l_MS7_G lab=pd}
 C {lab_pin.sym} 720 750 0 1 {name=l_MS7_S lab=vdd}
 C {lab_pin.sym} 720 780 0 1 {name=l_MS7_B lab=vdd}
 T {MS7: pd switch in M7 source, scaled with M7} 790 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 780 0 0 {name=M7 model=sg13_hv_pmos spiceprefix=X w=1.5u l=0.75u ng=1 m=2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 780 0 0 {name=M7 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=2}
 C {lab_pin.sym} 1420 810 0 1 {name=l_M7_D lab=iout}
 C {lab_pin.sym} 1380 780 0 0 {name=l_M7_G lab=y}
 C {lab_pin.sym} 1420 750 0 1 {name=l_M7_S lab=s7}
