@@ -12,6 +12,7 @@
 * reset (so the operating point starts again from the deck's .nodeset hints; the run keeps
 * its mismatch sample) and sets 27 C with option temp after the reset. At the end the code
 * and the corner's supply are set the same way, and the reset gives back the corner's .temp.
+* The operating-point hints of nodeset.inc follow with hint_t.
 *
 * The deck provides, before it includes this file (first in its .control block,
 * before any analysis of its own, since the search deletes its own plots):
@@ -59,6 +60,7 @@ while trim_go gt 0
   alterparam tb1 = $&trim_b1
   alterparam tb2 = $&trim_b2
   alterparam vdd = 1.5
+  alterparam hint_t = 27
   reset
   option temp = 27
   tran 50p $&trim_stop
@@ -131,6 +133,7 @@ alterparam tb0 = $&trim_b0
 alterparam tb1 = $&trim_b1
 alterparam tb2 = $&trim_b2
 alterparam vdd = $&trim_vc
+alterparam hint_t = $trim_tc
 reset
 echo "trim search: code $&trim_code after $&trim_runs runs at 27 C, 1.5 V (ok $&trim_ok); back at $trim_tc C, $&trim_vc V"
 print trim_t

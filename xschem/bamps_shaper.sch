@@ -310,8 +310,8 @@ N 2560 -460 2560 -280 {}
 C {lab_pin.sym} 2480 -520 0 0 {name=l129 lab=pdb}
 C {lab_pin.sym} 2520 -550 0 1 {name=l130 lab=vdd}
 C {lab_pin.sym} 2520 -520 0 1 {name=l131 lab=vdd}
-C {sg13g2_pr/rppd.sym} 2660 -100 0 0 {name=R2 model=rppd spiceprefix=X body=vss w=0.5u l=75u b=0 m=1}
-T {R2 39k: 2 R2 = 78k to sh} 2705 -108 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 2660 -100 0 0 {name=R2 model=rppd spiceprefix=X body=vss w=0.5u l=100u b=0 m=1}
+T {R2 52k: 2 R2 = 104k to sh} 2705 -108 0 0 0.16 0.16 {}
 C {lab_pin.sym} 2660 -70 0 1 {name=l132 lab=vss}
 N 2660 -250 2660 -190 {}
 C {lab_wire.sym} 2660 -220 0 0 {name=l165 lab=shc}
