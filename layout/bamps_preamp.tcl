@@ -62,7 +62,7 @@ proc port_label {name layer x y {index 0}} {
 # Place a generated MOS with its guard ring; (x, y) is the ring's lower-left corner.
 # Ring centre line: width nf*(l + 0.38) + 1.02, height w + 1.18.
 # Source/drain strip k (Metal2) is centred at x + 0.51 + k*(l + 0.38).
-proc mos {type name x y w l nf} {
+proc mos {type name x y w l nf {strip_pad 0.51}} {
     set extra [expr {$type eq "pmos" ? "botc 1" : ""}]
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf guard 1 viasrc 70 viadrn 70 {*}$extra
@@ -80,8 +80,8 @@ proc mos {type name x y w l nf} {
     if {$w < 1.5 && $nf == 1} {
         set half [expr {$w < 1.0 ? 0.17 : 0.345}]
         set yc [expr {$y + ($w + 1.18)/2.0}]
-        rect metal2 [expr {$x + 0.1}] [expr {$yc - $half}] [expr {$x + 0.61}] [expr {$yc + $half}]
-        rect metal2 [expr {$x + 0.41 + $pitch}] [expr {$yc - $half}] [expr {$x + $pitch + 0.92}] [expr {$yc + $half}]
+        rect metal2 [expr {$x + 0.61 - $strip_pad}] [expr {$yc - $half}] [expr {$x + 0.61}] [expr {$yc + $half}]
+        rect metal2 [expr {$x + 0.41 + $pitch}] [expr {$yc - $half}] [expr {$x + $pitch + 0.41 + $strip_pad}] [expr {$yc + $half}]
     }
     dict create x $x y $y w $w l $l nf $nf pitch $pitch \
         width [expr {$nf*$pitch + 1.02}] height [expr {$w + 1.18}]
@@ -371,9 +371,11 @@ via [strip_x $mip 0] $sw_vdd_y 2 3
 # Fill the NWell notch between MPS and the switch row
 rect nwell [expr {$col_x - 0.77}] 19.5 [expr {[right_x $mip] + 0.77}] 20.5
 
-# Switch drains s5, s6, s7 on Metal3 bars, each with a riser to its mirror track
-set s5_riser 33.715
-set s6_riser 42.315
+# Switch drains s5, s6, s7 on Metal3 bars, each with a riser to its mirror track.
+# They pass the mirror's source risers 0.51 um apart or more: s5 rises under the source strip
+# of the first M5 unit, s6 from MS6's drain, s7 between the sources of two M5 units.
+set s5_riser [expr {$col_x + 2*$unit_l + 2.29}]
+set s6_riser [strip_x $ms6 1]
 set s7_riser 46.615
 hwire metal3 $sw_out_y [strip_x $ms5 1] [strip_x $ms5 9]
 foreach k [odds 10] { via [strip_x $ms5 $k] $sw_out_y 2 3 }
@@ -407,8 +409,10 @@ set unit_pitch [expr {$unit_l + 1.4}]
 set pattern {D 5 6A 5 7 5 6B 5 5 6C 5 5 6D 5 7 5 6E 5 D}
 set units {}
 set k 0
+# Widen the unit strips by 0.41 um, not 0.51: the rings are shared, and wider pads of
+# neighbouring units would stand 0.2 um apart.
 foreach role $pattern {
-    lappend units [mos pmos MU$k [expr {$col_x + $k*$unit_pitch}] $mirror_y $unit_w $unit_l 1]
+    lappend units [mos pmos MU$k [expr {$col_x + $k*$unit_pitch}] $mirror_y $unit_w $unit_l 1 0.41]
     incr k
 }
 set mirror_mid [mid_y [lindex $units 0]]
@@ -433,7 +437,9 @@ foreach unit $units role $pattern {
         strip_to_ring $unit 0
         strip_to_ring $unit 1
         set x [dict get $unit x]
-        rect metal2 [expr {$x + 0.41}] [expr {$mirror_y + 1.6}] [expr {$x + 1.2}] [expr {[gate_y $unit] + 0.145}]
+        set y [gate_y $unit]
+        rect metal2 [expr {$x + 0.41}] $mirror_mid [expr {$x + 0.61}] $y
+        rect metal2 [expr {$x + 0.41}] [expr {$y - 0.15}] [expr {$x + 0.59 + $unit_l}] [expr {$y + 0.15}]
         continue
     }
     foreach side {0 1} nets [list $left_net $right_net] {
@@ -447,13 +453,14 @@ foreach unit $units role $pattern {
     }
 }
 
-# Join the gates (y) and lift them to the y track
+# Join the gates (y) and lift them to the y track. The risers stand over source strips, whose
+# own risers go down: between the strips they would pass 0.14 um from a drain riser.
 set first [lindex $units 1]
 set last [lindex $units end-1]
 rect metal2 [expr {[dict get $first x] + 0.81}] [expr {[gate_y $first] - 0.145}] \
-    [expr {[dict get $last x] + 0.81 + $unit_l - 0.22}] [expr {[gate_y $first] + 0.145}]
+    [expr {[strip_x $last 1] + 0.15}] [expr {[gate_y $first] + 0.145}]
 foreach k {1 8 17} {
-    set x [expr {$col_x + $k*$unit_pitch + $unit_pitch/2}]
+    set x [strip_x [lindex $units $k] 1]
     vwire metal3 $x [gate_y $first] $ytrack_y
     via $x [gate_y $first] 2 3
     via $x $ytrack_y 3 4
@@ -472,9 +479,11 @@ foreach {net x} [list s5 $s5_riser s6 $s6_riser s7 $s7_riser] {
     via $x [dict get $track_y $net] 3 4
 }
 
-# Join the mirror ring to the vdd trunk
+# Join the mirror ring to the vdd trunk. Its via's pad is joined to the first dummy's strip
+# (both vdd), which would otherwise stand 0.05 um from it.
 hwire metal3 $mirror_mid $vdd_x $col_x
 ring_via $col_x $mirror_mid
+rect metal2 [expr {$col_x - 0.15}] [expr {$mirror_mid - 0.25}] [strip_x [lindex $units 0] 0] [expr {$mirror_mid + 0.25}]
 via $vdd_x $mirror_mid 3 4
 
 # Carry y and in over the vdd and vss trunks on Metal5 to the bipolar side
