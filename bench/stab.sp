@@ -28,17 +28,25 @@ xsens in 0 bamps_sensor il=10n
 Iq in 0 DC 0 PWL(0 0 2u 0 2.0005u 0.25u 2.0015u 0.25u 2.002u 0)
 Vinj fb vo DC 0 AC {av}
 Iinj 0 fb DC 0 AC {ai}
-* operating-point hints, as bench/nodeset.inc gives them for the channel (doc/failures.md)
-.nodeset v(in)=0.727 v(vbp)=0.435 v(vcas)=1.140 v(xbias.bb)=0.708
-.nodeset v(xbias.cb)=0.425 v(xbias.eb)=0.055 v(xbias.ep)=0.057 v(xbias.nb)=0.700
-.nodeset v(iout)=0.601 v(sh)=0.075 v(vo)=0.047 v(fb)=0.047
-.nodeset v(xpre.c1)=0.413 v(xpre.gn)=0.796
-.nodeset v(vbpf)=0.435 v(vk)=0.493 v(xpre.y)=0.769
-.nodeset v(xsh.br)=0.727 v(xsh.cr)=0.679 v(xsh.dd)=0.418
-.nodeset v(xsh.m5)=0.887 v(xsh.mm)=0.426 v(xsh.p)=0.881
-.nodeset v(xsh.sped)=0.918 v(xsh.vbpf)=0.435 v(xsh.vcn)=1.222
-.nodeset v(xsh.x)=0.623 v(xsh.y)=0.623
+* operating-point hints, as bench/nodeset.inc gives them for the channel, for hint_t C
+.param hint_t=27
+.nodeset v(in)={0.726-1.11e-3*(hint_t-27)} v(vbp)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)} v(vcas)={1.138-0.93e-3*(hint_t-27)}
+.nodeset v(vcasf)={1.132-1.00e-3*(hint_t-27)} v(xbias.bb)={0.708-1.18e-3*(hint_t-27)} v(xbias.cb)={0.410-0.50e-3*(hint_t-27)+0.98*(vdd-1.5)}
+.nodeset v(xbias.eb)={0.055+0.19e-3*(hint_t-27)} v(xbias.ep)={0.057+0.15e-3*(hint_t-27)} v(xbias.nb)={0.700-1.21e-3*(hint_t-27)}
+.nodeset v(xbias.s)={1.327-0.54e-3*(hint_t-27)+0.92*(vdd-1.5)} v(xbias.g)=0.000 v(xbias.cr)={0.703+0.15e-3*(hint_t-27)+0.86*(vdd-1.5)}
+.nodeset v(xbias.er)={0.061+0.21e-3*(hint_t-27)} v(vo)={0.046+0.20e-3*(hint_t-27)} v(fb)={0.046+0.20e-3*(hint_t-27)}
+.nodeset v(xpre.c1)={0.405+0.11e-3*(hint_t-27)} v(xpre.gn)={0.796-0.81e-3*(hint_t-27)} v(vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)}
+.nodeset v(vk)={0.488+1.65e-3*(hint_t-27)} v(xpre.y)={0.770+0.10e-3*(hint_t-27)+1.00*(vdd-1.5)} v(iout)={0.885+0.07e-3*(hint_t-27)}
+.nodeset v(sh)={0.086+0.19e-3*(hint_t-27)} v(xsh.p)={0.754+0.81e-3*(hint_t-27)+0.99*(vdd-1.5)} v(xsh.sbp)={0.990-0.16e-3*(hint_t-27)+0.31*(vdd-1.5)}
+.nodeset v(xsh.vc)={0.554+0.12e-3*(hint_t-27)+0.98*(vdd-1.5)} v(xsh.vcf)={0.554+0.12e-3*(hint_t-27)+0.98*(vdd-1.5)} v(xsh.nr)={0.682-0.53e-3*(hint_t-27)}
+.nodeset v(xsh.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xsh.vcn)={1.220+0.59e-3*(hint_t-27)+0.17*(vdd-1.5)} v(xsh.sped)={1.036+0.22*(vdd-1.5)}
+.nodeset v(xsh.dd)={0.438+0.73e-3*(hint_t-27)+0.13*(vdd-1.5)} v(xsh.mm)={0.435+0.74e-3*(hint_t-27)+0.16*(vdd-1.5)} v(xsh.shc)={0.907-0.53e-3*(hint_t-27)+0.27*(vdd-1.5)}
+.nodeset v(xsh.br)={0.745-1.05e-3*(hint_t-27)} v(xsh.cr)={0.676+0.10e-3*(hint_t-27)} v(xsh.m5)={0.855+0.76e-3*(hint_t-27)+1.00*(vdd-1.5)}
+.nodeset v(xsh.x)={0.620-0.32e-3*(hint_t-27)} v(xsh.y)={0.620-0.32e-3*(hint_t-27)}
 .control
+* aim the hints at this corner
+alterparam hint_t = $temp
+reset
 ac dec 40 1k 10g
 let tv = -v(vo)/v(fb)
 alterparam av=0

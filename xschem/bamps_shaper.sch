@@ -172,8 +172,8 @@ N 1100 -460 1100 -400 {}
 N 1100 -400 1180 -400 {}
 C {lab_pin.sym} 1220 -430 0 1 {name=l72 lab=vdd}
 C {lab_pin.sym} 1220 -400 0 1 {name=l73 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -400 0 0 {name=PED model=sg13_hv_pmos spiceprefix=X w=1u l=9u ng=1 m=4}
-T {PED: pedestal 1.1 uA, A only} 1445 -408 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -400 0 0 {name=PED model=sg13_hv_pmos spiceprefix=X w=1u l=9u ng=1 m=8}
+T {PED: pedestal 2.2 uA, A only; keeps P fast} 1445 -408 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -280 0 0 {name=SPED model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
 N 1420 -370 1420 -310 {}
 C {lab_wire.sym} 1420 -340 0 0 {name=l74 lab=sped}
@@ -274,8 +274,8 @@ C {lab_pin.sym} 2080 -30 0 1 {name=l116 lab=vss}
 C {lab_pin.sym} 2080 -60 0 1 {name=l117 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -400 0 0 {name=MBP model=sg13_hv_pmos spiceprefix=X w=14u l=3.5u ng=1 m=4}
 T {MBP: = MBA, code copy taken off at P} 2345 -408 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -280 0 0 {name=MBC model=sg13_hv_pmos spiceprefix=X w=16u l=0.45u ng=1 m=1}
-T {MBC: gate at vss, hides MBP drain from P} 2345 -288 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -280 0 0 {name=MBC model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=1 m=1}
+T {MBC: gate at vss, hides MBP drain from P; narrow, its drain loads P} 2345 -288 0 0 0.16 0.16 {}
 N 2320 -370 2320 -310 {}
 C {lab_wire.sym} 2320 -340 0 0 {name=l118 lab=sbp}
 C {lab_pin.sym} 2280 -400 0 0 {name=l119 lab=vcf}
@@ -310,8 +310,8 @@ N 2560 -460 2560 -280 {}
 C {lab_pin.sym} 2480 -520 0 0 {name=l129 lab=pdb}
 C {lab_pin.sym} 2520 -550 0 1 {name=l130 lab=vdd}
 C {lab_pin.sym} 2520 -520 0 1 {name=l131 lab=vdd}
-C {sg13g2_pr/rppd.sym} 2660 -100 0 0 {name=R2 model=rppd spiceprefix=X body=vss w=0.5u l=100u b=0 m=1}
-T {R2 52k: 2 R2 = 104k to sh} 2705 -108 0 0 0.16 0.16 {}
+C {sg13g2_pr/rppd.sym} 2660 -100 0 0 {name=R2 model=rppd spiceprefix=X body=vss w=0.5u l=80u b=0 m=1}
+T {R2 42k: 2 R2 = 84k to sh} 2705 -108 0 0 0.16 0.16 {}
 C {lab_pin.sym} 2660 -70 0 1 {name=l132 lab=vss}
 N 2660 -250 2660 -190 {}
 C {lab_wire.sym} 2660 -220 0 0 {name=l165 lab=shc}

@@ -60,18 +60,65 @@ said; "scratch" runs were single-block decks outside the project.
 
 ## Second step
 
-14. **The conveyor loop rang with larger gamma-mirror units.** With M5, M6 and M7 drawn from
-    3/1.5 um units (for a 2 % spread of gamma), the preamp's closed-loop step undershot by
-    77 % (bench stab at tt, `step_undershoot_pct`; 32 % with 2/1 um units, 14 % with 1.5/0.75,
-    2 % with the first cut's 1/0.5). Cause: M6 is five units in series at 0.14 uA, and each of
-    its inner nodes charges through the transconductance of a 0.14 uA device. A probe at tt
-    showed M6's current peaking 13 ns after vo's, a delay inside a loop whose own time
-    constant is 10 ns. Fix: 1.5/0.75 um units (func at tt: 0.6 to 1 % undershoot at `out`).
-    The spread of the feedback pole is then 2.5 % (sigma/mean, ten samples), above the 2 %
+### Preamplifier
+
+14. **Larger gamma-mirror units made the conveyor loop ring and compress.** Units of 3/1.5,
+    2/1, 1.5/0.75 and 3/0.75 um (for a 2 % spread of gamma) gave a closed-loop step undershoot
+    of 77, 32, 14 and 21 % (bench stab at tt, `step_undershoot_pct`) against 2 % with 1/0.5 um.
+    Cause: M6 is five units in series at 0.14 uA, and each inner node charges through the
+    transconductance of a 0.14 uA device; a probe at tt showed M6's current peaking 13 ns after
+    vo's, a delay inside a loop whose own time constant is 10 ns. The delay also compresses
+    the charge that reaches the shaper: lin at tt read 1.93 % with 1.5/0.75 um units and
+    0.80 % with 1/0.5 um (schematic, the same shaper). Two units in series under 25 in
+    parallel rang less but spread more (5.3 %). Fix: back to 1/0.5 um units; M7 is two
+    units (k = 5), which halves the spread of 1/k. The spread of gamma stays above its
     budget (`signoff/pending`).
-15. **The channel's operating point failed after the vcas filter was added.** The new node
-    at Q2's base had no hint, and ngspice fell back to a transient operating point that
-    stopped with "timestep too small". Fix: a hint for `vcasf` in `bench/nodeset.inc`.
-16. **The power bench stalled at its first step.** Its transient started from the all-zero
-    state with the supply already at vdd, and the bias core's npn stalled ("timestep too
-    small" at 20 ps) with the second-step shaper. Fix: the supply ramps in 0.2 us.
+15. **In was coupled to y in the drawn preamp (7.7 fF).** The two ran on neighbouring mirror
+    tracks and on parallel Metal5 over ~20 um; the extracted loop's step undershot 52 %.
+    Fix: `in` on the far track and kept 2 um from `y` (2.2 fF).
+16. **The extracted preamp's operating point ended in NaN at ss_cold.** Magic's extraction
+    cannot carry the instance parameter selft=0, so Q1, Q2 and Q3 ran with self-heating and
+    ngspice reported "The temperature limiting function received NaN". Fix: `make layout`
+    adds selft=0 to the three npn13G2 of the extraction, as in the schematics, and the
+    configurations name that netlist as the cell's extraction.
+17. **Layout rule faults while drawing.** Small Metal2 to Metal4 areas on short gate pads and
+    inside via stacks (M2.d to M4.d), a 0.16 um Metal2 space at a guard-ring via (M2.b) and
+    an NWell notch (NW.b). Fixes: larger pads, 0.3 x 0.5 um ring vias, a filled notch.
+
+### Shaper and output stage
+
+18. **A linear-in-code bias on a strong-inversion diode could not span the trim.** Fix: a
+    multiplying chain, the code current (2 + b0 + 2 b1)(1 + 3 b2) units.
+19. **The trim reference ran its unit sources in triode** (NR too narrow, V_GS 1.14 V). Fix:
+    NR at 4/2 um.
+20. **At code 7 the pedestal jumped from 1.1 to 3.5 uA**: MD near triode, then the P-side
+    cascode pushed MBP out of saturation. Fix: wider cascodes (MCD, MC 20 um; MBC 16 um).
+21. **MP/MSH at L = 0.45 um compressed the gain by ~3 %** through their channel-length
+    mismatch while `sh` swings. Fix: L = 0.8 um and the cascode MSC under MSH.
+22. **A PMOS cascode with its gate on vss sits in its linear region at P (~0.9 V)** and puts
+    MBP's drain capacitance on P: the P pole is 4.6 to 5.6 ns. Not fixed (`signoff/pending`).
+
+### Bias core
+
+23. **A start-up with an absolute threshold locked on**: a sink on vdd outpulled the sense
+    copy and held vbp at 0.37 V. Fix: a replica comparator whose threshold follows the PTAT
+    current.
+24. **The start-up stuck off after a fast pull-down**: the filter capacitors lifted vbp back.
+    Fix: a 0.1 uA leak on the sense node.
+25. **vcas lagged vbp on wake-up**, so Q3 ran ~150 uA and M6 pushed `in` 60 mV high. Fix:
+    vcas lifted while the start-up injects.
+26. **A single Nx = 24 QB stalled ngspice at the power-down release.** Fix: two Nx = 12
+    devices (not reduced to a smallest deck, so no claim against the tool).
+
+### Simulation
+
+27. **The channel's operating point failed after the vcas filter was added.** The new node
+    had no hint. Fix: a hint for `vcasf`.
+28. **Hints taken at 27 C and 1.5 V steered the solver away at -20 C.** With them the
+    operating point at ss_cold failed even through ngspice's transient fallback; without
+    them only the fallback found it. Fix: each hint carries its slope in temperature and
+    supply, read from power-up transients, and `bench/trim.inc` sets the hints' temperature
+    with the corner's; every bench's operating point then converges directly at tt,
+    ss_cold and ff_hot.
+29. **The power bench stalled at its first step** from the all-zero state with the supply
+    already up. Fix: the supply ramps in 0.2 us.
