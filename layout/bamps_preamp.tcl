@@ -401,12 +401,14 @@ vwire metal5 $pdb_x [mid_y $min] $sw_vdd_y
 
 # ---------------------------------------------------------------------------
 # Place the gamma mirror: M5 (10), M6 (5 in series), M7 (2) in one row, common centroid,
+# M6 whole in the middle: its inner nodes stay short, since wire capacitance there delays the
+# conveyor loop.
 # a dummy at each end. Neighbouring units share their ring.
 puts "bamps_preamp: placing the gamma mirror, unit $unit_w/$unit_l um"
 
 set mirror_y 29.4
 set unit_pitch [expr {$unit_l + 1.4}]
-set pattern {D 5 6A 5 7 5 6B 5 5 6C 5 5 6D 5 7 5 6E 5 D}
+set pattern {D 5 5 5 5 7 5 6A 6B 6C 6D 6E 5 7 5 5 5 5 D}
 set units {}
 set k 0
 # Widen the unit strips by 0.41 um, not 0.51: the rings are shared, and wider pads of
