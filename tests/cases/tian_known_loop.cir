@@ -4,6 +4,9 @@
 * Written here for tests/test_stab_method.py; the bench's .control block is appended to it.
 .param gm=10m ro=10k rf=20k rin=5k co=1p cin=2p
 .param av=1 ai=0
+* the temperature of the operating-point hints, which the bench sets from the temperature option
+.options temp=27
+.param hint_t=27
 G1 vo 0 n_in 0 {gm}
 Ro vo 0 {ro}
 Co vo 0 {co}

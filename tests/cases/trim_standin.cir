@@ -3,6 +3,8 @@
 * Two real poles: tau1 fixed at node n1, tau2 = tau2a + tau2b*k at node n2 (the output).
 * A divider of a resistor with tc1 = 0.01 /K against one without tells the temperature.
 .param tb0=0 tb1=0 tb2=0 dir=1 tq=100n tau1=20n tau2a=3n tau2b=STEP
+* the temperature of the operating-point hints, which the trim search sets
+.param hint_t=27
 .param k={dir > 0 ? tb0 + 2*tb1 + 4*tb2 : 7 - (tb0 + 2*tb1 + 4*tb2)}
 .csparam trim_tq={tq}
 vsup vdd 0 {vdd}
