@@ -89,7 +89,7 @@ test: unit rules signoff
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_cold_high ss_bcs ff_wcs
 CROSS_BENCHES := start stab func tpeak lin enc wake
 JOBS ?= 6
-crossings: netlist layout
+crossings: netlist
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do \
 	  echo "== crossing $$c"; \
@@ -98,7 +98,7 @@ crossings: netlist layout
 	  while [ $$(jobs -r | wc -l) -ge $(JOBS) ]; do sleep 5; done; \
 	done; wait
 	@{ sed -n '1,/^<!-- tables -->/p' doc/crossings.head.md; \
-	  echo "Made by \`make crossings\` on $$(date -u +%Y-%m-%d) from the schematic with the preamplifier extracted (\`signoff sim bench/crossings.toml\`)."; \
+	  echo "Made by \`make crossings\` on $$(date -u +%Y-%m-%d) from the schematic (\`signoff sim bench/crossings.toml\`)."; \
 	  for c in $(CROSSINGS); do \
 	    echo; echo "## $$c"; echo; \
 	    grep -A8 "^name = \"$$c\"" bench/crossings.toml | sed -n 's/^\(process\|vdd\|temp\|res\) = \(.*\)/\1 \2/p' | tr '\n' ' ' | sed 's/^/Corner: /'; echo; echo; \

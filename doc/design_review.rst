@@ -1,39 +1,191 @@
-BAMPS — cases from the second review of the plan
-=================================================
+BAMPS design review
+===================
 
-Cases found by reading the plan and the specification (a person's review; nothing was simulated
-there). Each is entered here with what the project ran for it. Figures are from the schematic
-at the named corner, made by ``signoff sim signoff/bamps.toml BENCH --corner C``.
+The plan was reviewed three times before and during the design: the architecture (DR1 to DR9),
+two cases from a second reading of the plan (S1, S2), the first cut at its corners, crossings
+and mismatch samples (R1 to R11), and the budgets of the second step (B1 to B5). The reviews
+themselves were reading and hand calculation; the table gives, for each finding, what the
+project built and the run that shows it. Figures are from the schematic unless marked
+extracted, from ``make test`` (``signoff run`` on ``signoff/bamps.toml`` and
+``signoff/preamp.toml``) of 2026-12-24 unless another run is named. Severity: *high* fails a
+row of the specification, *medium* eats a margin or a budget, *low* costs time or clarity.
 
-1. Mirror mismatch against a small pedestal at ``sh``
------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 30 22 15
 
-*Case.* The bias subtracted on the way to ``sh`` is ten or more times the signal, so a mirror
-error of a few per cent of it can exceed a 30 mV pedestal and cut small pulses off; no row ran
-the linearity on mismatch samples.
-
-*Held for the plan:* yes. In the built shaper the code-switched bias is copied and subtracted at
-the PMOS diode node P, and the pedestal is a fixed unit fed into node A with no copy at P, so a
-copy error is an error in the pedestal current. The pedestal at ``sh`` is 75 mV at tt and 51 mV
-at ss_cold (bench func, ``sh_base_mv``), not 30 mV; its author's hand budget covers 3 sigma of
-the copy mismatch only up to the middle codes.
-
-*Run.* The project's own row ``linearity_mc`` (lin on ten fixed-seed mismatch samples, at most
-3 %, gating) stands in ``signoff/bamps.toml`` beside the part it guards. It confirms the case:
-3 of the 10 samples miss, the worst at 65 % (sample 5; the best 0.55 %), and the output
-baseline spreads by 39 mV sigma (row baseline_spread). *Still open, and listed* in
-``signoff/pending``: the pedestal must be budgeted against 3 sigma of the copy at the top code.
-
-2. The subtraction at ``sh`` needs an NMOS sink with only ~30 mV across it
---------------------------------------------------------------------------
-
-*Case.* Subtracting the whole bias at ``sh``, which rests at ~30 mV above vss, leaves the sink
-in triode; its conductance shunts small pulses and the gain grows with amplitude.
-
-*Held for the plan:* yes. *Fixed* as suggested: the bias copy is taken off one mirror earlier,
-at the PMOS diode node P (where both devices have headroom), so only signal and pedestal reach
-``sh``; no device sinks current from ``sh`` but R2. Linearity 1.19 % at tt, 1.70 % at
-ss_cold and 2.94 % at ff_hot (bench lin). The cost the case foresaw is real: P runs at the pedestal current
-(~0.3 uA), its pole (~4.5-5 ns) does not move with the code, and it narrows the trim range
-(t_p 23.4 to 19.0 ns over the codes at tt, bench tpeak); this stays open in
-``signoff/pending``.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - run that covers it
+     - state
+   * - DR1
+     - ``sh`` has no DC room: the whole diode current, bias included, reached R2
+     - high
+     - the code-switched bias copied and taken off at P, the beta replica sunk at A, a
+       pedestal into A only
+     - func prints ``sh_base_mv`` and ``sh_peak_mv`` at every corner
+     - mended
+   * - DR2
+     - bias-core noise multiplied into the 100 uA load and the shaper bias
+     - high
+     - rppd-cmim low-pass at the gates of every signal-carrying source (``bamps_prebias`` for
+       the preamp, in the shaper and the output stage)
+     - enc at every corner, with shares by block (``tools/noise_shares.py``)
+     - mended: the bias core's share is under 1 %
+   * - DR3
+     - peaking time off-centre and trim too narrow
+     - high
+     - t_p centred from the measured poles; a multiplying trim law
+     - tpeak prints t_p at every code and corner
+     - centred; the range is still narrow (R4)
+   * - DR4
+     - the follower starved at I_C3 = gamma (I_b + I_L)
+     - high
+     - a standing PTAT current I_s = 40 uA into Q3's collector
+     - lin at every corner; func prints ``undershoot_pct``
+     - mended
+   * - DR5
+     - the stability bench left the conveyor loop closed
+     - high
+     - R and Cf both on ``fb``; Tian's voltage and current injection between ``vo`` and ``fb``
+     - stab at every corner with the closed loop's step; its arithmetic tested on a known loop
+     - mended
+   * - DR6
+     - an npn13G2 fed from a PMOS diode sees the supply in power-down, on the supply ramp and
+       on a positive charge
+     - high
+     - series switches and tie-downs on pd; the clamp MC on Q3's collector
+     - vce: ramp, idle, -4, -40, +4, +40 fC, 10 nA, pd, wake-up, every corner
+     - mended on pd; the ramp tie-down is not built (its Vce is listed)
+   * - DR7
+     - wake-up and the power-down state
+     - high
+     - one power-down state with every node low, a keeper on ``in``
+     - wake at every corner, each stage's time printed
+     - pd current met; wake-up met at tt and ff_hot, missed at ss_cold (R7)
+   * - DR8
+     - the beta replica's noise and settling
+     - medium
+     - the replica's output filtered to DC
+     - enc (its share is in the shaper's) and wake
+     - mended
+   * - DR9
+     - CI time of the trim searches
+     - low
+     - the monotonic code bisected in 2 to 4 short transients
+     - ``.ci/run`` prints its duration and CPU-seconds
+     - mended
+   * - S1
+     - mirror mismatch against a small pedestal cuts small pulses
+     - high
+     - the shaper of the second step: strong-inversion MD/MM, a 2.2 uA pedestal
+     - the project's row ``linearity_mc`` (lin on ten samples)
+     - see ``signoff/pending``
+   * - S2
+     - a sink at ``sh`` with 30 mV across it
+     - medium
+     - the bias copy taken off at P, where both devices have headroom
+     - lin at every corner
+     - mended
+   * - R1
+     - MD/MM mismatch ate the pedestal (sigma at P 178 to 232 nA against 361 nA)
+     - high
+     - MD and MM 24/5 um in strong inversion; the pedestal 2.2 uA; sigma at P by hand in
+       ``doc/shaper.md``
+     - ``linearity_mc``; ``baseline_spread``
+     - see ``signoff/pending``
+   * - R2
+     - the shaper made half the noise power at ``sh``
+     - medium
+     - a smaller gm(MD) per unit of signal in strong inversion; k = 5 doubles the signal into
+       the shaper
+     - enc at every corner with shares by block
+     - ENC below the stretch row; the shaper's share is listed with the enc figures
+   * - R3
+     - the noise shares were read from the per-device vectors
+     - medium
+     - the per-source vectors summed by block; the sum is checked against ``onoise_total``
+     - enc's post step, tested on hand-written rawfiles
+     - mended
+   * - R4
+     - the trim moves only tau2 against fixed poles
+     - medium
+     - a faster P (larger pedestal, narrower MBC); a multiplying trim law
+     - tpeak at every code and corner
+     - not met: about 3.5 ns of range, the fast corners trim to code 0
+   * - R5
+     - the 4 fC pulse fell to the row at code 0
+     - high
+     - the shaper's gain at P and R2
+     - func at every corner
+     - met with margin at the locked corners
+   * - R6
+     - expansive non-linearity when slow and hot
+     - high
+     - a faster P pole
+     - lin at every corner and at the crossings
+     - see the crossings table
+   * - R7
+     - wake-up missed almost everywhere
+     - high
+     - a bias core with a three-unit diode and a start-up held by a replica current sense
+       at 70 % of the core current; vcas lifted during the start
+     - wake, each stage's time; start
+     - the core settles in under 0.8 us everywhere; the shaper's output is the last stage
+   * - R8
+     - operating points found only by the transient fallback
+     - medium
+     - hints that follow temperature and supply, set by the trim search and the stab bench
+     - every bench prints ``in_v``, ``vo_mv`` and ``sh_mv``
+     - mended at the locked corners
+   * - R9
+     - current sources in triode at the corners
+     - medium
+     - cascodes at A and P sized for 1.4 V
+     - the shaper's operating points at tt (``doc/shaper.md``)
+     - open for MBC (a cascode with its gate at vss runs in its linear region)
+   * - R10
+     - ``vcas`` is one stiff-less line
+     - medium
+     - a 50 kOhm, 1 pF filter at each slice's Q2 base (``bamps_prebias``)
+     - scratch deck of the bias core (4 fC: 0.4 to 0.55 mV); the array's bench is the third
+       step
+     - 4 fC met; +100 fC not (``signoff/pending``)
+   * - R11
+     - schematics cannot be read
+     - low
+     - the bias core, the preamp's filters, the shaper and the output stage are drawn by hand
+     - the datasheet's figures (third step)
+     - the preamp's schematic is still a grid
+   * - B1
+     - a slow baseline holder cannot settle in the wake-up
+     - high
+     - none built
+     - wake
+     - followed
+   * - B2
+     - 0.5 MHz filters break the wake-up budget
+     - high
+     - each filter's settling counted; the output stage's source filtered at ~13 MHz
+     - wake, stage times
+     - followed
+   * - B3
+     - a start-up released at 90 % of the core current fails over temperature
+     - high
+     - the release threshold follows the PTAT current (a replica at 70 %)
+     - start and wake at every corner and crossing
+     - followed
+   * - B4
+     - seven steps of 1 ns cannot span 7.5 ns
+     - medium
+     - steps up to 1.5 ns allowed
+     - tpeak at every code
+     - the steps are under 1 ns; the span is short (R4)
+   * - B5
+     - a smaller C_A in moderate inversion loses the linearity
+     - high
+     - MD and MM in strong inversion
+     - lin at every corner
+     - followed

@@ -85,6 +85,17 @@ said; "scratch" runs were single-block decks outside the project.
     inside via stacks (M2.d to M4.d), a 0.16 um Metal2 space at a guard-ring via (M2.b) and
     an NWell notch (NW.b). Fixes: larger pads, 0.3 x 0.5 um ring vias, a filled notch.
 
+17a. **The mirror row did not fit 1/0.5 um units.** The script drew 1.5/0.75 um units; at
+    1/0.5 um the strip pads of neighbouring units stood 0.2 um apart (M2.b), the gate risers
+    passed 0.14 um from drain risers (M3.b) and the dummies' gate ties missed the shorter
+    strips (LVS: two gate nets left open). Fixes: 0.41 um pads in the mirror, gate risers
+    over source strips, a tie bar covering each dummy's gate pad.
+17b. **With the drawn preamp inside the channel, the linearity went over the row.** lin read
+    3.15 % at tt and 3.70 % at ss_cold with the extraction against 2.06 and 2.77 % on the
+    schematic. Moving M6's five units together in the middle of the row (short inner nodes)
+    did not change it. Not fixed: the channel's rows stay on the schematic preamp
+    (`signoff/pending`).
+
 ### Shaper and output stage
 
 18. **A linear-in-code bias on a strong-inversion diode could not span the trim.** Fix: a
@@ -97,6 +108,10 @@ said; "scratch" runs were single-block decks outside the project.
     mismatch while `sh` swings. Fix: L = 0.8 um and the cascode MSC under MSH.
 22. **A PMOS cascode with its gate on vss sits in its linear region at P (~0.9 V)** and puts
     MBP's drain capacitance on P: the P pole is 4.6 to 5.6 ns. Not fixed (`signoff/pending`).
+22a. **Expansive non-linearity at ff_hot (6.1 %) with the 1/0.5 um gamma mirror.** ff_hot
+    trims to code 0, where the slow P lets small pulses lose more than large ones. Fix: the
+    pedestal doubled to 2.2 uA and MBC narrowed to 8 um (2.50 %), R2 cut to 42 kOhm to keep
+    the `sh` window at ss_cold (2.77 %, compressive there).
 
 ### Bias core
 
