@@ -4,153 +4,201 @@ K {}
 V {}
 S {}
 E {}
-T {Charge preamplifier with current-conveyor DC feedback (Bertuccio et al., "Low power BiCMOS} -400 -440 0 0 0.3 0.3 {}
-T {charge amplifier with current conveyor feedbacks", section 2): Q1/Q2 cascode, PMOS load, follower Q3;} -400 -400 0 0 0.3 0.3 {}
-T {Q3's current through R, divided by gamma = 50 in M5/M6, returns to in: Rf = gamma*R = 50 kOhm, tau1 = gamma*R*Cf = 10 ns.} -400 -360 0 0 0.3 0.3 {}
-T {Signal: electrons leave in, in falls, gn and vo rise, R's current rises, iout (M7 = M5/10) rises.} -400 -320 0 0 0.3 0.3 {}
-T {npn13G2 self-heating is off (selft=0): rth = 3260*(4/Nx)^0.9 K/W gives P*rth <= 0.2 K here (Q3: 34 uW * 6.1 kK/W),} -400 -280 0 0 0.3 0.3 {}
-T {and with it on, the operating point stalls (design failure noted in doc/failures.md).} -400 -240 0 0 0.3 0.3 {}
-C {iopin.sym} -400 0 0 1 {name=p1 lab=vdd}
-C {iopin.sym} -400 40 0 1 {name=p2 lab=vss}
-C {iopin.sym} -400 80 0 1 {name=p3 lab=in}
-C {iopin.sym} -400 120 0 1 {name=p4 lab=fb}
-C {iopin.sym} -400 160 0 1 {name=p5 lab=vo}
-C {iopin.sym} -400 200 0 1 {name=p6 lab=iout}
-C {iopin.sym} -400 240 0 1 {name=p7 lab=vbpf}
-C {iopin.sym} -400 280 0 1 {name=p8 lab=vcas}
-C {iopin.sym} -400 320 0 1 {name=p9 lab=vk}
-C {iopin.sym} -400 360 0 1 {name=p10 lab=pd}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
-C {lab_pin.sym} 20 -30 0 1 {name=l_Q1_C lab=c1}
-C {lab_pin.sym} -20 0 0 0 {name=l_Q1_B lab=in}
-C {lab_pin.sym} 20 30 0 1 {name=l_Q1_E lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l_Q1_S lab=vss}
-T {Q1: input: 100 uA (noise optimum ~ V_T*C*sqrt(beta)/tau); Nx=10 keeps rbb' ~ 12 ohm} 90 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
-C {lab_pin.sym} 720 -30 0 1 {name=l_Q2_C lab=gn}
-C {lab_pin.sym} 680 0 0 0 {name=l_Q2_B lab=vcas}
-C {lab_pin.sym} 720 30 0 1 {name=l_Q2_E lab=c1}
-C {lab_pin.sym} 720 0 0 1 {name=l_Q2_S lab=vss}
-T {Q2: cascode at Q1's density; holds Q1's collector at vcas - Vbe ~ 0.4 V} 790 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MPL model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=20}
-C {lab_pin.sym} 1420 30 0 1 {name=l_MPL_D lab=gn}
-C {lab_pin.sym} 1380 0 0 0 {name=l_MPL_G lab=vbpf}
-C {lab_pin.sym} 1420 -30 0 1 {name=l_MPL_S lab=vdd}
-C {lab_pin.sym} 1420 0 0 1 {name=l_MPL_B lab=vdd}
-T {MPL: load: 20 units = 100 uA PTAT; l=2u for r_o and low 1/f noise} 1490 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 2100 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
-C {lab_pin.sym} 2120 -30 0 1 {name=l_Q3_C lab=y}
-C {lab_pin.sym} 2080 0 0 0 {name=l_Q3_B lab=gn}
-C {lab_pin.sym} 2120 30 0 1 {name=l_Q3_E lab=vo}
-C {lab_pin.sym} 2120 0 0 1 {name=l_Q3_S lab=vss}
-T {Q3: emitter follower at ~48 uA (I_s + gamma*I_b): 1/gm3 ~ 0.55 kOhm < R/2 (DR4)} 2190 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MPS model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=8}
-C {lab_pin.sym} 20 290 0 1 {name=l_MPS_D lab=y}
-C {lab_pin.sym} -20 260 0 0 {name=l_MPS_G lab=vbpf}
-C {lab_pin.sym} 20 230 0 1 {name=l_MPS_S lab=vdd}
-C {lab_pin.sym} 20 260 0 1 {name=l_MPS_B lab=vdd}
-T {MPS: standing current I_s = 8 units = 40 uA into Q3 beside M5 (DR4)} 90 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 260 0 0 {name=MS5 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=10}
-C {lab_pin.sym} 720 290 0 1 {name=l_MS5_D lab=s5}
-C {lab_pin.sym} 680 260 0 0 {name=l_MS5_G lab=pd}
-C {lab_pin.sym} 720 230 0 1 {name=l_MS5_S lab=vdd}
-C {lab_pin.sym} 720 260 0 1 {name=l_MS5_B lab=vdd}
-T {MS5: pd switch in M5's source, scaled with M5 so the ratio holds} 790 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 260 0 0 {name=M5 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=10}
-C {lab_pin.sym} 1420 290 0 1 {name=l_M5_D lab=y}
-C {lab_pin.sym} 1380 260 0 0 {name=l_M5_G lab=y}
-C {lab_pin.sym} 1420 230 0 1 {name=l_M5_S lab=s5}
-C {lab_pin.sym} 1420 260 0 1 {name=l_M5_B lab=vdd}
-T {M5: conveyor diode: 10 units of 1/0.5; larger units match better but delay M6, and the conveyor loop rings and compresses (doc/failures.md)} 1490 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 260 0 0 {name=MS6 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 2120 290 0 1 {name=l_MS6_D lab=s6}
-C {lab_pin.sym} 2080 260 0 0 {name=l_MS6_G lab=pd}
-C {lab_pin.sym} 2120 230 0 1 {name=l_MS6_S lab=vdd}
-C {lab_pin.sym} 2120 260 0 1 {name=l_MS6_B lab=vdd}
-T {MS6: pd switch in M6's source} 2190 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M6A model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 20 550 0 1 {name=l_M6A_D lab=m6a}
-C {lab_pin.sym} -20 520 0 0 {name=l_M6A_G lab=y}
-C {lab_pin.sym} 20 490 0 1 {name=l_M6A_S lab=s6}
-C {lab_pin.sym} 20 520 0 1 {name=l_M6A_B lab=vdd}
-T {M6A: M6 = 5 units in series = M5/50 (gamma = 50): same unit and inversion level as M5} 90 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 520 0 0 {name=M6B model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 720 550 0 1 {name=l_M6B_D lab=m6b}
-C {lab_pin.sym} 680 520 0 0 {name=l_M6B_G lab=y}
-C {lab_pin.sym} 720 490 0 1 {name=l_M6B_S lab=m6a}
-C {lab_pin.sym} 720 520 0 1 {name=l_M6B_B lab=vdd}
-T {M6B: M6, second of five} 790 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 520 0 0 {name=M6C model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 1420 550 0 1 {name=l_M6C_D lab=m6c}
-C {lab_pin.sym} 1380 520 0 0 {name=l_M6C_G lab=y}
-C {lab_pin.sym} 1420 490 0 1 {name=l_M6C_S lab=m6b}
-C {lab_pin.sym} 1420 520 0 1 {name=l_M6C_B lab=vdd}
-T {M6C: M6, third of five} 1490 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 520 0 0 {name=M6D model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 2120 550 0 1 {name=l_M6D_D lab=m6d}
-C {lab_pin.sym} 2080 520 0 0 {name=l_M6D_G lab=y}
-C {lab_pin.sym} 2120 490 0 1 {name=l_M6D_S lab=m6c}
-C {lab_pin.sym} 2120 520 0 1 {name=l_M6D_B lab=vdd}
-T {M6D: M6, fourth of five} 2190 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 780 0 0 {name=M6E model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 20 810 0 1 {name=l_M6E_D lab=in}
-C {lab_pin.sym} -20 780 0 0 {name=l_M6E_G lab=y}
-C {lab_pin.sym} 20 750 0 1 {name=l_M6E_S lab=m6d}
-C {lab_pin.sym} 20 780 0 1 {name=l_M6E_B lab=vdd}
-T {M6E: M6, fifth of five: returns base current + leakage to in (Rf = gamma*R)} 90 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 780 0 0 {name=MS7 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=2}
-C {lab_pin.sym} 720 810 0 1 {name=l_MS7_D lab=s7}
-C {lab_pin.sym} 680 780 0 0 {name=l_MS7_G lab=pd}
-C {lab_pin.sym} 720 750 0 1 {name=l_MS7_S lab=vdd}
-C {lab_pin.sym} 720 780 0 1 {name=l_MS7_B lab=vdd}
-T {MS7: pd switch in M7 source, scaled with M7} 790 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 780 0 0 {name=M7 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=2}
-C {lab_pin.sym} 1420 810 0 1 {name=l_M7_D lab=iout}
-C {lab_pin.sym} 1380 780 0 0 {name=l_M7_G lab=y}
-C {lab_pin.sym} 1420 750 0 1 {name=l_M7_S lab=s7}
-C {lab_pin.sym} 1420 780 0 1 {name=l_M7_B lab=vdd}
-T {M7: M7 = M5/5 (k = 5): two units, half the 1/k spread of one} 1490 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 780 0 0 {name=RF model=rppd spiceprefix=X body=vss w=2u l=7.45u b=0 m=1}
-C {lab_pin.sym} 2100 750 0 1 {name=l_RF_P lab=fb}
-C {lab_pin.sym} 2100 810 0 1 {name=l_RF_M lab=vss}
-T {RF: R = 1 kOhm: R's noise reaches in divided by gamma^2} 2190 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=CF model=cap_cmim spiceprefix=X w=11.55u l=11.55u m=1}
-C {lab_pin.sym} 0 1010 0 1 {name=l_CF_c0 lab=fb}
-C {lab_pin.sym} 0 1070 0 1 {name=l_CF_c1 lab=in}
-T {CF: Cf = 0.2 pF: 4 fC -> 20 mV at vo; tau1 = gamma*R*Cf = 10 ns} 90 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1040 0 0 {name=MC model=sg13_hv_pmos spiceprefix=X w=40u l=0.5u ng=1 m=1}
-C {lab_pin.sym} 720 1070 0 1 {name=l_MC_D lab=y}
-C {lab_pin.sym} 680 1040 0 0 {name=l_MC_G lab=vk}
-C {lab_pin.sym} 720 1010 0 1 {name=l_MC_S lab=vss}
-C {lab_pin.sym} 720 1040 0 1 {name=l_MC_B lab=y}
-T {MC: clamp: takes I_s (40 uA at V_SG ~ 0.8 V) when a positive charge starves Q3, so y <= vk + V_SG ~ 1.3 V (DR6); own well} 790 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1300 0 0 {name=MKP model=sg13_hv_pmos spiceprefix=X w=0.5u l=20u ng=1 m=1}
-C {lab_pin.sym} 2120 1330 0 1 {name=l_MKP_D lab=in}
-C {lab_pin.sym} 2080 1300 0 0 {name=l_MKP_G lab=pdb}
-C {lab_pin.sym} 2120 1270 0 1 {name=l_MKP_S lab=vdd}
-C {lab_pin.sym} 2120 1300 0 1 {name=l_MKP_B lab=vdd}
-T {MKP: keeper: ~0.3 uA in pd holds in near its working point through Q1's b-e (DR7)} 2190 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MTG model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 20 1530 0 1 {name=l_MTG_D lab=gn}
-C {lab_pin.sym} -20 1560 0 0 {name=l_MTG_G lab=pd}
-C {lab_pin.sym} 20 1590 0 1 {name=l_MTG_S lab=vss}
-C {lab_pin.sym} 20 1560 0 1 {name=l_MTG_B lab=vss}
-T {MTG: pd tie-down of the gain node (DR6)} 90 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1560 0 0 {name=MTY model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 720 1530 0 1 {name=l_MTY_D lab=y}
-C {lab_pin.sym} 680 1560 0 0 {name=l_MTY_G lab=pd}
-C {lab_pin.sym} 720 1590 0 1 {name=l_MTY_S lab=vss}
-C {lab_pin.sym} 720 1560 0 1 {name=l_MTY_B lab=vss}
-T {MTY: pd tie-down of Q3's collector, M5 opened by XMS5 (DR6)} 790 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1560 0 0 {name=MIP model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 1420 1590 0 1 {name=l_MIP_D lab=pdb}
-C {lab_pin.sym} 1380 1560 0 0 {name=l_MIP_G lab=pd}
-C {lab_pin.sym} 1420 1530 0 1 {name=l_MIP_S lab=vdd}
-C {lab_pin.sym} 1420 1560 0 1 {name=l_MIP_B lab=vdd}
-T {MIP: pd inverter} 1490 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1560 0 0 {name=MIN model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 2120 1530 0 1 {name=l_MIN_D lab=pdb}
-C {lab_pin.sym} 2080 1560 0 0 {name=l_MIN_G lab=pd}
-C {lab_pin.sym} 2120 1590 0 1 {name=l_MIN_S lab=vss}
-C {lab_pin.sym} 2120 1560 0 1 {name=l_MIN_B lab=vss}
-T {MIN: pd inverter} 2190 1540 0 0 0.2 0.2 {}
+T {Charge preamplifier} -1600 -1000 0 0 0.4 0.4 {}
+T {Current-conveyor DC feedback after Bertuccio et al., "Low power BiCMOS charge amplifier with current conveyor feedbacks", section 2.} -1600 -940 0 0 0.2 0.2 {}
+T {npn13G2 self-heating is off (selft=0). P*rth stays below 0.2 K here (Q3 at 34 uW and 6.1 kK/W), and with it on the operating point stalls.} -1600 -915 0 0 0.2 0.2 {}
+T {M5 and M6 are built of small 1/0.5 units. Larger units match better but delay M6, and the conveyor loop then rings and compresses.} -1600 -890 0 0 0.2 0.2 {}
+T {1 kOhm, Rf = gamma R} -1480 -110 0 0 0.2 0.2 {}
+T {0.2 pF, tau1 = 10 ns} -1230 -110 0 0 0.2 0.2 {}
+T {keeper, 0.3 uA in pd} -860 -60 0 0 0.2 0.2 {}
+T {pd switch} -500 -710 0 0 0.2 0.2 {}
+T {gamma = 50, five units in series} -560 -620 0 0 0.2 0.2 {}
+T {2 of 5} -560 -450 0 0 0.2 0.2 {}
+T {3 of 5} -560 -330 0 0 0.2 0.2 {}
+T {4 of 5} -560 -210 0 0 0.2 0.2 {}
+T {5 of 5, returns I_b to in} -560 -90 0 0 0.2 0.2 {}
+T {20 units = 100 uA PTAT, long for 1/f} 30 -310 0 0 0.2 0.2 {}
+T {cascode, Q1 density} 30 -130 0 0 0.2 0.2 {}
+T {100 uA, Nx=10 for low rbb'} 30 -10 0 0 0.2 0.2 {}
+T {gn low in pd} 400 -60 0 0 0.2 0.2 {}
+T {I_s = 8 units = 40 uA} 340 -560 0 0 0.2 0.2 {}
+T {pd switch, scaled with M5} 760 -680 0 0 0.2 0.2 {}
+T {conveyor diode, 10 units} 760 -560 0 0 0.2 0.2 {}
+T {follower, 1/gm3 < R/2} 760 -250 0 0 0.2 0.2 {}
+T {clamp, y <= vk + V_SG, own well} 1100 -410 0 0 0.2 0.2 {}
+T {y low in pd} 1440 -260 0 0 0.2 0.2 {}
+T {pd switch, scaled with M7} 1700 -680 0 0 0.2 0.2 {}
+T {k = 5, two units} 1700 -560 0 0 0.2 0.2 {}
+T {pd inverter} 1830 -320 0 0 0.2 0.2 {}
+N -1600 -800 2100 -800 {lab=vdd}
+N -1600 200 2100 200 {lab=vss}
+N -1600 -200 -1500 -200 {lab=fb}
+N -1500 -200 -1250 -200 {lab=fb}
+N -1500 -200 -1500 -130 {lab=fb}
+N -1500 -70 -1500 200 {lab=vss}
+N -1250 -200 -1250 -130 {lab=fb}
+N -1250 -70 -1250 0 {lab=in}
+N -1380 0 -1250 0 {lab=in}
+N -1250 0 -880 0 {lab=in}
+N -880 0 -620 0 {lab=in}
+N -620 0 -70 0 {lab=in}
+N -880 -130 -880 -800 {lab=vdd}
+N -880 -70 -880 0 {lab=in}
+N -920 -100 -940 -100 {lab=pdb}
+N -880 -100 -860 -100 {lab=vdd}
+N -620 -730 -620 -800 {lab=vdd}
+N -620 -670 -620 -610 {lab=s6}
+N -580 -700 -560 -700 {lab=pd}
+N -620 -700 -640 -700 {lab=vdd}
+N -620 -580 -640 -580 {lab=vdd}
+N -620 -460 -640 -460 {lab=vdd}
+N -620 -550 -620 -490 {lab=m6a}
+N -620 -340 -640 -340 {lab=vdd}
+N -620 -430 -620 -370 {lab=m6b}
+N -620 -220 -640 -220 {lab=vdd}
+N -620 -310 -620 -250 {lab=m6c}
+N -620 -100 -640 -100 {lab=vdd}
+N -620 -190 -620 -130 {lab=m6d}
+N -620 -70 -620 0 {lab=in}
+N -580 -580 -580 -500 {lab=y}
+N -580 -500 -580 -460 {lab=y}
+N -580 -460 -580 -340 {lab=y}
+N -580 -340 -580 -220 {lab=y}
+N -580 -220 -580 -100 {lab=y}
+N -30 -330 -30 -800 {lab=vdd}
+N -30 -300 -10 -300 {lab=vdd}
+N -230 -300 -70 -300 {lab=vbpf}
+N -30 -270 -30 -200 {lab=gn}
+N -30 -200 -30 -150 {lab=gn}
+N -30 -120 -10 -120 {lab=vss}
+N -230 -120 -70 -120 {lab=vcas}
+N -30 -90 -30 -30 {lab=c1}
+N -30 0 -10 0 {lab=vss}
+N -30 30 -30 200 {lab=vss}
+N -30 -200 380 -200 {lab=gn}
+N 380 -200 680 -200 {lab=gn}
+N 380 -200 380 -130 {lab=gn}
+N 380 -70 380 200 {lab=vss}
+N 340 -100 320 -100 {lab=pd}
+N 380 -100 400 -100 {lab=vss}
+N -580 -500 320 -500 {lab=y}
+N 320 -500 680 -500 {lab=y}
+N 680 -500 720 -500 {lab=y}
+N 720 -500 1060 -500 {lab=y}
+N 1060 -500 1420 -500 {lab=y}
+N 1420 -500 1620 -500 {lab=y}
+N 320 -610 320 -800 {lab=vdd}
+N 320 -550 320 -500 {lab=y}
+N 280 -580 260 -580 {lab=vbpf}
+N 320 -580 340 -580 {lab=vdd}
+N 720 -730 720 -800 {lab=vdd}
+N 720 -670 720 -610 {lab=s5}
+N 680 -700 660 -700 {lab=pd}
+N 720 -700 740 -700 {lab=vdd}
+N 680 -580 680 -500 {lab=y}
+N 720 -550 720 -500 {lab=y}
+N 720 -580 740 -580 {lab=vdd}
+N 720 -500 720 -230 {lab=y}
+N 720 -200 740 -200 {lab=vss}
+N 720 -170 720 -100 {lab=vo}
+N 720 -100 840 -100 {lab=vo}
+N 1060 -500 1060 -460 {lab=y}
+N 1060 -460 1060 -430 {lab=y}
+N 1060 -400 1080 -400 {lab=y}
+N 1080 -400 1080 -460 {lab=y}
+N 1080 -460 1060 -460 {lab=y}
+N 1060 -370 1060 200 {lab=vss}
+N 940 -400 1020 -400 {lab=vk}
+N 1420 -500 1420 -330 {lab=y}
+N 1420 -270 1420 200 {lab=vss}
+N 1380 -300 1360 -300 {lab=pd}
+N 1420 -300 1440 -300 {lab=vss}
+N 1660 -730 1660 -800 {lab=vdd}
+N 1660 -670 1660 -610 {lab=s7}
+N 1620 -700 1600 -700 {lab=pd}
+N 1660 -700 1680 -700 {lab=vdd}
+N 1620 -580 1620 -500 {lab=y}
+N 1660 -580 1680 -580 {lab=vdd}
+N 1660 -550 1660 -400 {lab=iout}
+N 1660 -400 1760 -400 {lab=iout}
+N 2020 -330 2020 -800 {lab=vdd}
+N 2020 -130 2020 200 {lab=vss}
+N 2020 -270 2020 -230 {lab=pdb}
+N 2020 -230 2020 -190 {lab=pdb}
+N 2020 -230 2080 -230 {lab=pdb}
+N 1980 -300 1980 -230 {lab=pd}
+N 1980 -230 1980 -160 {lab=pd}
+N 1900 -230 1980 -230 {lab=pd}
+N 2020 -300 2040 -300 {lab=vdd}
+N 2020 -160 2040 -160 {lab=vss}
+C {iopin.sym} -1600 -800 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -1600 200 0 1 {name=p2 lab=vss}
+C {iopin.sym} -1600 -200 0 1 {name=p3 lab=fb}
+C {sg13g2_pr/rppd.sym} -1500 -100 0 0 {name=RF model=rppd spiceprefix=X body=vss w=2u l=7.45u b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -1250 -100 0 0 {name=CF model=cap_cmim spiceprefix=X w=11.55u l=11.55u m=1}
+C {iopin.sym} -1380 0 0 1 {name=p4 lab=in}
+C {sg13g2_pr/sg13_hv_pmos.sym} -900 -100 0 0 {name=MKP model=sg13_hv_pmos spiceprefix=X w=0.5u l=20u ng=1 m=1}
+C {lab_pin.sym} -940 -100 0 0 {name=l1 lab=pdb}
+C {lab_pin.sym} -860 -100 0 1 {name=l2 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -700 0 1 {name=MS6 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_wire.sym} -620 -640 0 0 {name=l3 lab=s6}
+C {lab_pin.sym} -560 -700 0 1 {name=l4 lab=pd}
+C {lab_pin.sym} -640 -700 0 0 {name=l5 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -580 0 1 {name=M6A model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} -640 -580 0 0 {name=l6 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -460 0 1 {name=M6B model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} -640 -460 0 0 {name=l7 lab=vdd}
+C {lab_wire.sym} -620 -520 0 0 {name=l8 lab=m6a}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -340 0 1 {name=M6C model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} -640 -340 0 0 {name=l9 lab=vdd}
+C {lab_wire.sym} -620 -400 0 0 {name=l10 lab=m6b}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -220 0 1 {name=M6D model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} -640 -220 0 0 {name=l11 lab=vdd}
+C {lab_wire.sym} -620 -280 0 0 {name=l12 lab=m6c}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -100 0 1 {name=M6E model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+C {lab_pin.sym} -640 -100 0 0 {name=l13 lab=vdd}
+C {lab_wire.sym} -620 -160 0 0 {name=l14 lab=m6d}
+C {sg13g2_pr/sg13_hv_pmos.sym} -50 -300 0 0 {name=MPL model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=20}
+C {lab_pin.sym} -10 -300 0 1 {name=l15 lab=vdd}
+C {iopin.sym} -230 -300 0 1 {name=p5 lab=vbpf}
+C {sg13g2_pr/npn13G2.sym} -50 -120 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=10 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -10 -120 0 1 {name=l16 lab=vss}
+C {iopin.sym} -230 -120 0 1 {name=p6 lab=vcas}
+C {lab_wire.sym} -30 -60 0 0 {name=l17 lab=c1}
+C {sg13g2_pr/npn13G2.sym} -50 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} -10 0 0 1 {name=l18 lab=vss}
+C {lab_wire.sym} 200 -200 0 0 {name=l19 lab=gn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 -100 0 0 {name=MTG model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 320 -100 0 0 {name=l20 lab=pd}
+C {lab_pin.sym} 400 -100 0 1 {name=l21 lab=vss}
+C {lab_wire.sym} 100 -500 0 0 {name=l22 lab=y}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -580 0 0 {name=MPS model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=8}
+C {lab_pin.sym} 260 -580 0 0 {name=l23 lab=vbpf}
+C {lab_pin.sym} 340 -580 0 1 {name=l24 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -700 0 0 {name=MS5 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=10}
+C {lab_wire.sym} 720 -640 0 0 {name=l25 lab=s5}
+C {lab_pin.sym} 660 -700 0 0 {name=l26 lab=pd}
+C {lab_pin.sym} 740 -700 0 1 {name=l27 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -580 0 0 {name=M5 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=10}
+C {lab_pin.sym} 740 -580 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/npn13G2.sym} 700 -200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=2 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {lab_pin.sym} 740 -200 0 1 {name=l29 lab=vss}
+C {iopin.sym} 840 -100 0 0 {name=p7 lab=vo}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 -400 2 1 {name=MC model=sg13_hv_pmos spiceprefix=X w=40u l=0.5u ng=1 m=1}
+C {iopin.sym} 940 -400 0 1 {name=p8 lab=vk}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -300 0 0 {name=MTY model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 1360 -300 0 0 {name=l30 lab=pd}
+C {lab_pin.sym} 1440 -300 0 1 {name=l31 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -700 0 0 {name=MS7 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=2}
+C {lab_wire.sym} 1660 -640 0 0 {name=l32 lab=s7}
+C {lab_pin.sym} 1600 -700 0 0 {name=l33 lab=pd}
+C {lab_pin.sym} 1680 -700 0 1 {name=l34 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -580 0 0 {name=M7 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=2}
+C {lab_pin.sym} 1680 -580 0 1 {name=l35 lab=vdd}
+C {iopin.sym} 1760 -400 0 0 {name=p9 lab=iout}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=MIP model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -160 0 0 {name=MIN model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 2080 -230 0 1 {name=l36 lab=pdb}
+C {iopin.sym} 1900 -230 0 1 {name=p10 lab=pd}
+C {lab_pin.sym} 2040 -300 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 2040 -160 0 1 {name=l38 lab=vss}
