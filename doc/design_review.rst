@@ -102,7 +102,8 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
      - a smaller gm(MD) per unit of signal in strong inversion; k = 5 doubles the signal into
        the shaper
      - enc at every corner with shares by block
-     - ENC below the stretch row; the shaper's share is listed with the enc figures
+     - ENC 537 to 605 e, under the stretch row; the shaper's share is 23 to 26 %, over its
+       20 % budget
    * - R3
      - the noise shares were read from the per-device vectors
      - medium
@@ -120,7 +121,8 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
      - high
      - the shaper's gain at P and R2
      - func at every corner
-     - met with margin at the locked corners
+     - the row met at the locked corners (112 to 122 mV); under the 120 mV budget at tt
+       and ff_hot
    * - R6
      - expansive non-linearity when slow and hot
      - high
