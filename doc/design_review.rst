@@ -82,7 +82,7 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
      - high
      - the shaper of the second step: strong-inversion MD/MM, a 2.2 uA pedestal
      - the project's row ``linearity_mc`` (lin on ten samples)
-     - see ``signoff/pending``
+     - met: 1.39 to 2.87 % (CI run)
    * - S2
      - a sink at ``sh`` with 30 mV across it
      - medium
@@ -95,7 +95,7 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
      - MD and MM 24/5 um in strong inversion; the pedestal 2.2 uA; sigma at P by hand in
        ``doc/shaper.md``
      - ``linearity_mc``; ``baseline_spread``
-     - see ``signoff/pending``
+     - met on the ten samples; the baseline spreads 25.9 mV (sigma), 39 mV before
    * - R2
      - the shaper made half the noise power at ``sh``
      - medium

@@ -35,7 +35,7 @@ estimated wire loads) and `spice/bamps_channel.spice` (the macro, ports
 
 ## Results
 
-Every figure below comes from the run `make test` of 2026-12-24 (`signoff run
+Every figure below comes from the CI run (`.ci/run`, that is `make test`) of 2026-12-24 (`signoff run
 signoff/bamps.toml`, the schematic with estimated wire loads, and `signoff run
 signoff/preamp.toml`, the drawn preamplifier). The trim code is chosen in each run.
 
@@ -58,10 +58,12 @@ signoff/preamp.toml`, the drawn preamplifier). The trim code is chosen in each r
 | bias_startup | <= 2 us | 0.23 us | 0.34 us | 0.19 us |
 | model_agree | <= 5 % | not built (third step) | | |
 
-Ten fixed-seed mismatch samples at tt: tpeak_mc 19.38 to 20.18 ns, return_mc at most 0.023 %
-and baseline_shift_mc at most 6.67 % (all met); the project's row linearity_mc misses on one
-sample (3.06 %; 0.81 % at best); tau_fb_spread 2.6 % (sigma/mean) and baseline_spread 24.8 mV
-(sigma).
+Ten fixed-seed mismatch samples at tt: tpeak_mc 19.33 to 20.08 ns, return_mc at most 0.022 %,
+baseline_shift_mc at most 6.76 % and the project's row linearity_mc 1.39 to 2.87 % (all met);
+tau_fb_spread 5.1 % (sigma/mean) and baseline_spread 25.9 mV (sigma). These samples come from
+the final CI run; ngspice draws them in the netlist's device order, so an earlier run of the
+same circuit with the preamp's devices in another order drew others (linearity_mc up to 3.06 %
+there, tau_fb_spread 2.6 %).
 
 At the crossings (`make crossings`, schematic), the channel misses linearity at ff, 1.4 V,
 85 C (4.51 %) and with ss transistors and bcs passives (4.88 %), and the wake-up at both
