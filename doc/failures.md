@@ -108,10 +108,11 @@ said; "scratch" runs were single-block decks outside the project.
     mismatch while `sh` swings. Fix: L = 0.8 um and the cascode MSC under MSH.
 22. **A PMOS cascode with its gate on vss sits in its linear region at P (~0.9 V)** and puts
     MBP's drain capacitance on P: the P pole is 4.6 to 5.6 ns. Not fixed (`signoff/pending`).
-22a. **Expansive non-linearity at ff_hot (6.1 %) with the 1/0.5 um gamma mirror.** ff_hot
+22a. **Expansive non-linearity at ff_hot (6.1 %, lin on the schematic with R2 at 52 kOhm)
+    with the 1/0.5 um gamma mirror.** ff_hot
     trims to code 0, where the slow P lets small pulses lose more than large ones. Fix: the
-    pedestal doubled to 2.2 uA and MBC narrowed to 8 um (2.50 %), R2 cut to 42 kOhm to keep
-    the `sh` window at ss_cold (2.77 %, compressive there).
+    pedestal doubled to 2.2 uA and MBC narrowed to 8 um (2.50 %, CI run), R2 cut to 42 kOhm to
+    keep the `sh` window at ss_cold (2.77 %, compressive there).
 
 ### Bias core
 

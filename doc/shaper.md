@@ -68,8 +68,9 @@ MBP, which reaches P without passing through tau2, is the larger part of it.
 The output stage's pole is gm(MF) = 0.6 mS into 1 pF, about 1.7 ns (scratch deck at tt). The
 pole at P is C_P/gm(MP) at the pedestal. With 1.1 uA it was 4.6 to 5.6 ns (scratch decks at
 tt), and the channel's linearity at ff_hot read 6.1 % (expansive: small pulses lost more to the
-slow P than large ones, which speed it up). The pedestal is now 2.2 uA and MBC is 8 um wide,
-which brought ff_hot to 2.5 %. MBC cannot stay saturated: a PMOS cascode with its gate at vss
+slow P than large ones, which speed it up; `signoff sim` of all benches on the schematic with
+R2 at 52 kOhm, 2026-12-24). The pedestal is now 2.2 uA and MBC is 8 um wide, which brought
+ff_hot to 2.5 % (make test). MBC cannot stay saturated: a PMOS cascode with its gate at vss
 needs its drain below about 0.75 V, and P sits near 0.9 V, so MBP's drain capacitance still
 loads P. A different take-off of the code copy is the next step for the P pole and the trim
 range.
