@@ -187,11 +187,13 @@ foreach x {6.0 12.0 18.0} {
     via $x [expr {$q2_y - 0.01}] 2 3
 }
 
-# Bring Q1's base (in) out to the left, up a Metal4 column
+# Bring Q1's base (in) out to the left, up a Metal4 column to the in run above the cell.
+# in and y are kept apart: each fF between them feeds y's swing back into the input.
 set in_x -0.85
+set in_run_y 41.0
 rect metal1 [expr {$in_x - 0.45}] [expr {$q1_y - 1.26}] 3.6 [expr {$q1_y - 1.02}]
 via $in_x [expr {$q1_y - 1.14}] 1 4
-vwire metal4 $in_x [expr {$q1_y - 1.14}] 35.4
+vwire metal4 $in_x [expr {$q1_y - 1.14}] $in_run_y
 
 # Bring Q2's base (vcas) out to the left
 rect metal1 -0.3 [expr {$q2_y - 1.26}] 3.6 [expr {$q2_y - 1.02}]
@@ -209,11 +211,14 @@ via $q3_col [expr {$q3_y - 1.14}] 1 4
 via $q3_col [expr {$q2_y + 1.24}] 1 4
 vwire metal4 $q3_col [expr {$q2_y + 1.24}] [expr {$q3_y - 1.14}]
 
-# Take Q3's collector (y) right and up a Metal4 column
+# Take Q3's collector (y) up a Metal3 column, clear of Cf, to the y run. Metal3 keeps two
+# layers between y and Cf's bottom plate (in) where they cross.
 set ytrack_y 33.2
+set y_col 7.0
+set y_run_y 35.2
 rect metal1 3.6 [expr {$q3_y + 1.02}] 11.0 [expr {$q3_y + 1.46}]
-via $q3_col [expr {$q3_y + 1.24}] 1 4
-vwire metal4 $q3_col [expr {$q3_y + 1.24}] $ytrack_y
+via $y_col [expr {$q3_y + 1.24}] 1 3
+vwire metal3 $y_col [expr {$q3_y + 1.24}] $y_run_y
 
 # Cover Q3's emitter (vo) with Metal2 of the top cell for its port
 rect metal2 4.0 [expr {$q3_y - 0.6}] 7.0 [expr {$q3_y + 0.6}]
@@ -424,14 +429,13 @@ set mirror_right [right_x [lindex $units end]]
 set left_net {5 y 7 iout 6A m6a 6B m6a 6C m6c 6D m6c 6E in}
 set right_net {5 s5 7 s7 6A s6 6B m6b 6C m6b 6D m6d 6E m6d}
 
-# Tracks on Metal4 below (sources) and above (drains) the row
-# in is kept on the far track, away from y: coupling between them acts on the feedback.
+# Tracks on Metal4 below (sources) and above (drains) the row. in has no track: M6E's riser
+# climbs straight to the in run.
 set in_track_y 36.4
-set in_over_y 35.4
 set track_y [dict create s5 24.6 s7 25.4 s6 26.2 m6b 27.0 m6d 27.8 \
     y $ytrack_y iout 34.0 m6a 34.8 m6c 35.6 in $in_track_y]
 set track_x [dict create s5 [list $s5_riser] s6 [list $s6_riser] s7 [list $s7_riser] \
-    y [list 30.05 $y_x] in [list 30.05 72.5] iout {} m6a {} m6c {} m6b {} m6d {}]
+    y [list 30.05 $y_x] in {} iout {} m6a {} m6c {} m6b {} m6d {}]
 
 foreach unit $units role $pattern {
     if {$role eq "D"} {
@@ -488,14 +492,18 @@ ring_via $col_x $mirror_mid
 rect metal2 [expr {$col_x - 0.15}] [expr {$mirror_mid - 0.25}] [strip_x [lindex $units 0] 0] [expr {$mirror_mid + 0.25}]
 via $vdd_x $mirror_mid 3 4
 
-# Carry y and in over the vdd and vss trunks on Metal5 to the bipolar side
-via 30.2 $ytrack_y 4 5
-hwire metal5 $ytrack_y $q3_col 30.2
-via $q3_col $ytrack_y 4 5
-via 30.2 $in_track_y 4 5
-vwire metal5 30.2 $in_track_y $in_over_y
-hwire metal5 $in_over_y $in_x 30.2
-via $in_x $in_over_y 4 5
+# Carry y under the vdd and vss trunks on Metal3 to the bipolar side
+via 30.2 $ytrack_y 3 4
+vwire metal3 30.2 $ytrack_y $y_run_y
+hwire metal3 $y_run_y $y_col 30.2
+
+# Run in on Metal5 above the cell, from Q1's column to M6E's riser
+set x6e [strip_x [lindex $units [lsearch $pattern 6E]] 0]
+hwire metal5 $in_run_y $in_x $x6e
+via $in_x $in_run_y 4 5
+via $x6e $in_track_y 4 5
+lappend pads [list metal4 $x6e $in_track_y 0.2 0.2]
+vwire metal5 $x6e $in_track_y $in_run_y
 
 # ---------------------------------------------------------------------------
 # Place the keeper MKP above the mirror: source to vdd, drain to in, gate on pdb
@@ -507,10 +515,8 @@ hwire metal3 [mid_y $mkp] $vdd_x $col_x
 ring_via $col_x [mid_y $mkp]
 via $vdd_x [mid_y $mkp] 3 4
 set y [mid_y $mkp]
-hwire metal3 $y [strip_x $mkp 1] 72.5
-via [strip_x $mkp 1] $y 2 3
-vwire metal3 72.5 $y $in_track_y
-via 72.5 $in_track_y 3 4
+via [strip_x $mkp 1] $y 2 5
+hwire metal5 $y [strip_x $mkp 1] $x6e
 via $pdb_left_x [gate_y $mkp] 2 5
 vwire metal5 $pdb_left_x $sw_vdd_y [gate_y $mkp]
 

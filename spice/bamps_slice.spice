@@ -1,18 +1,15 @@
-* BAMPS slice: one channel without its bias core (calibration capacitor, preamplifier, shaper,
-* output stage). The preamplifier's bias filters and clamp reference sit in bamps_prebias. Hand-written level above the xschem leaves in build/spice/.
-* fb and vo of the preamplifier are joined here; they are two ports so that the stability
-* bench can break the loop between them.
-* Wire loads between the blocks are estimates (cap_cpara follows the corner) for a slice about
-* 150 um x 120 um: ~0.1 fF/um of minimum-width metal over substrate, plus the gate or junction
-* at each far end.
+* BAMPS slice
+* fb and vo are joined here, so that the stability bench can break the loop between them.
+* The preamplifier's wiring comes with its extraction; the wires between blocks are
+* estimates (cap_cpara, ~0.1 fF/um of minimum-width metal, slice ~150 x 120 um).
 .subckt bamps_slice vdd vss in tp pd t0 t1 t2 out vbp vcas
 xcal tp in bamps_calcap
 xpb vdd vss vbp vcas vbpf vcasf vk bamps_prebias
 xpre vdd vss in vo vo iout vbpf vcasf vk pd bamps_preamp
 xsh vdd vss iout sh vbp t0 t1 t2 pd bamps_shaper
 xob vdd vss sh out vbp pd bamps_outbuf
-XCW_in in vss cparasitic C=20f ; input net: Ccal, Cf and Q1's base, ~100 um with the sensor's pad not counted
-XCW_vo vo vss cparasitic C=5f ; vo-fb: Q3's emitter to R and Cf, ~40 um
+XCW_in in vss cparasitic C=6f ; input net outside the drawn preamp: its port to Ccal, ~50 um, the sensor's pad not counted
+XCW_vo vo vss cparasitic C=2f ; the join of vo and fb over the drawn preamp, ~15 um
 XCW_iout iout vss cparasitic C=10f ; iout: M7 to the shaper's node A, ~80 um
 XCW_sh sh vss cparasitic C=5f ; sh: R2 to the output follower's gate, ~40 um
 XCW_vbp vbp vss cparasitic C=30f ; vbp and vcas run along the slice, ~150 um each, to every filter

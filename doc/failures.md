@@ -92,9 +92,16 @@ said; "scratch" runs were single-block decks outside the project.
     over source strips, a tie bar covering each dummy's gate pad.
 17b. **With the drawn preamp inside the channel, the linearity went over the row.** lin read
     3.15 % at tt and 3.70 % at ss_cold with the extraction against 2.06 and 2.77 % on the
-    schematic. Moving M6's five units together in the middle of the row (short inner nodes)
-    did not change it. Not fixed: the channel's rows stay on the schematic preamp
-    (`signoff/pending`).
+    schematic. Cause: 2.4 fF between `in` and `y`. `y` swings with the logarithm of M5's
+    current, and the coupling returns a compressed share of that swing to the input, in the
+    signal's direction. The schematic with 2.4 fF added between the two read
+    3.66 % at tt (lin, scratch copy); 30 fF from `y` to vss or 12 fF from `gn` to vss changed
+    nothing. A split extraction (each piece of both nets labelled apart, Magic's ext2spice,
+    scratch) placed 1.06 fF on `y`'s Metal5 run beside Cf's bottom plate, 0.55 fF on the two
+    parallel Metal5 runs, 0.48 fF on the mirror's Metal4 tracks and 0.26 fF on M6E's riser.
+    Fix: `y` on Metal3 under the trunks and clear of Cf, `in` on Metal5 above the cell
+    straight to M6E's riser, with no mirror track. 0.49 fF remain; lin with the extraction
+    read 1.92 % at tt and 2.65 % at ss_cold (`signoff sim`, 2026-12-24).
 
 ### Shaper and output stage
 
