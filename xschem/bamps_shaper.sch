@@ -119,12 +119,12 @@ C {lab_pin.sym} 320 -70 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 320 -100 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 380 -70 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 380 -100 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 -100 0 0 {name=NM model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=1}
-T {NM: x1} 565 -108 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 -100 0 0 {name=NM model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=4}
+T {NM: x4} 565 -108 0 0 0.16 0.16 {}
 N 420 -100 500 -100 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -40 0 0 {name=NM2 model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=3}
-T {NM2: x3 on b2} 745 -48 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 -160 0 0 {name=SN2 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -40 0 0 {name=NM2 model=sg13_hv_nmos spiceprefix=X w=4u l=2u ng=1 m=12}
+T {NM2: x12 on b2} 745 -48 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -160 0 0 {name=SN2 model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=12}
 N 720 -130 720 -70 {}
 C {lab_wire.sym} 720 -100 0 0 {name=l57 lab=sn2}
 N 500 -100 500 -40 {}
@@ -135,8 +135,8 @@ C {lab_pin.sym} 540 -100 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 720 -10 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 720 -40 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 720 -160 0 1 {name=l63 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 540 -280 0 1 {name=PC model=sg13_hv_pmos spiceprefix=X w=14u l=3.5u ng=1 m=1}
-T {PC: code-current diode} 346 -288 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 -280 0 1 {name=PC model=sg13_hv_pmos spiceprefix=X w=14u l=3.5u ng=1 m=4}
+T {PC = MBA: slews vcf in 0.3 us} 300 -288 0 0 0.16 0.16 {}
 N 520 -250 540 -250 {}
 N 540 -250 540 -130 {}
 N 720 -190 720 -220 {}
@@ -388,12 +388,17 @@ N 440 760 440 700 {}
 N 440 700 500 700 {}
 C {lab_pin.sym} 500 790 0 1 {name=l156 lab=vss}
 C {lab_pin.sym} 500 760 0 1 {name=l157 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 760 0 0 {name=MTX model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-N 660 730 660 640 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 520 0 0 {name=PX1 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 620 520 0 0 {name=l158 lab=pdb}
+C {lab_pin.sym} 660 490 0 1 {name=l159 lab=vdd}
+C {lab_pin.sym} 660 520 0 1 {name=l160 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 580 0 0 {name=PX2 model=sg13_hv_pmos spiceprefix=X w=0.5u l=20u ng=1 m=1}
+T {pd: x and y held near V_GS(MDR)} 685 572 0 0 0.16 0.16 {}
+C {lab_pin.sym} 620 580 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 660 580 0 1 {name=l171 lab=vdd}
+C {lab_wire.sym} 660 550 0 1 {name=l172 lab=spx}
+N 660 610 660 640 {}
 N 660 640 500 640 {}
-C {lab_pin.sym} 620 760 0 0 {name=l158 lab=pd}
-C {lab_pin.sym} 660 790 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 660 760 0 1 {name=l160 lab=vss}
 C {lab_wire.sym} 580 640 0 0 {name=l161 lab=x}
 C {sg13g2_pr/rppd.sym} 800 690 0 0 {name=RR model=rppd spiceprefix=X body=vss w=0.5u l=385u b=0 m=1}
 T {RR 200k} 845 682 0 0 0.16 0.16 {}

@@ -138,3 +138,22 @@ said; "scratch" runs were single-block decks outside the project.
     ss_cold and ff_hot.
 29. **The power bench stalled at its first step** from the all-zero state with the supply
     already up. Fix: the supply ramps in 0.2 us.
+
+## Third round of the shaper
+
+30. **The shaper woke slowly cold (2.26 us at ss_cold).** PC ran at a quarter of MBA, so `vcf`
+    slewed across about 2 pF of gates on 1 to 3 uA, and the replica's 0.66 uA charged CR from
+    vss. Fix: PC the size of MBA with the chain copying four times more, and `x`, `y` held near
+    the gate voltage of MDR in power-down by a weak switched source (PX1, PX2). The channel
+    wakes in 0.89 us at ss_cold (`signoff sim` of wake, schematic).
+31. **Switched capacitors on node A widened the trim but cost the pulse.** The code copy taken
+    off at `mm` and 0.4, 0.7 and 1.0 pF switched onto A gave 21.7 to 16.0 ns at tt with the P
+    pole at 1.5 ns, but 76 mV at the code nearest 20 ns (scratch decks). Not kept.
+32. **A lower pedestal and more gain did not bring the pulse back.** Pedestal 1.6 uA with MSH
+    three times MP: 111 mV at 19.2 ns, but the `sh` baseline and the 4 sigma spread then fill
+    the follower's window at ss_cold. Pedestal 1.6 uA with R2 at 46 kOhm: 101 mV at 20.0 ns at
+    tt, and the ff process (27 C) still trims to code 0 (62 mV). Cause: a 20 ns peak from one
+    long tau2 behind poles of 2 ns or less loses about 20 mV/ns (doc/shaper.md). Not kept; the
+    trim range and pulse margin stay open.
+33. **A shorter output source drew 177 uA.** MS in the output stage at 4/1 um (for less
+    saturation voltage) is no longer a unit of vbp's device at L = 2 um. Reverted.

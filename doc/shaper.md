@@ -40,8 +40,8 @@ source, whose gate is filtered by 20 kOhm against about 0.7 pF (about 13 MHz).
 
 The code current is made in a small chain, so that the bits multiply it. Units of 0.55 uA from
 the filtered vbp (RF, two units always on; R0 on b0; R1, two units, on b1) feed the diode NR.
-NM copies it once, and NM2 three times more when t2 is high, into the PMOS diode PC, whose
-gate is filtered (RC, CC) and drives MBA and MBP at four times PC. The code current is
+NM copies it four times, and NM2 twelve times more when t2 is high, into the PMOS diode PC, whose
+gate is filtered (RC, CC) and drives MBA and MBP, each the size of PC. The code current is
 (2 + b0 + 2 b1)(1 + 3 b2) units: 2, 3, 4, 5, 8, 12, 16 and 20 from code 0 to code 7. Only the
 gate `vcf` is shared by A and P, so an error in the chain moves both alike.
 
@@ -56,12 +56,28 @@ gate `vcf` is shared by A and P, so an error in the chain moves both alike.
 | linearity (lin) | 2.06 % | 2.77 % | 2.50 % |
 | ENC (enc) | 605 e | 579 e | 537 e |
 | the shaper's share of the noise power at `sh` (enc) | 23.2 % | 25.7 % | 26.2 % |
-| wake-up, `sh` settled (wake, `st_sh_us`) | 1.72 us | 2.26 us | 1.33 us |
+| wake-up, `sh` settled (wake, `st_sh_us`, make test, before the wake-up change) | 1.72 us | 2.26 us | 1.33 us |
+| wake-up of the channel (`signoff sim` of wake, schematic, after it) | | 0.89 us | |
 
 Every step of the trim is under 1 ns, but the range is about 3.3 ns at every corner, and tt and
 ff_hot trim to code 0, the end of the range (budget: 16.5 to 24 ns at tt, the trimmed code off
 both ends). The shaper's noise share is over its budget of 20 %; the wide-band noise of MM and
 MBP, which reaches P without passing through tau2, is the larger part of it.
+
+## Wake-up
+
+In power-down the code-current gate `vcf` sits at vdd and the replica's nodes `x` and `y` sit
+low. On release, PC must pull `vcf` down across the gates of MBA and MBP (about 2 pF), and the
+replica's 0.66 uA must charge CR. With PC at a quarter of MBA this took 1.8 us at ss_cold, and
+`sh` settled at 2.26 us. PC is now the size of MBA and the chain copies four times more, so
+`vcf` slews and settles four times faster for the same code current. A weak source (PX2, 0.5/20 um,
+switched by PX1 in power-down) holds `x` and `y` near the gate voltage of MDR instead of at vss.
+The shaper then settles in 0.86 us at ss_cold, and the channel wakes in 0.89 us there (`signoff
+sim` of wake at ss_cold, schematic), 0.82 us at ss, 1.6 V, -20 C and 1.70 us at ff, 1.6 V, -20 C
+(`signoff sim` of wake in `bench/crossings.toml` at ff_cold_high), where `sh` is still the last
+stage. The holding source raises the power-down current to 0.37 uA at ss_cold and 0.84 uA at
+ff_cold_high. Power at tt is 420.1 uW (`signoff sim` of power), ENC at tt 605 e with the
+shaper's share 23.2 % (`signoff sim` of enc), both as before.
 
 ## Poles
 
@@ -72,8 +88,8 @@ slow P than large ones, which speed it up; `signoff sim` of all benches on the s
 R2 at 52 kOhm, 2026-12-24). The pedestal is now 2.2 uA and MBC is 8 um wide, which brought
 ff_hot to 2.5 % (make test). MBC cannot stay saturated: a PMOS cascode with its gate at vss
 needs its drain below about 0.75 V, and P sits near 0.9 V, so MBP's drain capacitance still
-loads P. A different take-off of the code copy is the next step for the P pole and the trim
-range.
+loads P. A different take-off of the code copy was tried for the P pole and the trim range; see
+"Trim range and pulse height" below.
 
 ## Mismatch budget
 
@@ -104,3 +120,22 @@ At ss_cold `sh` rests at 150 mV and reaches 279 mV with 4 fC (make test, func); 
 the top code adds about 70 mV. The output follower leaves about 0.3 V at 1.4 V and -20 C, so
 the window is met with little margin. At ss_cold the linearity (2.77 %) is compressive, which
 is the follower's headroom showing; a larger pedestal would make it worse.
+
+## Trim range and pulse height
+
+Three scratch rounds (single-channel decks outside the project, tt unless named) moved MBC's
+drain from P to the cascode node `mm`, where it stays saturated and its capacitance no longer
+loads P, and switched three capacitors onto node A (0.40, 0.70 and 1.0 pF from the bottom plate
+by NMOS switches on the inverted bits). The range grew to 21.7 to 16.0 ns with every step under
+1.2 ns and the P pole at 1.3 to 1.5 ns. But the pulse at the code nearest 20 ns fell to 76 mV
+(code 2, 20.1 ns). With the pedestal at 1.6 uA and R2 at 46 kOhm (P 1.7 ns, `sh` 1.9 ns), the
+pulse at 20.0 ns read 101 mV, and with the process at ff (27 C, 1.5 V) the search still took
+code 0 (20.0 ns), now with 62 mV.
+
+The preamplifier's current into A peaks 4 ns after the charge and decays in about 6 ns. A
+20 ns peak made by one long tau2 behind poles of 2 ns or less loses about 20 mV for each ns of
+peaking time near 20 ns. The gain cannot make this up: at ss_cold the output follower leaves
+only about 0.18 V above the `sh` baseline (the source's saturation voltage is 0.24 V, set by
+vbp). A trim that lengthens the peaking time at the fast corner must therefore also slow
+another pole, which the 2 ns budget for P, `sh` and `out` does not allow. The drawn shaper keeps
+the second-step trim until the budget is settled.
