@@ -296,7 +296,7 @@ set min [mos nmos MIN 63.0 2.5 0.5 0.45 1]
 set mty [mos nmos MTY 66.0 2.0 1 0.45 1]
 set mc [mos pmos MC 60.0 8.0 5 0.5 8]
 
-set y_x 73.65
+set y_x 80.0
 set vss_right_x 70.5
 set pd_x 69.0
 set pdb_x 64.34
@@ -405,7 +405,8 @@ hwire metal5 $sw_vdd_y $pdb_left_x $pdb_x
 vwire metal5 $pdb_x [mid_y $min] $sw_vdd_y
 
 # ---------------------------------------------------------------------------
-# Place the gamma mirror: M5 (10), M6 (5 in series), M7 (2) in one row, common centroid,
+# Place the gamma mirror: M5 (10), M6 (5 in series), M7 (two in series, four each) in one
+# row, common centroid,
 # M6 whole in the middle: its inner nodes stay short, since wire capacitance there delays the
 # conveyor loop.
 # a dummy at each end. Neighbouring units share their ring.
@@ -413,7 +414,7 @@ puts "bamps_preamp: placing the gamma mirror, unit $unit_w/$unit_l um"
 
 set mirror_y 29.4
 set unit_pitch [expr {$unit_l + 1.4}]
-set pattern {D 5 5 5 5 7 5 6A 6B 6C 6D 6E 5 7 5 5 5 5 D}
+set pattern {D 5 7A 5 7B 5 7B 5 7A 5 6A 6B 6C 6D 6E 5 7A 5 7B 5 7B 5 7A 5 D}
 set units {}
 set k 0
 # Widen the unit strips by 0.41 um, not 0.51: the rings are shared, and wider pads of
@@ -426,16 +427,16 @@ set mirror_mid [mid_y [lindex $units 0]]
 set mirror_right [right_x [lindex $units end]]
 
 # Nets of each unit's left strip (riser up) and right strip (riser down)
-set left_net {5 y 7 iout 6A m6a 6B m6a 6C m6c 6D m6c 6E in}
-set right_net {5 s5 7 s7 6A s6 6B m6b 6C m6b 6D m6d 6E m6d}
+set left_net {5 y 7A m7x 7B m7x 6A m6a 6B m6a 6C m6c 6D m6c 6E in}
+set right_net {5 s5 7A s7 7B iout 6A s6 6B m6b 6C m6b 6D m6d 6E m6d}
 
 # Tracks on Metal4 below (sources) and above (drains) the row. in has no track: M6E's riser
 # climbs straight to the in run.
 set in_track_y 36.4
-set track_y [dict create s5 24.6 s7 25.4 s6 26.2 m6b 27.0 m6d 27.8 \
-    y $ytrack_y iout 34.0 m6a 34.8 m6c 35.6 in $in_track_y]
+set track_y [dict create iout 23.8 s5 24.6 s7 25.4 s6 26.2 m6b 27.0 m6d 27.8 \
+    y $ytrack_y m7x 34.0 m6a 34.8 m6c 35.6 in $in_track_y]
 set track_x [dict create s5 [list $s5_riser] s6 [list $s6_riser] s7 [list $s7_riser] \
-    y [list 30.05 $y_x] in {} iout {} m6a {} m6c {} m6b {} m6d {}]
+    y [list 30.05 $y_x] in {} iout {} m7x {} m6a {} m6c {} m6b {} m6d {}]
 
 foreach unit $units role $pattern {
     if {$role eq "D"} {
@@ -465,7 +466,7 @@ set first [lindex $units 1]
 set last [lindex $units end-1]
 rect metal2 [expr {[dict get $first x] + 0.81}] [expr {[gate_y $first] - 0.145}] \
     [expr {[strip_x $last 1] + 0.15}] [expr {[gate_y $first] + 0.145}]
-foreach k {1 8 17} {
+foreach k {1 12 23} {
     set x [strip_x [lindex $units $k] 1]
     vwire metal3 $x [gate_y $first] $ytrack_y
     via $x [gate_y $first] 2 3

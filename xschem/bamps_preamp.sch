@@ -28,7 +28,8 @@ T {follower, 1/gm3 < R/2} 760 -250 0 0 0.2 0.2 {}
 T {clamp, y <= vk + V_SG, own well} 1100 -410 0 0 0.2 0.2 {}
 T {y low in pd} 1440 -260 0 0 0.2 0.2 {}
 T {pd switch, scaled with M7} 1700 -680 0 0 0.2 0.2 {}
-T {k = 5, two units} 1700 -560 0 0 0.2 0.2 {}
+T {k = 5: two in series, four each,} 1700 -560 0 0 0.2 0.2 {}
+T {so that the charge gain M7/M6 matches} 1700 -535 0 0 0.2 0.2 {}
 T {pd inverter} 1830 -320 0 0 0.2 0.2 {}
 N -1600 -800 2100 -800 {lab=vdd}
 N -1600 200 2100 200 {lab=vss}
@@ -119,7 +120,10 @@ N 1620 -700 1600 -700 {lab=pd}
 N 1660 -700 1680 -700 {lab=vdd}
 N 1620 -580 1620 -500 {lab=y}
 N 1660 -580 1680 -580 {lab=vdd}
-N 1660 -550 1660 -400 {lab=iout}
+N 1660 -550 1660 -490 {lab=m7x}
+N 1660 -430 1660 -400 {lab=iout}
+N 1620 -500 1620 -460 {lab=y}
+N 1660 -460 1680 -460 {lab=vdd}
 N 1660 -400 1760 -400 {lab=iout}
 N 2020 -330 2020 -800 {lab=vdd}
 N 2020 -130 2020 200 {lab=vss}
@@ -193,8 +197,11 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -700 0 0 {name=MS7 model=sg13_hv_pmos spicep
 C {lab_wire.sym} 1660 -640 0 0 {name=l32 lab=s7}
 C {lab_pin.sym} 1600 -700 0 0 {name=l33 lab=pd}
 C {lab_pin.sym} 1680 -700 0 1 {name=l34 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -580 0 0 {name=M7 model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -580 0 0 {name=M7A model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 -460 0 0 {name=M7B model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=4}
 C {lab_pin.sym} 1680 -580 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 1680 -460 0 1 {name=l90 lab=vdd}
+C {lab_wire.sym} 1660 -520 0 0 {name=l91 lab=m7x}
 C {iopin.sym} 1760 -400 0 0 {name=p9 lab=iout}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=MIP model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -160 0 0 {name=MIN model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
