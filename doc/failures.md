@@ -103,6 +103,14 @@ said; "scratch" runs were single-block decks outside the project.
     straight to M6E's riser, with no mirror track. 0.49 fF remain; lin with the extraction
     read 1.92 % at tt and 2.65 % at ss_cold (`signoff sim`, 2026-12-24).
 
+17c. **The 4 fC pulse fell under the row on mismatch samples at ff_hot.** The new project row
+    `pulse_mc_ff_hot` read 89.8 to 126.0 mV (sigma 11.7 mV, two of ten under 100 mV) with
+    the extracted preamp. Cause: the charge gain is gamma/k = M7/M6, and M7 was two 1/0.5 um
+    units. Fix: M7 as two in series of four units each, the same ratio with four times the
+    area (sigma 8.8 mV, 93.9 to 119.4 mV, one sample under; `signoff sim` of func at ff_hot
+    on ten samples, extracted). M6 cannot grow (entry 14); the rest of the spread is the
+    shaper's. Not met yet (`signoff/pending`).
+
 ### Shaper and output stage
 
 18. **A linear-in-code bias on a strong-inversion diode could not span the trim.** Fix: a
