@@ -356,8 +356,8 @@ puts "bamps_preamp: placing MS5, MS6, MS7 and MIP"
 
 set sw_y 20.4
 set ms5 [mos pmos MS5 $col_x $sw_y 2 0.45 10]
-set ms6 [mos pmos MS6 41.5 $sw_y 2 0.45 1]
-set ms7 [mos pmos MS7 44.5 $sw_y 2 0.45 2]
+set ms6 [mos pmos MS6 41.0 $sw_y 2 2.0 1]
+set ms7 [mos pmos MS7 45.2 $sw_y 2 0.45 2]
 set sw_vdd_y [expr {[mid_y $ms5] - 0.35}]
 set sw_out_y [expr {[mid_y $ms5] + 0.35}]
 set mip [mos pmos MIP 48.5 [expr {$sw_vdd_y - 1.09}] 1 0.45 1]
@@ -378,9 +378,9 @@ rect nwell [expr {$col_x - 0.77}] 19.5 [expr {[right_x $mip] + 0.77}] 20.5
 
 # Switch drains s5, s6, s7 on Metal3 bars, each with a riser to its mirror track.
 # They pass the mirror's source risers 0.51 um apart or more: s5 rises under the source strip
-# of the first M5 unit, s6 from MS6's drain, s7 between the sources of two M5 units.
+# of the first M5 unit, s6 and s7 between the down risers of two units.
 set s5_riser [expr {$col_x + 2*$unit_l + 2.29}]
-set s6_riser [strip_x $ms6 1]
+set s6_riser 42.84
 set s7_riser 46.615
 hwire metal3 $sw_out_y [strip_x $ms5 1] [strip_x $ms5 9]
 foreach k [odds 10] { via [strip_x $ms5 $k] $sw_out_y 2 3 }

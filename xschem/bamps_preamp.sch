@@ -11,7 +11,9 @@ T {M5 and M6 are built of small 1/0.5 units. Larger units match better but delay
 T {1 kOhm, Rf = gamma R} -1480 -110 0 0 0.2 0.2 {}
 T {0.2 pF, tau1 = 10 ns} -1230 -110 0 0 0.2 0.2 {}
 T {keeper, 0.3 uA in pd} -860 -60 0 0 0.2 0.2 {}
-T {pd switch} -500 -710 0 0 0.2 0.2 {}
+T {pd switch, about 1/50 of MS5:} -500 -710 0 0 0.2 0.2 {}
+T {its drop matches MS5's and MS7's,} -500 -685 0 0 0.2 0.2 {}
+T {so that gamma and k hold with the signal} -500 -660 0 0 0.2 0.2 {}
 T {gamma = 50, five units in series} -560 -620 0 0 0.2 0.2 {}
 T {2 of 5} -560 -450 0 0 0.2 0.2 {}
 T {3 of 5} -560 -330 0 0 0.2 0.2 {}
@@ -144,7 +146,7 @@ C {iopin.sym} -1380 0 0 1 {name=p4 lab=in}
 C {sg13g2_pr/sg13_hv_pmos.sym} -900 -100 0 0 {name=MKP model=sg13_hv_pmos spiceprefix=X w=0.5u l=20u ng=1 m=1}
 C {lab_pin.sym} -940 -100 0 0 {name=l1 lab=pdb}
 C {lab_pin.sym} -860 -100 0 1 {name=l2 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} -600 -700 0 1 {name=MS6 model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} -600 -700 0 1 {name=MS6 model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=1}
 C {lab_wire.sym} -620 -640 0 0 {name=l3 lab=s6}
 C {lab_pin.sym} -560 -700 0 1 {name=l4 lab=pd}
 C {lab_pin.sym} -640 -700 0 0 {name=l5 lab=vdd}
