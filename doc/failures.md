@@ -111,6 +111,16 @@ said; "scratch" runs were single-block decks outside the project.
     on ten samples, extracted). M6 cannot grow (entry 14); the rest of the spread is the
     shaper's. Not met yet (`signoff/pending`).
 
+17d. **The charge gain fell with the signal.** On a scratch deck of the channel at ss
+    transistors with bcs passives, M6 returned exactly the input charge, but M7 gave 9.21 times
+    it for 0.5 fC and 8.82 times for 4 fC (4.2 % less; 2.7 % at tt). A DC sweep of the mirror
+    alone (ss, 27 C) read M7/M6 = 9.45 at 7 uA in M5 and 8.80 at 27 uA; with the pd switches
+    shorted it read 9.98 and 9.92. Cause: the switches degenerate the sources. MS5 and MS7
+    drop alike (both scaled to their mirror), but MS6, a 2/0.45 um device for 1/50 of MS5's
+    current, dropped a fifth as much, so M6 gained on M5 and M7 as the current rose. Fix: MS6
+    at 2/2 um, about 1/50 of MS5's W/L; the sweep then reads 9.87 to 10.09 from 7 to 37 uA at
+    ss and ff, -20 and 85 C.
+
 ### Shaper and output stage
 
 18. **A linear-in-code bias on a strong-inversion diode could not span the trim.** Fix: a
