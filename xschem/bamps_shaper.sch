@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Current-mode shaper: iin (node A) is integrated on C_A (C1 and the gates of MD, MM) against the diode MD, tau2 = C_A/gm(MD).} -400 -900 0 0 0.3 0.3 {}
-T {MD and MM run in strong inversion; MM copies the diode current to P, where MBP takes off the copy of the code current.} -400 -860 0 0 0.3 0.3 {}
+T {MD and MM run in strong inversion; MBP takes the copy of the code current off at mm, below the cascode MC, so that P sees only MC.} -400 -860 0 0 0.3 0.3 {}
 T {MP then carries the pedestal (PED, into A only) and the signal; MSH = 2 MP drives R2 at sh through the cascode MSC.} -400 -820 0 0 0.3 0.3 {}
 T {Trim: the reference (2 + b0 + 2 b1) units times (1 + 3 b2) sets the code current in MBA and MBP (code 0..7: 2..20 units).} -400 -780 0 0 0.3 0.3 {}
 T {Beta replica: QR at Q1 density, base current x25, filtered, sunk at A as 10 I_b by MS.} -400 -740 0 0 0.3 0.3 {}
@@ -186,7 +186,7 @@ N 1220 -370 1220 -200 {}
 N 1220 -200 1420 -200 {}
 N 1420 -200 1420 -250 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -80 0 0 {name=MCD model=sg13_hv_nmos spiceprefix=X w=20u l=0.45u ng=1 m=1}
-T {MCD: cascode, V_DS(MD) = V_DS(MM)} 1245 -88 0 0 0.16 0.16 {}
+T {MCD: cascode, V_DS(MD) near V_DS(MM)} 1245 -88 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 80 0 1 {name=MD model=sg13_hv_nmos spiceprefix=X w=24u l=5u ng=1 m=1}
 T {MD: diode, V_ov 0.25 V at code 3, 120 um2} 936 72 0 0 0.16 0.16 {}
 N 1220 -370 1220 -110 {}
@@ -224,7 +224,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1300 80 0 0 {name=MM model=sg13_hv_nmos spicepref
 T {MM: = MD} 1345 72 0 0 0.16 0.16 {}
 N 1220 80 1260 80 {}
 N 1260 80 1280 80 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -80 0 0 {name=MC model=sg13_hv_nmos spiceprefix=X w=20u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -80 0 0 {name=MC model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+T {MC: narrow, P - mm saturates it at 1.4 V} 1345 -30 0 0 0.16 0.16 {}
 N 1320 -50 1320 50 {}
 C {lab_wire.sym} 1320 30 0 0 {name=l94 lab=mm}
 C {lab_pin.sym} 1280 -80 0 0 {name=l95 lab=vcn}
@@ -273,9 +274,9 @@ C {lab_pin.sym} 1920 -60 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 2080 -30 0 1 {name=l116 lab=vss}
 C {lab_pin.sym} 2080 -60 0 1 {name=l117 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -400 0 0 {name=MBP model=sg13_hv_pmos spiceprefix=X w=14u l=3.5u ng=1 m=4}
-T {MBP: = MBA, code copy taken off at P} 2345 -408 0 0 0.16 0.16 {}
+T {MBP: = MBA, code copy taken off at mm} 2345 -408 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -280 0 0 {name=MBC model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=1 m=1}
-T {MBC: gate at vss, hides MBP drain from P; narrow, its drain loads P} 2345 -288 0 0 0.16 0.16 {}
+T {MBC: gate at vss, saturated at mm, off P} 2345 -288 0 0 0.16 0.16 {}
 N 2320 -370 2320 -310 {}
 C {lab_wire.sym} 2320 -340 0 0 {name=l118 lab=sbp}
 C {lab_pin.sym} 2280 -400 0 0 {name=l119 lab=vcf}
@@ -283,16 +284,16 @@ C {lab_pin.sym} 2280 -280 0 0 {name=l120 lab=vss}
 C {lab_pin.sym} 2320 -430 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 2320 -400 0 1 {name=l122 lab=vdd}
 C {lab_pin.sym} 2320 -280 0 1 {name=l123 lab=vdd}
-N 2320 -250 2320 -160 {}
-N 2320 -160 1320 -160 {}
+N 2320 -250 2320 -220 {}
+C {lab_pin.sym} 2320 -220 0 1 {name=l168 lab=mm}
+N 2480 -160 1320 -160 {}
 N 1320 -160 1320 -110 {}
-C {lab_wire.sym} 2320 -190 0 0 {name=l124 lab=p}
+C {lab_wire.sym} 2400 -160 0 0 {name=l124 lab=p}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -280 0 1 {name=MP model=sg13_hv_pmos spiceprefix=X w=3u l=0.8u ng=1 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2640 -280 0 0 {name=MSH model=sg13_hv_pmos spiceprefix=X w=3u l=0.8u ng=1 m=2}
 T {MSH: 2 MP} 2685 -288 0 0 0.16 0.16 {}
 T {MP: P diode} 2380 -240 0 0 0.2 0.2 {}
 N 2480 -250 2480 -160 {}
-N 2480 -160 2320 -160 {}
 N 2480 -250 2480 -220 {}
 N 2480 -220 2540 -220 {}
 N 2540 -220 2540 -280 {}

@@ -17,7 +17,7 @@ peaking-time trim. It is for electron-collecting sensors: the signal is charge d
  sensor ────┴─┤ in                       fb ─ Cf ─ in      │   │ code current x     │sh │ 60 uA from   │
  (5 pF, I_L,  │   Q3 collector: M5 diode + standing I_s    │   │ (2+b0+2b1)(1+3b2), ├───┤ filtered vbp │
   charge)     │   M6 = M5/gamma -> in   (DC feedback)      │   │ beta replica; copy │   └──────────────┘
-              │   M7 = M5/5 -> iout ────────────────────────┼──►│ off at P; MP, MSH  │
+              │   M7 = M5/5 -> iout ────────────────────────┼──►│ off at mm; MP, MSH │
               │   pd: keeper on in, nodes low, clamp on y  │   │ -> R2 -> sh        │
               └───────────────── drawn (Magic) ────────────┘   └────────────────────┘
  bamps_bias: delta-Vbe npn13G2 core, start-up held by a replica current sense, pd ──► vbp, vcas

@@ -164,3 +164,21 @@ said; "scratch" runs were single-block decks outside the project.
     trim range and pulse margin stay open.
 33. **A shorter output source drew 177 uA.** MS in the output stage at 4/1 um (for less
     saturation voltage) is no longer a unit of vbp's device at L = 2 um. Reverted.
+
+## Linearity round with the drawn preamplifier
+
+34. **The code copy taken off at `mm` left MC in its linear region at 1.4 V.** With MBC's drain
+    on `mm`, MC carries only the pedestal, its V_GS falls and `mm` rises toward P: at ff, 1.4 V,
+    85 C, code 0 MC had 0.094 V across it against a saturation voltage of 0.134 V, and 0.094
+    against 0.097 V at ss_cold, code 3 (operating points of scratch decks). The P pole barely
+    moved (2.21 to 2.02 ns at tt, code 0), since MC's own 20 um drain was most of the load on P.
+    lin (`signoff sim`, extracted preamp) read 1.53 % at ff_hot, but 3.34 % at ss_cold, where
+    the trim now took code 4. Fix: MC at 2/0.45 um, which lowers `mm` by 0.05 to 0.08 V and
+    brings the P pole to 1.30 ns; lin then reads 2.21 % at tt, 2.63 % at ss_cold (code 2) and
+    1.22 % at ff_hot.
+35. **The crossings ff, 1.4 V, 85 C and ss with bcs passives stay over the row (4.41 and
+    4.85 %, compressive).** Cause: the preamplifier's output current. Its peaks through a linear
+    stand-in of the shaper's poles (scratch decks) fall from 0.5 to 4 fC by 10 % and 13 %, and
+    the shaper alone is expansive by about 3 % at code 0 (doc/shaper.md). Not fixed in the
+    shaper: a shaper that expands enough for these two would break ff_hot, where the
+    preamplifier is linear.

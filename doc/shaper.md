@@ -13,8 +13,8 @@ integrated on C_A (C1 of 0.45 pF and the gates of MD and MM) against the diode M
 second shaping pole is tau2 = C_A/gm(MD). MD and its copy MM are 24/5 um in strong
 inversion, with an overdrive near 0.25 V at the middle codes: a strong-inversion diode has
 twice the linear range of a weak-inversion one at the same gm, and its gate area keeps the
-mismatch small. The cascodes MCD and MC, both on `vcn`, hold MD and MM at the same drain
-voltage.
+mismatch small. The cascodes MCD and MC, both on `vcn`, hold the drains of MD and MM within
+0.04 V of each other at the trimmed codes.
 
 Three currents besides the signal reach node A:
 
@@ -24,10 +24,13 @@ Three currents besides the signal reach node A:
 | PED | 2.2 uA | the pedestal, with no copy at P |
 | MS (sink) | 10 I_b, about 1.5 uA | removes the preamplifier's standing output current |
 
-MM copies the diode current to the PMOS diode node P. MBP, a copy of MBA on the same gate,
-takes the code current off again through its cascode MBC (gate at vss). MP therefore carries
-only the pedestal and the signal, and MSH (twice MP, its drain held by the cascode MSC) drives
-R2 (42 kOhm) at `sh`. The gain from P to `sh` is 2 R2.
+MM copies the diode current through its cascode MC to the PMOS diode node P. MBP, a copy of
+MBA on the same gate, takes the code current off again at `mm`, MM's drain below MC, through
+its cascode MBC (gate at vss). MC and MP therefore carry only the pedestal and the signal, and
+MSH (twice MP, its drain held by the cascode MSC) drives R2 (42 kOhm) at `sh`. The gain from P
+to `sh` is 2 R2. MC is narrow (2/0.45 um) so that its V_GS at the pedestal keeps `mm` about
+0.15 V under P, which holds MC saturated at 1.4 V, and its drain is the only one on P besides
+MP's.
 
 The beta replica QR runs at the density of Q1 with 20 uA. Its base current is multiplied by
 25 in M5R and M7R, low-passed by RR and CR (200 kOhm, 0.65 pF) and sunk at A by MS, twice
@@ -59,10 +62,27 @@ gate `vcf` is shared by A and P, so an error in the chain moves both alike.
 | wake-up, `sh` settled (wake, `st_sh_us`, make test, before the wake-up change) | 1.72 us | 2.26 us | 1.33 us |
 | wake-up of the channel (`signoff sim` of wake, schematic, after it) | | 0.89 us | |
 
+The table below is the channel with the extracted preamplifier and the code copy taken off
+at `mm` (`signoff sim` of each bench, schematic shaper).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| t_p, code 0 to 7 (tpeak) | 19.5 to 16.3 ns | 21.7 to 18.0 ns | 17.8 to 15.1 ns |
+| trimmed code | 0 | 2 | 0 |
+| 4 fC at `out` (func) | 111.7 mV | 114.8 mV | 119.3 mV |
+| `sh` baseline and peak (func) | 179 / 296 mV | 150 / 272 mV | 214 / 339 mV |
+| linearity (lin) | 2.21 % | 2.63 % | 1.22 % |
+| wake-up (wake) | 1.09 us | 0.99 us | |
+| ENC, the shaper's share of the noise power at `sh` (enc) | 616 e, 25.0 % | | |
+| power, return, baseline shift (power, ret, leak) | 420.0 uW, 0.018 %, 6.66 % | | |
+
 Every step of the trim is under 1 ns, but the range is about 3.3 ns at every corner, and tt and
 ff_hot trim to code 0, the end of the range (budget: 16.5 to 24 ns at tt, the trimmed code off
-both ends). The shaper's noise share is over its budget of 20 %; the wide-band noise of MM and
-MBP, which reaches P without passing through tau2, is the larger part of it.
+both ends). The faster P pole shortened t_p by about 0.4 ns at tt and 0.9 ns at ff_hot, which
+leaves 0.8 ns to the row's 17 ns there. The shaper's noise share is over its budget of 20 %;
+the wide-band noise of MM and MBP, which reaches P without passing through tau2, is the larger
+part of it, and the faster P pole lets more of it through (ENC at tt 616 e against 602 e with
+the take-off at P, both with the extracted preamplifier).
 
 ## Wake-up
 
@@ -85,11 +105,63 @@ The output stage's pole is gm(MF) = 0.6 mS into 1 pF, about 1.7 ns (scratch deck
 pole at P is C_P/gm(MP) at the pedestal. With 1.1 uA it was 4.6 to 5.6 ns (scratch decks at
 tt), and the channel's linearity at ff_hot read 6.1 % (expansive: small pulses lost more to the
 slow P than large ones, which speed it up; `signoff sim` of all benches on the schematic with
-R2 at 52 kOhm, 2026-12-24). The pedestal is now 2.2 uA and MBC is 8 um wide, which brought
-ff_hot to 2.5 % (make test). MBC cannot stay saturated: a PMOS cascode with its gate at vss
-needs its drain below about 0.75 V, and P sits near 0.9 V, so MBP's drain capacitance still
-loads P. A different take-off of the code copy was tried for the P pole and the trim range; see
-"Trim range and pulse height" below.
+R2 at 52 kOhm, 2026-12-24). The pedestal was then doubled to 2.2 uA and MBC narrowed to 8 um,
+with its drain still on P, where it ran in its linear region.
+
+The table gives the P pole from a small current injected at P (scratch decks, the -3 dB point of
+the impedance at P, 1/gm(MP) = 50 kOhm). Most of the load on P was MC's own 20 um drain, not
+MBP's.
+
+| P load | tt, code 0 | ff, 1.4 V, 85 C, code 0 |
+|---|---|---|
+| MBC's drain on P, MC 20/0.45 um | 2.21 ns | 2.31 ns |
+| MBC's drain on `mm`, MC 20/0.45 um | 2.02 ns | 2.07 ns |
+| MBC's drain on `mm`, MC 2/0.45 um (drawn) | 1.30 ns | 1.30 ns |
+
+A current injected at `mm` sees 1.49 ns, so the `mm` node adds about 0.2 ns.
+
+## Linearity with the drawn preamplifier
+
+Every bench runs on the extracted preamplifier. The table gives lin (`signoff sim`, extracted
+preamp, trimmed code in parentheses) before and after the take-off at `mm` with MC at 2/0.45 um,
+with the gain at 0.5 and at 4 fC after it. The crossings before are from `make crossings` on
+the schematic preamplifier.
+
+| corner | P take-off | `mm` take-off | gain, 0.5 / 4 fC |
+|---|---|---|---|
+| tt | 1.92 % (0) | 2.21 % (0) | 29.15 / 27.92 mV/fC |
+| ss_cold | 2.65 % (3) | 2.63 % (2) | 29.98 / 28.71 mV/fC |
+| ff_hot | 3.20 % (0) | 1.22 % (0) | 28.14 / 29.83 mV/fC |
+| ff, 1.4 V, 85 C | 4.51 % (0) | 4.41 % (0) | 32.44 / 29.93 mV/fC |
+| ss, bcs passives, 27 C | 4.88 % | 4.85 % (0) | 33.08 / 29.87 mV/fC |
+
+Only ff_hot is expansive. The compression at the other points comes from the preamplifier's
+output current. A zero-volt probe at node A recorded that current for 0.5 and 4 fC (scratch
+decks of the channel), and its peaks through a linear stand-in of the shaper (poles of 16, 2, 2
+and 1.7 ns) give the ratio of the gain at 4 fC to that at 0.5 fC:
+
+| corner | ratio |
+|---|---|
+| tt | 0.924 |
+| ss_cold | 0.934 |
+| ff_hot | 1.000 |
+| ff, 1.4 V, 85 C | 0.898 |
+| ss, bcs passives, 27 C | 0.868 (0.864 with the schematic preamplifier) |
+
+A single pole of 30 ns, or poles of 10, 5 and 5 ns, give the same ratios within 0.7 %. At ff,
+1.4 V, 85 C a small pulse delivers 9.99 fC per fC into A in its first 20 ns against 9.13 for
+4 fC, and then undershoots by 96 nA per fC (40 nA per fC at 4 fC): the conveyor loop rings
+more at small signals. The drawing is not the cause: at ss with bcs passives the schematic
+preamplifier gives the same ratio.
+
+The shaper alone, driven at A by pulses of a fixed shape (double exponential of 2 and 6 ns,
+9.3 fC per fC, scratch decks at code 0), is expansive: the gain at `out` rises by 3.1 % from
+0.5 to 4 fC at ff_hot (2.33 %) and by 2.9 % at ss with bcs passives (2.03 %). Most of it is the
+current-mode filter at A, where gm(MD) follows the signal at the smallest code current (the
+current at P rises by 2.5 %). The channel's linearity is the balance of the two, so the
+crossings cannot be met in the shaper: a shaper that expands by 10 % would break ff_hot,
+where the preamplifier is linear. The preamplifier's output current has to be linear to a few
+percent first.
 
 ## Mismatch budget
 
