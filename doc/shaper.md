@@ -75,6 +75,7 @@ at `mm` (`signoff sim` of each bench, schematic shaper).
 | wake-up (wake) | 1.09 us | 0.99 us | |
 | ENC, the shaper's share of the noise power at `sh` (enc) | 616 e, 25.0 % | | |
 | power, return, baseline shift (power, ret, leak) | 420.0 uW, 0.018 %, 6.66 % | | |
+| linearity on ten mismatch samples (lin, linearity_mc) | 1.28 to 2.97 % | | |
 
 Every step of the trim is under 1 ns, but the range is about 3.3 ns at every corner, and tt and
 ff_hot trim to code 0, the end of the range (budget: 16.5 to 24 ns at tt, the trimmed code off
