@@ -67,10 +67,10 @@ $(SIMNET): $(LAYOUT) build/spice/bamps_preamp.spice
 layout-png: $(LAYOUT)
 	$(KLAYOUT) -r layout/bamps_klayout.py -rd mode=png -rd gds=$(LAYOUT) -rd out=doc/bamps_preamp_layout.png
 
-pulse: netlist
+pulse: netlist layout
 	signoff sim signoff/bamps.toml func --corner tt
 
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/bamps.toml $(BENCH) --corner $(CORNER)
 
 unit: netlist
@@ -89,7 +89,7 @@ test: unit rules signoff
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_cold_high ss_bcs ff_wcs
 CROSS_BENCHES := start stab func tpeak lin enc wake
 JOBS ?= 6
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do \
 	  echo "== crossing $$c"; \
@@ -98,7 +98,7 @@ crossings: netlist
 	  while [ $$(jobs -r | wc -l) -ge $(JOBS) ]; do sleep 5; done; \
 	done; wait
 	@{ sed -n '1,/^<!-- tables -->/p' doc/crossings.head.md; \
-	  echo "Made by \`make crossings\` on $$(date -u +%Y-%m-%d) from the schematic (\`signoff sim bench/crossings.toml\`)."; \
+	  echo "Made by \`make crossings\` on $$(date -u +%Y-%m-%d) with the drawn preamplifier extracted and the other leaves from their schematics (\`signoff sim bench/crossings.toml\`; signoff's tables say \"on the schematic\" for the leaves that have no layout)."; \
 	  for c in $(CROSSINGS); do \
 	    echo; echo "## $$c"; echo; \
 	    grep -A8 "^name = \"$$c\"" bench/crossings.toml | sed -n 's/^\(process\|vdd\|temp\|res\) = \(.*\)/\1 \2/p' | tr '\n' ' ' | sed 's/^/Corner: /'; echo; echo; \

@@ -63,6 +63,9 @@ while trim_go gt 0
   alterparam hint_t = 27
   reset
   option temp = 27
+  * a DC operating point first: the transient's own starts from its solution
+  op
+  destroy $curplot
   tran 50p $&trim_stop
   meas tran trim_tpk max_at $trim_out from=$&trim_tq to=$&trim_stop
   let trim_t[trim_c] = (trim_tpk - trim_tq)*1e9
@@ -135,5 +138,8 @@ alterparam tb2 = $&trim_b2
 alterparam vdd = $&trim_vc
 alterparam hint_t = $trim_tc
 reset
+* the deck's transient starts from this operating point's solution
+op
+destroy $curplot
 echo "trim search: code $&trim_code after $&trim_runs runs at 27 C, 1.5 V (ok $&trim_ok); back at $trim_tc C, $&trim_vc V"
 print trim_t

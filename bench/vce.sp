@@ -10,6 +10,8 @@
 .include ../spice/bamps_channel.spice
 .include sensor.inc
 .include nodeset.inc
+* the hints' code (nodeset.inc); t2 rises to code 4 with the supply
+.param tb0=0 tb1=0 tb2=1
 vsup vdd 0 pwl(0 0 5u {vdd})
 vpd pdd 0 pwl(0 0 18u 0 18.001u {vdd} 24u {vdd} 24.001u 0)
 rpd pdd pd 1k

@@ -64,7 +64,8 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
      - high
      - one power-down state with every node low, a keeper on ``in``
      - wake at every corner, each stage's time printed
-     - pd current met; wake-up met at tt and ff_hot, missed at ss_cold (R7)
+     - pd current met; wake-up met at every locked corner and at the cold crossings since
+       the third round of the shaper (R7)
    * - DR8
      - the beta replica's noise and settling
      - medium
@@ -115,7 +116,9 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
      - medium
      - a faster P (larger pedestal, narrower MBC); a multiplying trim law
      - tpeak at every code and corner
-     - not met: about 3.5 ns of range, the fast corners trim to code 0
+     - not met: about 3.3 ns of range, the fast corners trim to code 0; the P pole is
+       1.30 ns at tt since MC is 2/0.45 um and MBC's drain is on ``mm``
+       (``doc/failures.md`` 34); three rounds recorded (``signoff/pending``, trim_range)
    * - R5
      - the 4 fC pulse fell to the row at code 0
      - high
@@ -128,26 +131,33 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
      - high
      - a faster P pole
      - lin at every corner and at the crossings
-     - see the crossings table
+     - ff, 1.4 V, 85 C reads 2.94 % (the row met); at the locked corners the fast corner
+       still expands (2.63 %) and the slow crossings compress (4.62 % at ss, 1.4 V, 85 C;
+       ``doc/failures.md`` 37); ``doc/crossings.md``
    * - R7
      - wake-up missed almost everywhere
      - high
      - a bias core with a three-unit diode and a start-up held by a replica current sense
        at 70 % of the core current; vcas lifted during the start
      - wake, each stage's time; start
-     - the core settles in under 0.8 us everywhere; the shaper's output is the last stage
+     - met: the core settles in under 0.8 us everywhere and the shaper's output wakes in
+       0.89 us at ss_cold (``doc/failures.md`` 30); the crossings' figures are in
+       ``doc/crossings.md``
    * - R8
      - operating points found only by the transient fallback
      - medium
      - hints that follow temperature and supply, set by the trim search and the stab bench
      - every bench prints ``in_v``, ``vo_mv`` and ``sh_mv``
-     - mended at the locked corners
+     - mended at the locked corners; the shaper's hints follow the trim code since a
+       mismatch sample at ff_hot failed (``doc/failures.md`` 36)
    * - R9
      - current sources in triode at the corners
      - medium
      - cascodes at A and P sized for 1.4 V
      - the shaper's operating points at tt (``doc/shaper.md``)
-     - open for MBC (a cascode with its gate at vss runs in its linear region)
+     - MBC's drain moved to ``mm`` and MC narrowed, which keeps MC saturated at 1.4 V
+       (``doc/failures.md`` 34); the output stage's source MS keeps only about 0.3 V at the
+       peak at 1.4 V and 85 C (37)
    * - R10
      - ``vcas`` is one stiff-less line
      - medium
@@ -158,9 +168,10 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
    * - R11
      - schematics cannot be read
      - low
-     - the bias core, the preamp's filters, the shaper and the output stage are drawn by hand
+     - every leaf, the preamplifier too, is drawn by hand in xschem (rails, upright stacks,
+       mirrors side by side)
      - the datasheet's figures (third step)
-     - the preamp's schematic is still a grid
+     - drawn; the datasheet's PNG of each leaf is the third step
    * - B1
      - a slow baseline holder cannot settle in the wake-up
      - high

@@ -200,3 +200,29 @@ said; "scratch" runs were single-block decks outside the project.
     the shaper alone is expansive by about 3 % at code 0 (doc/shaper.md). Not fixed in the
     shaper: a shaper that expands enough for these two would break ff_hot, where the
     preamplifier is linear.
+36. **A mismatch sample at ff_hot found no operating point.** Sample 1 of pulse_mc_ff_hot
+    failed at the trim search's third code (27 C, 1.5 V): gmin and source stepping and the
+    transient fallback all stopped (`signoff sim` of func on ten samples, extracted preamp).
+    Cause: the operating-point hints of the shaper were those of the first cut (`sh` 0.086
+    against 0.183 V, `p` 0.754 against 0.686 V) and held the code-dependent levels (`vcf`,
+    node A, `dd`, `sbp`) at code 4 for every code. Fix: those hints taken again from
+    operating points at codes 0 and 4 and made to follow the code current; the same sample
+    then converged in `op` at every code, but a `tran` alone still failed at code 1 of sample
+    4, and ngspice starts each analysis from the last solution it holds. So the trim search
+    now runs `op` before each of its transients and once more after its last reset, and each
+    transient starts from that solution: every sample then converges, the transients by
+    gmin stepping at most, and pulse_mc_ff_hot reads 107.4 to 132.8 mV (`signoff sim` of
+    func on ten samples at ff_hot, extracted preamp). In one sample the `op` at code 2 itself
+    needed ngspice's transient fallback before the search's transient converged by gmin
+    stepping.
+37. **Linearity at the slow crossings after the preamp's charge gain was mended.** With MS6 at
+    2/2 um and the code copy taken off at `mm`, lin reads 0.85 % at tt, 2.52 % at ss_cold and
+    2.63 % at ff_hot, but 4.62 % at ss, 1.4 V, 85 C (code 4) and 3.24 % with ss transistors
+    and bcs passives (code 0), both compressive (`signoff sim` of lin, extracted preamp).
+    Peaks per stage (scratch copies of those runs): the preamp's `vo` per fC holds within
+    0.7 %; `sh` per fC falls 2.9 % and 5.6 % from 0.5 to 4 fC; the output stage adds 2.6 % at
+    1.4 V, where its source MS keeps about 0.3 V at the peak. At ff_hot the shaper expands
+    instead (`sh` per fC rises 8.5 %): at code 0 the signal at A, about 1.6 uA at 4 fC, is half
+    the standing current in MD (3.3 uA), so gm(MD) and tau2 move with the signal. Not mended
+    in this step; the row linearity_ss_hot_low and the crossing with bcs passives stay on the
+    pending list.

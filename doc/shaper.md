@@ -85,6 +85,29 @@ the wide-band noise of MM and MBP, which reaches P without passing through tau2,
 part of it, and the faster P pole lets more of it through (ENC at tt 616 e against 602 e with
 the take-off at P, both with the extracted preamplifier).
 
+With the preamplifier's charge gain mended (MS6 at 2/2 um, `doc/failures.md` 17d), the same
+shaper reads as below (`signoff sim` of each bench on 2026-12-24, extracted preamp, schematic
+shaper; the crossings are `bench/crossings.toml`).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| linearity (lin), trimmed code | 0.85 %, code 0 | 2.52 %, code 4 | 2.63 %, code 0 |
+| linearity at ss, 1.4 V, 85 C / ff, 1.4 V, 85 C / ss with bcs passives | | 4.62 % | 2.94 % / 3.24 % (ss_bcs) |
+| t_p trimmed (tpeak) | | | 18.58 ns, code 0 |
+| 4 fC at `out` (func) | | | 125.8 mV |
+| ENC, the shaper's share at `sh` (enc) | 591 e, 24.9 % | | |
+| linearity on ten samples (lin, linearity_mc) | 0.53 to 2.26 % | | |
+
+Peaks of each stage at 0.5 to 4 fC (scratch copies of the lin runs with `vo`, `sh` and `out`
+measured) show where the non-linearity now sits. The preamp's `vo` per fC holds within 0.1 to
+1.1 %. `sh` per fC falls by 1.5 % at tt and 2.9 % at ss, 1.4 V, 85 C (code 4), falls by
+5.6 % with ss transistors and bcs passives, and rises by 8.5 % at ff_hot (code 0). At code 0
+the 4 fC signal at A, about 1.6 uA, is half the standing current in MD (3.3 uA), so gm(MD)
+and with it tau2 move during the pulse. The output stage adds 1 % at most corners and 2.6 % at
+1.4 V and 85 C, where its source MS keeps about 0.3 V at the peak. A larger standing current
+at A (more pedestal, with C_A scaled to keep tau2) would cut the first, at the cost of the
+shaper's noise share, which is already over its budget.
+
 ## Wake-up
 
 In power-down the code-current gate `vcf` sits at vdd and the replica's nodes `x` and `y` sit
