@@ -45,6 +45,9 @@ while j lt 5
   let v = il[j]
   alterparam ilk = $&v
   reset
+  * a DC operating point first: the transient starts from its solution
+  op
+  destroy $curplot
   tran 0.1n $&w_p1
   meas tran k_base avg $n_out from=$&w_b0 to=$&w_b1
   meas tran k_top max $n_out from=$&trim_tq to=$&w_p1

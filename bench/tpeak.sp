@@ -45,6 +45,9 @@ while k lt 8
   let v = floor(k/4)
   alterparam tb2 = $&v
   reset
+  * a DC operating point first: the transient starts from its solution
+  op
+  destroy $curplot
   tran 50p $&w_end
   meas tran p_tpk max_at $n_out from=$&trim_tq to=$&w_end
   let tp_all[k] = (p_tpk - trim_tq)*1e9

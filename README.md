@@ -35,53 +35,55 @@ estimated wire loads) and `spice/bamps_channel.spice` (the macro, ports
 
 ## Results
 
-Every figure below comes from the CI run (`.ci/run`, that is `make test`) of 2026-12-24 (`signoff run
-signoff/bamps.toml`, the schematic with estimated wire loads, and `signoff run
-signoff/preamp.toml`, the drawn preamplifier). The trim code is chosen in each run.
+The rows at the locked corners come from a CI run of 2026-12-24 on commit cebbaf9 (`.ci/run`,
+that is `make test`: `signoff run signoff/bamps.toml`), with the drawn preamplifier
+extracted (selft=0) and the other leaves from their schematics; signoff's own tables say
+"on the schematic" for the leaves without a layout. That run stopped at tpeak_mc, one sample
+of which found no operating point (`doc/failures.md` 36); the benches were mended and the
+final CI run is named in the closing note of the work. The trim code is chosen in each run.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| pulse_tt, pulse (4 fC at out into 1 pF) | >= 100 mV | 112.2 mV | 121.5 mV | 116.7 mV |
-| tpeak (trimmed code) | 17-23 ns | 19.82 ns (0) | 20.48 ns (3) | 18.68 ns (0) |
-| tpeak_untrimmed (code 4) | reported | 17.62 ns | 19.57 ns | 16.38 ns |
-| enc (5 pF, 10 nA) | <= 900 e | 605 e | 579 e | 537 e |
+| pulse_tt, pulse (4 fC at out into 1 pF) | >= 100 mV | 117.6 mV | 139.5 mV | 125.8 mV |
+| tpeak (trimmed code) | 17-23 ns | 20.28 ns (0) | 20.03 ns (4) | 18.58 ns (0) |
+| tpeak_untrimmed (code 4) | reported | 18.08 ns | 20.03 ns | 16.68 ns |
+| enc (5 pF, 10 nA) | <= 900 e | 591 e | 579 e | 551 e |
 | enc_stretch | <= 700 e | met | met | met |
-| linearity (0.5-4 fC) | <= 3 % | 2.06 % | 2.77 % | 2.50 % |
-| return (200 ns after the peak) | <= 1 % | 0.021 % | 0.016 % | 0.020 % |
-| baseline_shift (0-10 nA) | <= 25 % | 6.67 % | 6.51 % | 6.01 % |
-| wakeup | <= 2 us | 1.73 us | 2.27 us (missed) | 1.34 us |
-| pd_current | <= 2 uA | 0.27 uA | 0.19 uA | 0.34 uA |
-| power | <= 500 uW at tt | 414.5 uW | | |
-| vce_max (every npn13G2, every state) | <= 1.4 V | 1.288 V | 1.276 V | 1.298 V |
-| preamp_pm, schematic | >= 45 deg | 91.4 deg | 91.0 deg | 90.3 deg |
-| preamp_pm, drawn preamp extracted | >= 45 deg | 89.2 deg | 89.0 deg | 87.5 deg |
+| the shaper's share of the noise power at `sh` (budget 20 %) | | 24.9 % | 26.4 % | 28.4 % |
+| linearity (0.5-4 fC) | <= 3 % | 0.85 % | 2.52 % | 2.63 % |
+| return (200 ns after the peak) | <= 1 % | 0.020 % | 0.007 % | 0.018 % |
+| baseline_shift (0-10 nA) | <= 25 % | 6.78 % | 6.03 % | 5.88 % |
+| wakeup | <= 2 us | 1.08 us | 1.26 us | 0.99 us |
+| pd_current | <= 2 uA | 0.53 uA | 0.37 uA | 0.68 uA |
+| power | <= 500 uW at tt | 420.8 uW | | |
+| vce_max (every npn13G2, every state) | <= 1.4 V | 1.280 V | 1.271 V | 1.289 V |
+| preamp_pm, in the channel with the extracted preamp | >= 45 deg | 93.0 deg | 92.1 deg | 92.4 deg |
 | bias_startup | <= 2 us | 0.23 us | 0.34 us | 0.19 us |
 | model_agree | <= 5 % | not built (third step) | | |
 
-Ten fixed-seed mismatch samples at tt: tpeak_mc 19.33 to 20.08 ns, return_mc at most 0.022 %,
-baseline_shift_mc at most 6.76 % and the project's row linearity_mc 1.39 to 2.87 % (all met);
-tau_fb_spread 5.1 % (sigma/mean) and baseline_spread 25.9 mV (sigma). These samples come from
-the final CI run; ngspice draws them in the netlist's device order, so an earlier run of the
-same circuit with the preamp's devices in another order drew others (linearity_mc up to 3.06 %
-there, tau_fb_spread 2.6 %).
+Ten fixed-seed mismatch samples (same run): at tt, return_mc at most 0.021 %,
+baseline_shift_mc at most 6.97 %, the project's row linearity_mc 0.53 to 2.26 %,
+tau_fb_spread 4.9 % (sigma/mean) and baseline_spread 22.2 mV (sigma); at ff_hot, the project's
+row pulse_mc_ff_hot 107.4 to 132.8 mV. tpeak_mc gave no figure in that run (one sample without
+an operating point); it is in the final CI run.
 
-At the crossings (`make crossings`, schematic), the channel misses linearity at ff, 1.4 V,
-85 C (4.51 %) and with ss transistors and bcs passives (4.88 %), and the wake-up at both
-cold, high-supply crossings (2.20 and 2.21 us); the stretch ENC reads 739 e at ss, 1.4 V,
-85 C. The three crossings that a locked corner can hold are kept as rows of
-`signoff/bamps.toml`.
+The project's rows at the crossings, in the same run: linearity at ff, 1.4 V, 85 C 2.95 %
+(met); linearity at ss, 1.4 V, 85 C 4.62 % (missed, pending); wake-up at ff, 1.6 V, -20 C
+1.59 us and at ss, 1.6 V, -20 C 1.23 us (met).
 
-The specification's crossings of process, supply, temperature and passives are run outside
-CI by `make crossings`; its tables, misses included, are in `doc/crossings.md`. The design
-review of every step, with the run that covers each finding, is `doc/design_review.rst`; the
-shaper's design note with its mismatch budget is `doc/shaper.md`; the design failures met
-while building are in `doc/failures.md`.
+At all six crossings (`make crossings` of 2026-12-24 on commit cebbaf9, extracted preamp;
+`doc/crossings.md`), every row is met except linearity at ss, 1.4 V, 85 C (4.62 %) and with
+ss transistors and bcs passives (3.24 %), and the stretch ENC at ss, 1.4 V, 85 C (748 e).
+The wake-up is at most 1.59 us, the pulse at least 122.9 mV and t_p 18.5 to 20.2 ns there.
 
-What is not met yet is in `signoff/pending`, which CI prints: the wake-up at ss_cold, the
-drawn preamplifier inside the channel (with its extraction the channel's linearity reads over
-the row, so the channel's rows above are on the schematic preamplifier), the trim range, the
-spread of gamma, the vcas line for large charges of the other sign, the supply-ramp tie-down,
-and the third step (the model, the array).
+The design review of every step, with the run that covers each finding, is
+`doc/design_review.rst`; the shaper's design note with its mismatch budget is
+`doc/shaper.md`; the design failures met while building are in `doc/failures.md`.
+
+What is not met yet is in `signoff/pending`, which CI prints: linearity at the two slow
+crossings, the trim range, the pulse's margin over 120 mV, the shaper's noise share, the
+spread of gamma, the vcas line for large charges of the other sign, the supply-ramp
+tie-down, and the third step (the model, the array).
 
 ## Commands
 
