@@ -26,6 +26,7 @@ cl out 0 1p
 xs in 0 bamps_sensor il=10n
 xq in 0 bamps_charge qe=4 tq={tq}
 .control
+set num_threads=1
 set n_out = "v(out)"
 set n_sh = "v(xch.xslice.sh)"
 set trim_out = $n_out

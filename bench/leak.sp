@@ -28,6 +28,7 @@ xs in 0 bamps_sensor il=0
 bleak in 0 i={ilk}*tanh(v(in)/0.05)
 xq in 0 bamps_charge qe=4 tq={tq}
 .control
+set num_threads=1
 set n_out = "v(out)"
 set trim_out = $n_out
 let shift_pct = 0

@@ -29,6 +29,7 @@ xq2 in 0 bamps_charge qe=1 tq={tq+1200n}
 xq3 in 0 bamps_charge qe=2 tq={tq+1800n}
 xq4 in 0 bamps_charge qe=3 tq={tq+2400n}
 .control
+set num_threads=1
 set n_out = "v(out)"
 set trim_out = $n_out
 let nonlin_pct = 0

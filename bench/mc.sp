@@ -24,6 +24,7 @@ xsens in 0 bamps_sensor il=10n
 Iq in 0 PWL(0 0 5u 0 5.0005u 0.5u 5.0015u 0.5u 5.002u 0)
 .options method=gear reltol=1e-4
 .control
+set num_threads=1
 tran 0.2n 5.3u uic
 let vo = v(xch.xslice.vo)
 meas tran vo0 avg vo from=4.8u to=4.99u

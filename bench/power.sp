@@ -25,6 +25,7 @@ xs in 0 bamps_sensor il=10n
 * the 4 fC charge serves the trim search only; the idle run has it long before 8 us
 xq in 0 bamps_charge qe=4 tq={tq}
 .control
+set num_threads=1
 set n_out = "v(out)"
 set trim_out = $n_out
 let power_uw = 0

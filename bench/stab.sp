@@ -44,6 +44,7 @@ Iinj 0 fb DC 0 AC {ai}
 .nodeset v(xsh.br)={0.745-1.05e-3*(hint_t-27)} v(xsh.cr)={0.676+0.10e-3*(hint_t-27)} v(xsh.m5)={0.855+0.76e-3*(hint_t-27)+1.00*(vdd-1.5)}
 .nodeset v(xsh.x)={0.620-0.32e-3*(hint_t-27)} v(xsh.y)={0.620-0.32e-3*(hint_t-27)}
 .control
+set num_threads=1
 * aim the hints at this corner
 alterparam hint_t = $temp
 reset

@@ -23,6 +23,7 @@ Ce2 e2 0 0.5p
 .options method=gear reltol=1e-4
 .save i(vmu) i(vdd) v(pd)
 .control
+set num_threads=1
 * run 1: supply ramp with pd low
 tran 2n 8u uic
 let ifin1 = 0

@@ -30,6 +30,7 @@ xq1 in 0 bamps_charge qe=4 tq=8u
 xq2 in 0 bamps_charge qe=40 tq=10u
 xq3 in 0 bamps_charge qe=-40 tq=15u
 .control
+set num_threads=1
 tran 2n 30u uic
 write vce.raw
 .endc

@@ -31,6 +31,7 @@ xs in 0 bamps_sensor il=10n
 xq in 0 bamps_charge qe=4 tq={tq}
 xq2 in 0 bamps_charge qe=4 tq={tq2}
 .control
+set num_threads=1
 set n_out = "v(out)"
 set trim_out = $n_out
 let wake_us = 0

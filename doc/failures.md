@@ -226,3 +226,20 @@ said; "scratch" runs were single-block decks outside the project.
     the standing current in MD (3.3 uA), so gm(MD) and tau2 move with the signal. Not mended
     in this step; the row linearity_ss_hot_low and the crossing with bcs passives stay on the
     pending list.
+38. **tpeak_mc at tt: one sample without an operating point at one code.** In the CI run of
+    117537a, sample 9 at code 2 went through gmin and source stepping and ngspice's
+    transient fallback, and stopped; after the hint below was mended, sample 6 at code 3 did
+    the same (`signoff sim` of tpeak on ten samples at tt, extracted preamp). Cause: two
+    things. The hint of the code current's diode `nr` was fixed at its code-0 level (0.682
+    against 0.739 V at code 2). And 80 nodes had no hint at all: with every one of the 118
+    nodes set to its solution the op converged at once, and with any one of three groups
+    of them (the output `out`; the preamp's pd-switch sources and M6's stack; the code
+    switches' sources and inverters) it converged too, so the solver sat at the edge of its
+    basin. Fix: `nr`, `sh` and `out` follow the code, and the code switches, their sources
+    and the preamp's nodes near vdd have hints (bench/nodeset.inc). A scratch harness that
+    solves `op` at all eight codes converged directly, without stepping, on 208 decks: the
+    eleven tpeak runs at tt, tpeak at ss_cold and ff_hot, the ten func samples at ff_hot,
+    the ten leak samples at tt, lin and wake at their crossing rows, and tpeak at the six
+    crossings; before, 14 of 88 ops at tt needed gmin stepping and one failed. tpeak_mc then
+    reads 19.78 to 20.33 ns on ten samples, none with a fallback (`signoff sim` of tpeak at
+    tt, ten samples).
