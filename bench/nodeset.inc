@@ -29,7 +29,7 @@
 * and the sources of the preamp's pd switches and of M6's stack, all near vdd (tt, 1.5 V,
 * 27 C, extracted preamp, codes 0 to 7). Without them some mismatch samples found their
 * operating point only by gmin stepping or not at all (doc/failures.md 38).
-.nodeset v(out)={0.692+0.1825+0.0523*(((2+tb0+2*tb1)*(1+3*tb2)-2)/18)**4+0.19e-3*(hint_t-27)}
+.nodeset v(out)={0.7525+0.1825+0.0523*(((2+tb0+2*tb1)*(1+3*tb2)-2)/18)**4+0.19e-3*(hint_t-27)}
 .nodeset v(xch.xslice.xsh.tb0)={(1-tb0)*vdd} v(xch.xslice.xsh.tb1)={(1-tb1)*vdd} v(xch.xslice.xsh.sr0)={vdd-0.525*tb0} v(xch.xslice.xsh.sr1)={vdd-0.525*tb1}
 .nodeset v(xch.xslice.xsh.srf)={1.032+0.00107*(2+tb0+2*tb1)+(vdd-1.5)} v(xch.xslice.xsh.svc)={1.2335+(vdd-1.5)} v(xch.xslice.xsh.spx)=0.073
 .nodeset v(xch.xslice.xsh.sn2)={tb2*(0.844-0.216*sqrt(2+tb0+2*tb1))}

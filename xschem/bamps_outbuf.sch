@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Output stage: PMOS source follower MF (gate sh, source out, drain vss) in its own n-well, body on out: no body effect.} -400 -900 0 0 0.3 0.3 {}
-T {MS sources 60 uA from vbp filtered at ~13 MHz, so the out pole into 1 pF stays under 2 ns; out = sh + V_SG(MF), and MF is wide so that V_SG stays low.} -400 -860 0 0 0.3 0.3 {}
+T {MS sources 60 uA from vbp filtered at ~13 MHz, so the out pole into 1 pF stays under 2 ns; out = sh + V_SG(MF).} -400 -860 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -500 0 1 {name=p0 lab=vdd}
 C {iopin.sym} -700 -460 0 1 {name=p1 lab=vss}
 C {iopin.sym} -700 -420 0 1 {name=p2 lab=sh}
@@ -46,8 +46,8 @@ N 340 -230 340 -260 {}
 N 340 -260 380 -260 {}
 C {lab_pin.sym} 420 -290 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 420 -260 0 1 {name=l19 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -60 0 0 {name=MF model=sg13_hv_pmos spiceprefix=X w=120u l=0.45u ng=1 m=1}
-T {MF 120/0.45: gm ~0.76 mS into 1 pF; wide, so out sits ~70 mV lower and MS stays saturated at the peak at 1.4 V} 445 -68 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -60 0 0 {name=MF model=sg13_hv_pmos spiceprefix=X w=60u l=0.45u ng=1 m=1}
+T {MF: follower, gm ~ 0.6 mS into 1 pF} 445 -68 0 0 0.16 0.16 {}
 N 420 -230 420 -90 {}
 N 420 -60 440 -60 {}
 N 440 -60 440 -110 {}

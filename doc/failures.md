@@ -243,14 +243,13 @@ said; "scratch" runs were single-block decks outside the project.
     crossings; before, 14 of 88 ops at tt needed gmin stepping and one failed. tpeak_mc then
     reads 19.78 to 20.33 ns on ten samples, none with a fallback (`signoff sim` of tpeak at
     tt, ten samples).
-39. **Linearity at the slow crossings, second recorded attempt: the output stage.** At ss,
-    1.4 V, 85 C (code 4) the 4 fC pulse gains 2.6 % less than the 0.5 fC pulse from `sh` to
-    `out`, and `sh` itself 2.5 % less (lin 4.62 %). The follower MF (60/0.45 um) sat `out` at
-    0.978 V, 0.42 V under the supply, so its source MS kept about 0.3 V at the peak. Scratch
-    copies of the lin runs at a fixed code, extracted preamp, 4 fC pulse and lin at ss,
-    1.4 V, 85 C:
+39. **Linearity at the slow crossings, second recorded attempt: the output stage (not kept).**
+    At ss, 1.4 V, 85 C (code 4) the 4 fC pulse gains 2.6 % less than the 0.5 fC pulse from
+    `sh` to `out`, and `sh` itself 2.5 % less (lin 4.62 %). The follower MF (60/0.45 um) sits
+    `out` at 0.978 V there, 0.42 V under the supply, so its source MS keeps about 0.3 V at the
+    peak. Scratch copies of the lin runs held at code 4, extracted preamp:
 
-    | variant | `out` level | 4 fC at `out` | lin |
+    | variant at ss, 1.4 V, 85 C, code 4 | `out` level | 4 fC at `out` | lin |
     |---|---|---|---|
     | as drawn (MF 60 um, MS 60 uA) | 0.978 V | 122.9 mV | 4.62 % |
     | MS 120 uA | higher | | 8.72 % |
@@ -260,17 +259,16 @@ said; "scratch" runs were single-block decks outside the project.
     | MF 90 um, MS 40 uA | | 130.3 mV | 2.73 % |
 
     More current made it worse, so the compression is the follower's headroom, and `sh`
-    compresses with it: the follower's gain falls at the peak, and MF's gate capacitance,
-    bootstrapped by that gain, loads `sh` more. MF at 120 um lowers `out` by 70 mV and
-    raises the follower's gain (0.97 against 0.94). It slows the `sh` pole, though, from
-    1.82 to 2.30 ns at tt and from 1.98 to 2.50 ns at ss_cold (AC current into `sh`, scratch
-    decks at code 0), past the budget of 2 ns. The `out` pole speeds up from 1.12 to 0.94 ns.
-    Three variants brought the `sh` pole back by a shorter R2 and a wider MSH: MSH 2.5 or
-    2.67 times MP with R2 at 0.8 or 0.75 (2.02 and 1.95 ns at tt), and MSH three times MP
-    with R2 at 2/3 (1.82, 1.98 and 1.68 ns at tt, ss_cold and ff_hot). Each of them broke
-    ff_hot instead (3.04 % and 3.34 %, against 2.60 % with MF alone): MSH's extra gate loads
-    P, whose pole moves with the signal and makes the shaper expand at ff. Fix kept: MF at
-    120/0.45 um alone. Lin then reads 0.74 % at tt, 2.07 % at ss_cold, 2.60 % at ff_hot,
-    2.36 % at ff, 1.4 V, 85 C, 2.88 % with ss transistors and bcs passives, and 2.77 % at ss,
-    1.4 V, 85 C (same scratch decks), and the 4 fC pulse at tt rises from 117.6 to 124.0 mV.
-    The `sh` pole stays over its budget (pending `pole_sh`).
+    compresses with it (the follower's gain falls at the peak, and MF's gate, bootstrapped
+    by that gain, loads `sh` more). MF at 120 um, held at each corner's code, read 0.74 % at
+    tt, 2.07 % at ss_cold, 2.60 % at ff_hot, 2.36 % at ff, 1.4 V, 85 C and 2.88 % with ss
+    transistors and bcs passives. But MF's larger gate slows the `sh` pole from 1.82 to
+    2.30 ns at tt and from 1.98 to 2.50 ns at ss_cold (AC current into `sh`, scratch decks,
+    code 0), past its budget of 2 ns, and t_p at code 3 at ss, 27 C grows from 20.5 to
+    21.7 ns. The lin bench's trim then picks code 6 at ss, 1.4 V, 85 C, where `sh` sits at
+    0.33 V, and reads 8.99 % (`signoff sim` of lin at ss_cold with vdd 1.4 and temp 85). Three
+    variants brought the `sh` pole back by a shorter R2 and a wider MSH (MSH 2.5, 2.67 and 3
+    times MP with R2 at 0.8, 0.75 and 2/3; `sh` pole 2.02, 1.95 and 1.82 ns at tt), and each
+    broke ff_hot instead (3.04 % and 3.34 %, held at code 0): MSH's extra gate loads P, whose
+    pole moves with the signal and makes the shaper expand at ff. Not kept: MF stays at
+    60/0.45 um.
