@@ -35,3 +35,5 @@
 .nodeset v(xch.xslice.xsh.sn2)={tb2*(0.844-0.216*sqrt(2+tb0+2*tb1))}
 .nodeset v(xch.xslice.xpre.s5)={1.496+(vdd-1.5)} v(xch.xslice.xpre.s6)={1.496+(vdd-1.5)} v(xch.xslice.xpre.s7)={1.496+(vdd-1.5)} v(xch.xslice.xpre.m7x)={1.458+(vdd-1.5)}
 .nodeset v(xch.xslice.xpre.m6a)={1.483+(vdd-1.5)} v(xch.xslice.xpre.m6b)={1.468+(vdd-1.5)} v(xch.xslice.xpre.m6c)={1.448+(vdd-1.5)} v(xch.xslice.xpre.m6d)={1.419+(vdd-1.5)}
+* The output stage's own reference for MS (tt, 1.5 V, 27 C).
+.nodeset v(xch.xslice.xob.vb2)={0.567+(vdd-1.5)} v(xch.xslice.xob.nr1)=0.916

@@ -272,3 +272,17 @@ said; "scratch" runs were single-block decks outside the project.
     broke ff_hot instead (3.04 % and 3.34 %, held at code 0): MSH's extra gate loads P, whose
     pole moves with the signal and makes the shaper expand at ff. Not kept: MF stays at
     60/0.45 um.
+40. **Linearity at the slow crossings, third recorded attempt: MS's own reference (kept).**
+    MS, the follower's 60 uA source, took its gate from the filtered vbp, so it ran at the
+    overdrive of the bias core's PMOS reference, and at ss, 1.4 V, 85 C it left saturation at
+    the 4 fC peak (failures 39). The output stage now makes its own gate for MS: MR (one
+    vbp unit, 5 uA) into the NMOS mirror NR1/NR2, whose 5 uA flows into PR, two units of MS's
+    size; MS is 24 such units. MS then runs at 1/sqrt(2) of vbp's overdrive with the same
+    60 uA and the same `out` level, and the `sh` pole does not move. `signoff sim` with the
+    output stage's netlist changed so (scratch worktree, extracted preamp): lin 2.53 % at ss,
+    1.4 V, 85 C (code 4; with MS and PR at L = 1 um, 2.65 %), 2.95 % with ss transistors and
+    bcs passives (`bench/crossings.toml`, code 0), 2.57 % at ff_hot and 2.33 % at ff, 1.4 V,
+    85 C; power 445.5 uW at tt, where the trim now picks code 1 (420.8 uW with code 0
+    before); wake-up 1.66 us at ff, 1.6 V, -20 C (1.59 us before; `sh` settles last, at
+    1.665 us) and 1.25 us at ss_cold. The new nodes have operating-point hints; the harness of
+    failures 38 solved all eight codes directly on 216 decks with this output stage.
