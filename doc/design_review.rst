@@ -122,18 +122,20 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
    * - R5
      - the 4 fC pulse fell to the row at code 0
      - high
-     - the shaper's gain at P and R2
-     - func at every corner
-     - the row met at the locked corners (112 to 122 mV); under the 120 mV budget at tt
-       and ff_hot
+     - the shaper's gain at P and R2; the output stage's source MS at a lower overdrive
+     - func at every corner; pulse_mc_ff_hot
+     - met: 127.5, 138.6 and 124.6 mV at tt, ss_cold and ff_hot, at least 124.1 mV at the
+       crossings, over the 120 mV budget (CI run of 92c940f, ``doc/crossings.md``); 106.5 to
+       131.7 mV on ten samples at ff_hot
    * - R6
      - expansive non-linearity when slow and hot
      - high
-     - a faster P pole
+     - a faster P pole; the output stage's source MS biased from its own reference
      - lin at every corner and at the crossings
-     - ff, 1.4 V, 85 C reads 2.94 % (the row met); at the locked corners the fast corner
-       still expands (2.63 %) and the slow crossings compress (4.62 % at ss, 1.4 V, 85 C;
-       ``doc/failures.md`` 37); ``doc/crossings.md``
+     - met everywhere: 2.57 % at ff_hot, 2.53 % at ss, 1.4 V, 85 C, 2.33 % at ff, 1.4 V,
+       85 C and 2.95 % with ss transistors and bcs passives (CI run of 92c940f and
+       ``make crossings`` on it; ``doc/failures.md`` 37, 39, 40); the 2.4 % aim is missed
+       at those three; ``doc/crossings.md``
    * - R7
      - wake-up missed almost everywhere
      - high
@@ -141,15 +143,19 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
        at 70 % of the core current; vcas lifted during the start
      - wake, each stage's time; start
      - met: the core settles in under 0.8 us everywhere and the shaper's output wakes in
-       0.89 us at ss_cold (``doc/failures.md`` 30); the crossings' figures are in
-       ``doc/crossings.md``
+       0.89 us at ss_cold (``doc/failures.md`` 30); wake-up at most 1.66 us, at ff, 1.6 V,
+       -20 C, where ``sh`` settles last: under the row, over the 1.6 us aim (CI run of
+       92c940f; ``signoff/pending``, margins); ``doc/crossings.md``
    * - R8
      - operating points found only by the transient fallback
      - medium
      - hints that follow temperature and supply, set by the trim search and the stab bench
      - every bench prints ``in_v``, ``vo_mv`` and ``sh_mv``
-     - mended at the locked corners; the shaper's hints follow the trim code since a
-       mismatch sample at ff_hot failed (``doc/failures.md`` 36)
+     - mended: the shaper's hints follow the trim code since a mismatch sample at ff_hot
+       failed (``doc/failures.md`` 36), and the nodes near vdd, the code switches and the
+       output have hints since a sample at tt failed (38); ``op`` at all eight codes then
+       converges without stepping on 216 decks (scratch harness), and the CI run of
+       92c940f has no sample without a figure
    * - R9
      - current sources in triode at the corners
      - medium

@@ -35,55 +35,58 @@ estimated wire loads) and `spice/bamps_channel.spice` (the macro, ports
 
 ## Results
 
-The rows at the locked corners come from a CI run of 2026-12-24 on commit cebbaf9 (`.ci/run`,
-that is `make test`: `signoff run signoff/bamps.toml`), with the drawn preamplifier
-extracted (selft=0) and the other leaves from their schematics; signoff's own tables say
-"on the schematic" for the leaves without a layout. That run stopped at tpeak_mc, one sample
-of which found no operating point (`doc/failures.md` 36); the benches were mended and the
-final CI run is named in the closing note of the work. The trim code is chosen in each run.
+The rows at the locked corners come from the CI run of 2026-12-24 on commit 92c940f
+(`.ci/run`, that is `make test`: `signoff run` on both configurations; 1339 s, 8258
+CPU-seconds), with the drawn preamplifier extracted (selft=0) and the other leaves from their
+schematics; signoff's own tables say "on the schematic" for the leaves without a layout. The
+trim code is chosen in each run.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| pulse_tt, pulse (4 fC at out into 1 pF) | >= 100 mV | 117.6 mV | 139.5 mV | 125.8 mV |
-| tpeak (trimmed code) | 17-23 ns | 20.28 ns (0) | 20.03 ns (4) | 18.58 ns (0) |
-| tpeak_untrimmed (code 4) | reported | 18.08 ns | 20.03 ns | 16.68 ns |
-| enc (5 pF, 10 nA) | <= 900 e | 591 e | 579 e | 551 e |
+| pulse_tt, pulse (4 fC at out into 1 pF) | >= 100 mV | 127.5 mV | 138.6 mV | 124.6 mV |
+| tpeak (trimmed code) | 17-23 ns | 19.83 ns (1) | 20.33 ns (4) | 18.68 ns (0) |
+| tpeak_untrimmed (code 4) | reported | 18.28 ns | 20.33 ns | 16.78 ns |
+| enc (5 pF, 10 nA) | <= 900 e | 594 e | 578 e | 551 e |
 | enc_stretch | <= 700 e | met | met | met |
-| the shaper's share of the noise power at `sh` (budget 20 %) | | 24.9 % | 26.4 % | 28.4 % |
-| linearity (0.5-4 fC) | <= 3 % | 0.85 % | 2.52 % | 2.63 % |
-| return (200 ns after the peak) | <= 1 % | 0.020 % | 0.007 % | 0.018 % |
-| baseline_shift (0-10 nA) | <= 25 % | 6.78 % | 6.03 % | 5.88 % |
-| wakeup | <= 2 us | 1.08 us | 1.26 us | 0.99 us |
+| the shaper's share of the noise power at `sh` (budget 20 %) | | 23.5 % | 26.2 % | 28.1 % |
+| linearity (0.5-4 fC) | <= 3 % | 1.34 % | 2.16 % | 2.57 % |
+| return (200 ns after the peak) | <= 1 % | 0.021 % | 0.015 % | 0.031 % |
+| baseline_shift (0-10 nA) | <= 25 % | 6.23 % | 6.08 % | 5.93 % |
+| wakeup | <= 2 us | 0.92 us | 1.25 us | 0.97 us |
 | pd_current | <= 2 uA | 0.53 uA | 0.37 uA | 0.68 uA |
-| power | <= 500 uW at tt | 420.8 uW | | |
+| power | <= 500 uW at tt | 445.5 uW | | |
 | vce_max (every npn13G2, every state) | <= 1.4 V | 1.280 V | 1.271 V | 1.289 V |
 | preamp_pm, in the channel with the extracted preamp | >= 45 deg | 93.0 deg | 92.1 deg | 92.4 deg |
 | bias_startup | <= 2 us | 0.23 us | 0.34 us | 0.19 us |
 | model_agree | <= 5 % | not built (third step) | | |
 
-Ten fixed-seed mismatch samples (same run): at tt, return_mc at most 0.021 %,
-baseline_shift_mc at most 6.97 %, the project's row linearity_mc 0.53 to 2.26 %,
-tau_fb_spread 4.9 % (sigma/mean) and baseline_spread 22.2 mV (sigma); at ff_hot, the project's
-row pulse_mc_ff_hot 107.4 to 132.8 mV. tpeak_mc gave no figure in that run (one sample without
-an operating point); it is in the final CI run.
+The drawn preamplifier, in the same run (`signoff run signoff/preamp.toml`): DRC with no
+violation in the kit's deck, LVS with 24 devices and 10 ports matching, and preamp_pm on the
+extracted netlist 92.1 to 93.0 deg; SIGNOFF PASS.
 
-The project's rows at the crossings, in the same run: linearity at ff, 1.4 V, 85 C 2.95 %
-(met); linearity at ss, 1.4 V, 85 C 4.62 % (missed, pending); wake-up at ff, 1.6 V, -20 C
-1.59 us and at ss, 1.6 V, -20 C 1.23 us (met).
+Ten fixed-seed mismatch samples (same run): at tt, tpeak_mc 19.78 to 20.23 ns, return_mc at
+most 0.025 %, baseline_shift_mc at most 6.90 %, the project's row linearity_mc 0.54 to
+2.29 %, tau_fb_spread 5.2 % (sigma/mean) and baseline_spread 21.1 mV (sigma); at ff_hot, the
+project's row pulse_mc_ff_hot 106.5 to 131.7 mV.
 
-At all six crossings (`make crossings` of 2026-12-24 on commit cebbaf9, extracted preamp;
-`doc/crossings.md`), every row is met except linearity at ss, 1.4 V, 85 C (4.62 %) and with
-ss transistors and bcs passives (3.24 %), and the stretch ENC at ss, 1.4 V, 85 C (748 e).
-The wake-up is at most 1.59 us, the pulse at least 122.9 mV and t_p 18.5 to 20.2 ns there.
+The project's rows at the crossings, in the same run: linearity at ff, 1.4 V, 85 C 2.33 % and
+at ss, 1.4 V, 85 C 2.53 %; wake-up at ff, 1.6 V, -20 C 1.66 us and at ss, 1.6 V, -20 C 1.24 us
+(all met).
+
+At all six crossings (`make crossings` of 2026-12-24 on commit 92c940f, extracted preamp;
+`doc/crossings.md`), every row is met; the stretch ENC is missed at ss, 1.4 V, 85 C (739 e
+against 700). There the wake-up is at most 1.66 us (ff, 1.6 V, -20 C), the pulse at least
+124.1 mV, linearity at most 2.95 % (ss transistors with bcs passives) and t_p 18.7 to
+20.4 ns.
 
 The design review of every step, with the run that covers each finding, is
 `doc/design_review.rst`; the shaper's design note with its mismatch budget is
 `doc/shaper.md`; the design failures met while building are in `doc/failures.md`.
 
-What is not met yet is in `signoff/pending`, which CI prints: linearity at the two slow
-crossings, the trim range, the pulse's margin over 120 mV, the shaper's noise share, the
-spread of gamma, the vcas line for large charges of the other sign, the supply-ramp
-tie-down, and the third step (the model, the array).
+What is not met yet is in `signoff/pending`, which CI prints: the margins aimed at for
+linearity and wake-up, the trim range, the shaper's noise share, the spread of gamma, the
+vcas line for large charges of the other sign, the supply-ramp tie-down, and the third step
+(the model, the array).
 
 ## Commands
 

@@ -28,21 +28,21 @@ Corner: process "ss" vdd 1.4 temp 85 res "wcs"
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 747.73 | e | ss_hot_low | 747.73 | 747.73 | met on the schematic |
-| Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 20.225 | ns | ss_hot_low | 20.225 | 20.225 | met on the schematic |
-| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 4.6199 | % | ss_hot_low | 4.6199 | 4.6199 | missed on the schematic |
-| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.5877 | us | ss_hot_low | 1.5877 | 1.5877 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.32804 | uA | ss_hot_low | 0.32804 | 0.32804 | met on the schematic |
-| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 122.93 | mV | ss_hot_low | 122.93 | 122.93 | met on the schematic |
-| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 122.93 | mV | ss_hot_low | 122.93 | 122.93 | met on the schematic |
+| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 739.44 | e | ss_hot_low | 739.44 | 739.44 | met on the schematic |
+| Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 20.425 | ns | ss_hot_low | 20.425 | 20.425 | met on the schematic |
+| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 2.5274 | % | ss_hot_low | 2.5274 | 2.5274 | met on the schematic |
+| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.5884 | us | ss_hot_low | 1.5884 | 1.5884 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.32807 | uA | ss_hot_low | 0.32807 | 0.32807 | met on the schematic |
+| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 126.41 | mV | ss_hot_low | 126.41 | 126.41 | met on the schematic |
+| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 126.41 | mV | ss_hot_low | 126.41 | 126.41 | met on the schematic |
 | Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 90.916 | deg | ss_hot_low | 90.916 | 90.916 | met on the schematic |
 | Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.31841 | us | ss_hot_low | 0.31841 | 0.31841 | met on the schematic |
-| ENC stretch goal | at most 700 | 747.73 | e | ss_hot_low | 747.73 | 747.73 | missed on the schematic (stretch) |
-| Peaking time at the middle trim code: the untrimmed spread | no limit | 20.225 | ns | ss_hot_low | 20.225 | 20.225 | measured on the schematic (stretch) |
-| Linearity at ff, 1.4 V, 85 C | at most 3 | 4.6199 | % | ss_hot_low temp=85 vdd=1.4 | 4.6199 | 4.6199 | missed on the schematic |
-| Linearity at ss, 1.4 V, 85 C | at most 3 | 4.6199 | % | ss_hot_low temp=85 vdd=1.4 | 4.6199 | 4.6199 | missed on the schematic |
-| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.2604 | us | ss_hot_low temp=-20 | 1.2604 | 1.2604 | met on the schematic |
-| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.4566 | us | ss_hot_low vdd=1.6 | 1.4566 | 1.4566 | met on the schematic |
+| ENC stretch goal | at most 700 | 739.44 | e | ss_hot_low | 739.44 | 739.44 | missed on the schematic (stretch) |
+| Peaking time at the middle trim code: the untrimmed spread | no limit | 20.425 | ns | ss_hot_low | 20.425 | 20.425 | measured on the schematic (stretch) |
+| Linearity at ff, 1.4 V, 85 C | at most 3 | 2.5274 | % | ss_hot_low temp=85 vdd=1.4 | 2.5274 | 2.5274 | met on the schematic |
+| Linearity at ss, 1.4 V, 85 C | at most 3 | 2.5274 | % | ss_hot_low temp=85 vdd=1.4 | 2.5274 | 2.5274 | met on the schematic |
+| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.2538 | us | ss_hot_low temp=-20 | 1.2538 | 1.2538 | met on the schematic |
+| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.4699 | us | ss_hot_low vdd=1.6 | 1.4699 | 1.4699 | met on the schematic |
 
 ## ff_hot_low
 
@@ -50,21 +50,21 @@ Corner: process "ff" vdd 1.4 temp 85 res "bcs"
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 637.29 | e | ff_hot_low | 637.29 | 637.29 | met on the schematic |
-| Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 18.775 | ns | ff_hot_low | 18.775 | 18.775 | met on the schematic |
-| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 2.9547 | % | ff_hot_low | 2.9547 | 2.9547 | met on the schematic |
-| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 0.98593 | us | ff_hot_low | 0.98593 | 0.98593 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.45302 | uA | ff_hot_low | 0.45302 | 0.45302 | met on the schematic |
-| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 127.33 | mV | ff_hot_low | 127.33 | 127.33 | met on the schematic |
-| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 127.33 | mV | ff_hot_low | 127.33 | 127.33 | met on the schematic |
+| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 634.53 | e | ff_hot_low | 634.53 | 634.53 | met on the schematic |
+| Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 18.925 | ns | ff_hot_low | 18.925 | 18.925 | met on the schematic |
+| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 2.328 | % | ff_hot_low | 2.328 | 2.328 | met on the schematic |
+| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 0.95541 | us | ff_hot_low | 0.95541 | 0.95541 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.4531 | uA | ff_hot_low | 0.4531 | 0.4531 | met on the schematic |
+| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 127.65 | mV | ff_hot_low | 127.65 | 127.65 | met on the schematic |
+| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 127.65 | mV | ff_hot_low | 127.65 | 127.65 | met on the schematic |
 | Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 94.97 | deg | ff_hot_low | 94.97 | 94.97 | met on the schematic |
 | Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.22881 | us | ff_hot_low | 0.22881 | 0.22881 | met on the schematic |
-| ENC stretch goal | at most 700 | 637.29 | e | ff_hot_low | 637.29 | 637.29 | met on the schematic (stretch) |
-| Peaking time at the middle trim code: the untrimmed spread | no limit | 16.925 | ns | ff_hot_low | 16.925 | 16.925 | measured on the schematic (stretch) |
-| Linearity at ff, 1.4 V, 85 C | at most 3 | 2.9547 | % | ff_hot_low temp=85 vdd=1.4 | 2.9547 | 2.9547 | met on the schematic |
-| Linearity at ss, 1.4 V, 85 C | at most 3 | 2.9547 | % | ff_hot_low temp=85 vdd=1.4 | 2.9547 | 2.9547 | met on the schematic |
-| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.2436 | us | ff_hot_low temp=-20 | 1.2436 | 1.2436 | met on the schematic |
-| Wake-up at ss, 1.6 V, -20 C | at most 2 | 0.99223 | us | ff_hot_low vdd=1.6 | 0.99223 | 0.99223 | met on the schematic |
+| ENC stretch goal | at most 700 | 634.53 | e | ff_hot_low | 634.53 | 634.53 | met on the schematic (stretch) |
+| Peaking time at the middle trim code: the untrimmed spread | no limit | 17.075 | ns | ff_hot_low | 17.075 | 17.075 | measured on the schematic (stretch) |
+| Linearity at ff, 1.4 V, 85 C | at most 3 | 2.328 | % | ff_hot_low temp=85 vdd=1.4 | 2.328 | 2.328 | met on the schematic |
+| Linearity at ss, 1.4 V, 85 C | at most 3 | 2.328 | % | ff_hot_low temp=85 vdd=1.4 | 2.328 | 2.328 | met on the schematic |
+| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.2314 | us | ff_hot_low temp=-20 | 1.2314 | 1.2314 | met on the schematic |
+| Wake-up at ss, 1.6 V, -20 C | at most 2 | 0.97117 | us | ff_hot_low vdd=1.6 | 0.97117 | 0.97117 | met on the schematic |
 
 ## ff_cold_high
 
@@ -72,21 +72,21 @@ Corner: process "ff" vdd 1.6 temp -20 res "bcs"
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 401.49 | e | ff_cold_high | 401.49 | 401.49 | met on the schematic |
-| Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 18.525 | ns | ff_cold_high | 18.525 | 18.525 | met on the schematic |
-| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 1.1364 | % | ff_cold_high | 1.1364 | 1.1364 | met on the schematic |
-| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.5935 | us | ff_cold_high | 1.5935 | 1.5935 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.84525 | uA | ff_cold_high | 0.84525 | 0.84525 | met on the schematic |
-| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 125.54 | mV | ff_cold_high | 125.54 | 125.54 | met on the schematic |
-| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 125.54 | mV | ff_cold_high | 125.54 | 125.54 | met on the schematic |
+| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 402.22 | e | ff_cold_high | 402.22 | 402.22 | met on the schematic |
+| Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 18.675 | ns | ff_cold_high | 18.675 | 18.675 | met on the schematic |
+| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 0.97806 | % | ff_cold_high | 0.97806 | 0.97806 | met on the schematic |
+| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.6624 | us | ff_cold_high | 1.6624 | 1.6624 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.84527 | uA | ff_cold_high | 0.84527 | 0.84527 | met on the schematic |
+| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 124.11 | mV | ff_cold_high | 124.11 | 124.11 | met on the schematic |
+| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 124.11 | mV | ff_cold_high | 124.11 | 124.11 | met on the schematic |
 | Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 93.629 | deg | ff_cold_high | 93.629 | 93.629 | met on the schematic |
 | Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.16849 | us | ff_cold_high | 0.16849 | 0.16849 | met on the schematic |
-| ENC stretch goal | at most 700 | 401.49 | e | ff_cold_high | 401.49 | 401.49 | met on the schematic (stretch) |
-| Peaking time at the middle trim code: the untrimmed spread | no limit | 16.625 | ns | ff_cold_high | 16.625 | 16.625 | measured on the schematic (stretch) |
-| Linearity at ff, 1.4 V, 85 C | at most 3 | 2.9547 | % | ff_cold_high temp=85 vdd=1.4 | 2.9547 | 2.9547 | met on the schematic |
-| Linearity at ss, 1.4 V, 85 C | at most 3 | 2.9547 | % | ff_cold_high temp=85 vdd=1.4 | 2.9547 | 2.9547 | met on the schematic |
-| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.5935 | us | ff_cold_high temp=-20 | 1.5935 | 1.5935 | met on the schematic |
-| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.5935 | us | ff_cold_high vdd=1.6 | 1.5935 | 1.5935 | met on the schematic |
+| ENC stretch goal | at most 700 | 402.22 | e | ff_cold_high | 402.22 | 402.22 | met on the schematic (stretch) |
+| Peaking time at the middle trim code: the untrimmed spread | no limit | 16.725 | ns | ff_cold_high | 16.725 | 16.725 | measured on the schematic (stretch) |
+| Linearity at ff, 1.4 V, 85 C | at most 3 | 2.328 | % | ff_cold_high temp=85 vdd=1.4 | 2.328 | 2.328 | met on the schematic |
+| Linearity at ss, 1.4 V, 85 C | at most 3 | 2.328 | % | ff_cold_high temp=85 vdd=1.4 | 2.328 | 2.328 | met on the schematic |
+| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.6624 | us | ff_cold_high temp=-20 | 1.6624 | 1.6624 | met on the schematic |
+| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.6624 | us | ff_cold_high vdd=1.6 | 1.6624 | 1.6624 | met on the schematic |
 
 ## ss_cold_high
 
@@ -94,21 +94,21 @@ Corner: process "ss" vdd 1.6 temp -20 res "wcs"
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 577.13 | e | ss_cold_high | 577.13 | 577.13 | met on the schematic |
-| Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 19.775 | ns | ss_cold_high | 19.775 | 19.775 | met on the schematic |
-| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 1.6035 | % | ss_cold_high | 1.6035 | 1.6035 | met on the schematic |
-| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.2347 | us | ss_cold_high | 1.2347 | 1.2347 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.62153 | uA | ss_cold_high | 0.62153 | 0.62153 | met on the schematic |
-| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 144.59 | mV | ss_cold_high | 144.59 | 144.59 | met on the schematic |
-| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 144.59 | mV | ss_cold_high | 144.59 | 144.59 | met on the schematic |
+| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 576.69 | e | ss_cold_high | 576.69 | 576.69 | met on the schematic |
+| Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 19.975 | ns | ss_cold_high | 19.975 | 19.975 | met on the schematic |
+| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 1.7392 | % | ss_cold_high | 1.7392 | 1.7392 | met on the schematic |
+| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.2389 | us | ss_cold_high | 1.2389 | 1.2389 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.62156 | uA | ss_cold_high | 0.62156 | 0.62156 | met on the schematic |
+| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 142.75 | mV | ss_cold_high | 142.75 | 142.75 | met on the schematic |
+| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 142.75 | mV | ss_cold_high | 142.75 | 142.75 | met on the schematic |
 | Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 91.493 | deg | ss_cold_high | 91.493 | 91.493 | met on the schematic |
 | Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.23753 | us | ss_cold_high | 0.23753 | 0.23753 | met on the schematic |
-| ENC stretch goal | at most 700 | 577.13 | e | ss_cold_high | 577.13 | 577.13 | met on the schematic (stretch) |
-| Peaking time at the middle trim code: the untrimmed spread | no limit | 19.775 | ns | ss_cold_high | 19.775 | 19.775 | measured on the schematic (stretch) |
-| Linearity at ff, 1.4 V, 85 C | at most 3 | 4.6199 | % | ss_cold_high temp=85 vdd=1.4 | 4.6199 | 4.6199 | missed on the schematic |
-| Linearity at ss, 1.4 V, 85 C | at most 3 | 4.6199 | % | ss_cold_high temp=85 vdd=1.4 | 4.6199 | 4.6199 | missed on the schematic |
-| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.2347 | us | ss_cold_high temp=-20 | 1.2347 | 1.2347 | met on the schematic |
-| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.2347 | us | ss_cold_high vdd=1.6 | 1.2347 | 1.2347 | met on the schematic |
+| ENC stretch goal | at most 700 | 576.69 | e | ss_cold_high | 576.69 | 576.69 | met on the schematic (stretch) |
+| Peaking time at the middle trim code: the untrimmed spread | no limit | 19.975 | ns | ss_cold_high | 19.975 | 19.975 | measured on the schematic (stretch) |
+| Linearity at ff, 1.4 V, 85 C | at most 3 | 2.5274 | % | ss_cold_high temp=85 vdd=1.4 | 2.5274 | 2.5274 | met on the schematic |
+| Linearity at ss, 1.4 V, 85 C | at most 3 | 2.5274 | % | ss_cold_high temp=85 vdd=1.4 | 2.5274 | 2.5274 | met on the schematic |
+| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.2389 | us | ss_cold_high temp=-20 | 1.2389 | 1.2389 | met on the schematic |
+| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.2389 | us | ss_cold_high vdd=1.6 | 1.2389 | 1.2389 | met on the schematic |
 
 ## ss_bcs
 
@@ -116,21 +116,21 @@ Corner: process "ss" vdd 1.5 temp 27 res "bcs"
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 585.17 | e | ss_bcs | 585.17 | 585.17 | met on the schematic |
-| Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 18.775 | ns | ss_bcs | 18.775 | 18.775 | met on the schematic |
-| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 3.2374 | % | ss_bcs | 3.2374 | 3.2374 | missed on the schematic |
-| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.1263 | us | ss_bcs | 1.1263 | 1.1263 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.44817 | uA | ss_bcs | 0.44817 | 0.44817 | met on the schematic |
-| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 126.15 | mV | ss_bcs | 126.15 | 126.15 | met on the schematic |
-| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 126.15 | mV | ss_bcs | 126.15 | 126.15 | met on the schematic |
+| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 583.57 | e | ss_bcs | 583.57 | 583.57 | met on the schematic |
+| Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 18.925 | ns | ss_bcs | 18.925 | 18.925 | met on the schematic |
+| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 2.9501 | % | ss_bcs | 2.9501 | 2.9501 | met on the schematic |
+| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.1164 | us | ss_bcs | 1.1164 | 1.1164 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.44819 | uA | ss_bcs | 0.44819 | 0.44819 | met on the schematic |
+| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 125.63 | mV | ss_bcs | 125.63 | 125.63 | met on the schematic |
+| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 125.63 | mV | ss_bcs | 125.63 | 125.63 | met on the schematic |
 | Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 95.964 | deg | ss_bcs | 95.964 | 95.964 | met on the schematic |
 | Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.24527 | us | ss_bcs | 0.24527 | 0.24527 | met on the schematic |
-| ENC stretch goal | at most 700 | 585.17 | e | ss_bcs | 585.17 | 585.17 | met on the schematic (stretch) |
-| Peaking time at the middle trim code: the untrimmed spread | no limit | 16.875 | ns | ss_bcs | 16.875 | 16.875 | measured on the schematic (stretch) |
-| Linearity at ff, 1.4 V, 85 C | at most 3 | 6.0922 | % | ss_bcs temp=85 vdd=1.4 | 6.0922 | 6.0922 | missed on the schematic |
-| Linearity at ss, 1.4 V, 85 C | at most 3 | 6.0922 | % | ss_bcs temp=85 vdd=1.4 | 6.0922 | 6.0922 | missed on the schematic |
-| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.2051 | us | ss_bcs temp=-20 | 1.2051 | 1.2051 | met on the schematic |
-| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.1093 | us | ss_bcs vdd=1.6 | 1.1093 | 1.1093 | met on the schematic |
+| ENC stretch goal | at most 700 | 583.57 | e | ss_bcs | 583.57 | 583.57 | met on the schematic (stretch) |
+| Peaking time at the middle trim code: the untrimmed spread | no limit | 17.075 | ns | ss_bcs | 17.075 | 17.075 | measured on the schematic (stretch) |
+| Linearity at ff, 1.4 V, 85 C | at most 3 | 3.6496 | % | ss_bcs temp=85 vdd=1.4 | 3.6496 | 3.6496 | missed on the schematic |
+| Linearity at ss, 1.4 V, 85 C | at most 3 | 3.6496 | % | ss_bcs temp=85 vdd=1.4 | 3.6496 | 3.6496 | missed on the schematic |
+| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.2097 | us | ss_bcs temp=-20 | 1.2097 | 1.2097 | met on the schematic |
+| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.1031 | us | ss_bcs vdd=1.6 | 1.1031 | 1.1031 | met on the schematic |
 
 ## ff_wcs
 
@@ -138,18 +138,18 @@ Corner: process "ff" vdd 1.5 temp 27 res "wcs"
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 633.34 | e | ff_wcs | 633.34 | 633.34 | met on the schematic |
-| Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 20.175 | ns | ff_wcs | 20.175 | 20.175 | met on the schematic |
-| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 0.25107 | % | ff_wcs | 0.25107 | 0.25107 | met on the schematic |
-| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.319 | us | ff_wcs | 1.319 | 1.319 | met on the schematic |
-| Supply current in power-down | at most 2 | 0.61615 | uA | ff_wcs | 0.61615 | 0.61615 | met on the schematic |
-| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 133.9 | mV | ff_wcs | 133.9 | 133.9 | met on the schematic |
-| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 133.9 | mV | ff_wcs | 133.9 | 133.9 | met on the schematic |
+| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 632.9 | e | ff_wcs | 632.9 | 632.9 | met on the schematic |
+| Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 20.375 | ns | ff_wcs | 20.375 | 20.375 | met on the schematic |
+| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 0.32246 | % | ff_wcs | 0.32246 | 0.32246 | met on the schematic |
+| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.3388 | us | ff_wcs | 1.3388 | 1.3388 | met on the schematic |
+| Supply current in power-down | at most 2 | 0.61618 | uA | ff_wcs | 0.61618 | 0.61618 | met on the schematic |
+| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 132.48 | mV | ff_wcs | 132.48 | 132.48 | met on the schematic |
+| A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 132.48 | mV | ff_wcs | 132.48 | 132.48 | met on the schematic |
 | Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 90.105 | deg | ff_wcs | 90.105 | 90.105 | met on the schematic |
 | Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.25075 | us | ff_wcs | 0.25075 | 0.25075 | met on the schematic |
-| ENC stretch goal | at most 700 | 633.34 | e | ff_wcs | 633.34 | 633.34 | met on the schematic (stretch) |
-| Peaking time at the middle trim code: the untrimmed spread | no limit | 19.325 | ns | ff_wcs | 19.325 | 19.325 | measured on the schematic (stretch) |
-| Linearity at ff, 1.4 V, 85 C | at most 3 | 0.3872 | % | ff_wcs temp=85 vdd=1.4 | 0.3872 | 0.3872 | met on the schematic |
-| Linearity at ss, 1.4 V, 85 C | at most 3 | 0.3872 | % | ff_wcs temp=85 vdd=1.4 | 0.3872 | 0.3872 | met on the schematic |
-| Wake-up at ff, 1.6 V, -20 C | at most 2 | 0.805 | us | ff_wcs temp=-20 | 0.805 | 0.805 | met on the schematic |
-| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.3136 | us | ff_wcs vdd=1.6 | 1.3136 | 1.3136 | met on the schematic |
+| ENC stretch goal | at most 700 | 632.9 | e | ff_wcs | 632.9 | 632.9 | met on the schematic (stretch) |
+| Peaking time at the middle trim code: the untrimmed spread | no limit | 19.475 | ns | ff_wcs | 19.475 | 19.475 | measured on the schematic (stretch) |
+| Linearity at ff, 1.4 V, 85 C | at most 3 | 0.13066 | % | ff_wcs temp=85 vdd=1.4 | 0.13066 | 0.13066 | met on the schematic |
+| Linearity at ss, 1.4 V, 85 C | at most 3 | 0.13066 | % | ff_wcs temp=85 vdd=1.4 | 0.13066 | 0.13066 | met on the schematic |
+| Wake-up at ff, 1.6 V, -20 C | at most 2 | 0.79589 | us | ff_wcs temp=-20 | 0.79589 | 0.79589 | met on the schematic |
+| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.3357 | us | ff_wcs vdd=1.6 | 1.3357 | 1.3357 | met on the schematic |

@@ -285,4 +285,8 @@ said; "scratch" runs were single-block decks outside the project.
     85 C; power 445.5 uW at tt, where the trim now picks code 1 (420.8 uW with code 0
     before); wake-up 1.66 us at ff, 1.6 V, -20 C (1.59 us before; `sh` settles last, at
     1.665 us) and 1.25 us at ss_cold. The new nodes have operating-point hints; the harness of
-    failures 38 solved all eight codes directly on 216 decks with this output stage.
+    failures 38 solved all eight codes directly on 216 decks with this output stage. The CI
+    run of 92c940f then read lin 1.34, 2.16 and 2.57 % at tt, ss_cold and ff_hot, 2.53 % at
+    ss, 1.4 V, 85 C and 2.33 % at ff, 1.4 V, 85 C, the 4 fC pulse 127.5 mV at tt, power
+    445.5 uW and wake-up 1.66 us at ff, 1.6 V, -20 C; `make crossings` on that commit read
+    2.95 % with bcs passives. The aim of 2.4 % stays missed at those three (pending, margins).

@@ -37,7 +37,11 @@ The beta replica QR runs at the density of Q1 with 20 uA. Its base current is mu
 MDR, so that MS takes the 10 I_b that the gamma mirror with k = 5 delivers.
 
 The output stage is a PMOS source follower MF (60/0.45 um, its body on `out`) with a 60 uA
-source, whose gate is filtered by 20 kOhm against about 0.7 pF (about 13 MHz).
+source MS. MS takes its gate from a reference of its own: MR, one unit of the filtered vbp
+(20 kOhm against about 0.35 pF), sends 5 uA through the NMOS mirror NR1/NR2 into PR, two
+units of MS's size, and MS is 24 such units. MS so runs at 1/sqrt(2) of the bias core's
+overdrive and stays saturated at the 4 fC peak at 1.4 V, where `out` sits 0.42 V under the
+supply at ss and 85 C (`doc/failures.md` 39 and 40). The reference costs 10 uA.
 
 ## Trim law
 
@@ -85,27 +89,31 @@ the wide-band noise of MM and MBP, which reaches P without passing through tau2,
 part of it, and the faster P pole lets more of it through (ENC at tt 616 e against 602 e with
 the take-off at P, both with the extracted preamplifier).
 
-With the preamplifier's charge gain mended (MS6 at 2/2 um, `doc/failures.md` 17d), the same
-shaper reads as below (`signoff sim` of each bench on 2026-12-24, extracted preamp, schematic
-shaper; the crossings are `bench/crossings.toml`).
+With the preamplifier's charge gain mended (MS6 at 2/2 um, `doc/failures.md` 17d) and the
+output stage's source MS biased from its own reference (`doc/failures.md` 40), the same
+shaper reads as below (the CI run of 92c940f, extracted preamp, schematic shaper; the crossings
+from `make crossings` on the same commit).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| linearity (lin), trimmed code | 0.85 %, code 0 | 2.52 %, code 4 | 2.63 %, code 0 |
-| linearity at ss, 1.4 V, 85 C / ff, 1.4 V, 85 C / ss with bcs passives | | 4.62 % | 2.94 % / 3.24 % (ss_bcs) |
-| t_p trimmed (tpeak) | | | 18.58 ns, code 0 |
-| 4 fC at `out` (func) | | | 125.8 mV |
-| ENC, the shaper's share at `sh` (enc) | 591 e, 24.9 % | | |
-| linearity on ten samples (lin, linearity_mc) | 0.53 to 2.26 % | | |
+| linearity (lin), trimmed code | 1.34 %, code 1 | 2.16 %, code 4 | 2.57 %, code 0 |
+| linearity at ss, 1.4 V, 85 C / ff, 1.4 V, 85 C / ss with bcs passives | | 2.53 % | 2.33 % / 2.95 % (ss_bcs) |
+| t_p trimmed (tpeak) | 19.83 ns, code 1 | 20.33 ns, code 4 | 18.68 ns, code 0 |
+| 4 fC at `out` (func) | 127.5 mV | 138.6 mV | 124.6 mV |
+| ENC, the shaper's share at `sh` (enc) | 594 e, 23.5 % | 578 e, 26.2 % | 551 e, 28.1 % |
+| linearity on ten samples (lin, linearity_mc) | 0.54 to 2.29 % | | |
 
-Peaks of each stage at 0.5 to 4 fC (scratch copies of the lin runs with `vo`, `sh` and `out`
-measured) show where the non-linearity now sits. The preamp's `vo` per fC holds within 0.1 to
-1.1 %. `sh` per fC falls by 1.5 % at tt and 2.9 % at ss, 1.4 V, 85 C (code 4), falls by
-5.6 % with ss transistors and bcs passives, and rises by 8.5 % at ff_hot (code 0). At code 0
-the 4 fC signal at A, about 1.6 uA, is half the standing current in MD (3.3 uA), so gm(MD)
-and with it tau2 move during the pulse. The output stage adds 1 % at most corners and 2.6 % at
-1.4 V and 85 C, where its source MS keeps about 0.3 V at the peak. A larger standing current
-at A (more pedestal, with C_A scaled to keep tau2) would cut the first, at the cost of the
+Peaks of each stage at 0.5 to 4 fC (scratch copies of the lin runs of cebbaf9 with `vo`, `sh`
+and `out` measured, before the output stage's reference) show where the non-linearity sits.
+The preamp's `vo` per fC holds within 0.1 to 1.1 %. `sh` per fC falls by 1.5 % at tt and
+2.9 % at ss, 1.4 V, 85 C (code 4), falls by 5.6 % with ss transistors and bcs passives, and
+rises by 8.5 % at ff_hot (code 0). At code 0 the 4 fC signal at A, about 1.6 uA, is half the
+standing current in MD (3.3 uA), so gm(MD) and with it tau2 move during the pulse. The output
+stage added 1 % at most corners and 2.6 % at 1.4 V and 85 C, where its source MS kept about
+0.3 V at the peak at the bias core's overdrive; with MS at 1/sqrt(2) of it, lin at ss, 1.4 V,
+85 C fell from 4.62 to 2.53 %. A wider follower lowered `out` as well, but slowed the `sh`
+pole past 2 ns and moved the trim (`doc/failures.md` 39). A larger standing current at A
+(more pedestal, with C_A scaled to keep tau2) would cut the shaper's part, at the cost of the
 shaper's noise share, which is already over its budget.
 
 ## Wake-up
