@@ -290,3 +290,23 @@ said; "scratch" runs were single-block decks outside the project.
     ss, 1.4 V, 85 C and 2.33 % at ff, 1.4 V, 85 C, the 4 fC pulse 127.5 mV at tt, power
     445.5 uW and wake-up 1.66 us at ff, 1.6 V, -20 C; `make crossings` on that commit read
     2.95 % with bcs passives. The aim of 2.4 % stays missed at those three (pending, margins).
+41. **The shaper's noise share, three recorded attempts (none kept).** At tt the shaper's
+    23.5 % of the noise power at `sh` (CI run of 92c940f) is mostly noise that reaches P
+    without passing through tau2: MM's drain noise 5.2 % and gate noise 0.9 %, MBP's drain
+    noise 4.9 % and gate noise 1.1 %; then MP 1.6 %, the beta replica QR's base shot noise
+    1.4 % (through M5R/M7R and MS into A), MBA 1.0 %, MD 1.0 %, MSH 1.0 % (per-source vectors
+    of that enc run, summed by device). Scratch runs of `signoff sim` of enc at tt, extracted
+    preamp, with the shaper's netlist changed:
+    - PC, MBA and MBP at 14/7 um (twice the length, gm down by sqrt(2)): 23.15 %. MBP's
+      drain noise fell to 3.9 %, but its gate noise rose to 1.7 % with the area, and at the
+      top code MBA, whose drain is node A at 1.1 V, would have less headroom than its
+      overdrive. Not kept.
+    - CR, the replica's filter capacitor, at 30/30 um (twice): 22.43 %, and wake-up at ff,
+      1.6 V, -20 C 1.60 us (1.66 us before).
+    - CR at 36/36 and 42/42 um: 22.07 % and 21.83 %, but wake-up 2.06 and 2.68 us at ff,
+      1.6 V, -20 C, over the row: `sh` waits for the replica's current. Since 30 um sits
+      this close to that edge, no CR change is kept.
+    What would meet the budget is a different split of the shaper's gain: MM larger than MD
+    (and MBP with it) and a smaller mirror from P to `sh`, so that the signal at P grows
+    faster than MM's and MBP's noise; it adds MM's gate to C_A and code current to the
+    supply, and is left to a later step.
