@@ -310,3 +310,13 @@ said; "scratch" runs were single-block decks outside the project.
     (and MBP with it) and a smaller mirror from P to `sh`, so that the signal at P grows
     faster than MM's and MBP's noise; it adds MM's gate to C_A and code current to the
     supply, and is left to a later step.
+42. **Wake-up at ff, 1.6 V, -20 C over the aim of 1.6 us.** With MS on its own reference
+    the wake bench reads 1.66 us there (CI run of 92c940f): the bias core settles at
+    0.42 us, `in` at 1.23 us, `vo` at 1.59 us and `sh` last at 1.665 us. Scratch runs of
+    `signoff sim` of wake at that crossing, with the shaper's netlist changed: the replica
+    filter's RR at 0.75 and 0.5 of its length read 1.667 and 1.669 us (and the noise share
+    at tt 23.8 and 24.4 %); CR at twice the area read 1.60 us but 2.06 us at 2.9 times
+    (failures 41). So `sh` follows the preamplifier, whose `vo` settles at 1.59 us after
+    `in` has charged the 5 pF sensor; a faster wake-up has to come from the preamplifier's
+    start (the keeper on `in`), which is drawn and extracted and was not changed in this
+    step. The row (2 us) is met; the aim stays pending (margins).
