@@ -74,10 +74,13 @@ at ss, 1.4 V, 85 C 2.53 %; wake-up at ff, 1.6 V, -20 C 1.66 us and at ss, 1.6 V,
 (all met).
 
 At all six crossings (`make crossings` of 2026-12-24 on commit 92c940f, extracted preamp;
-`doc/crossings.md`), every row is met; the stretch ENC is missed at ss, 1.4 V, 85 C (739 e
-against 700). There the wake-up is at most 1.66 us (ff, 1.6 V, -20 C), the pulse at least
-124.1 mV, linearity at most 2.95 % (ss transistors with bcs passives) and t_p 18.7 to
-20.4 ns.
+`doc/crossings.md`), every row is met at each crossing's own supply and temperature; the
+stretch ENC is missed at ss, 1.4 V, 85 C (739 e against 700). The project's linearity rows
+with an `at`, which that run repeats at every crossing, read 3.65 % with ss transistors and
+bcs passives at 1.4 V and 85 C, a combination that the specification's crossings do not
+list (missed there, not a row of this project). At the six crossings the wake-up is at most
+1.66 us (ff, 1.6 V, -20 C), the pulse at least 124.1 mV, linearity at most 2.95 % (ss
+transistors with bcs passives) and t_p 18.7 to 20.4 ns.
 
 The design review of every step, with the run that covers each finding, is
 `doc/design_review.rst`; the shaper's design note with its mismatch budget is

@@ -38,7 +38,7 @@ MDR, so that MS takes the 10 I_b that the gamma mirror with k = 5 delivers.
 
 The output stage is a PMOS source follower MF (60/0.45 um, its body on `out`) with a 60 uA
 source MS. MS takes its gate from a reference of its own: MR, one unit of the filtered vbp
-(20 kOhm against about 0.35 pF), sends 5 uA through the NMOS mirror NR1/NR2 into PR, two
+(20 kOhm against about 0.35 pF, a hand estimate), sends 5 uA through the NMOS mirror NR1/NR2 into PR, two
 units of MS's size, and MS is 24 such units. MS so runs at 1/sqrt(2) of the bias core's
 overdrive and stays saturated at the 4 fC peak at 1.4 V, where `out` sits 0.42 V under the
 supply at ss and 85 C (`doc/failures.md` 39 and 40). The reference costs 10 uA.
