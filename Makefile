@@ -5,6 +5,8 @@
 #   make crossings               each block's shortest bench at the crossings, into doc/crossings.md
 #   make layout                  the drawn preamplifier, build/gds/bamps_preamp.gds
 #   make layout-png              its plot, doc/bamps_preamp_layout.png
+#   make records                 the model bench at each corner, then the long records and the
+#                                datasheet's curves (doc/records.md, doc/plots/)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -22,7 +24,7 @@ SIMNET := build/extracted/bamps_preamp.selft0.spice
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: all netlist layout layout-png pulse test unit rules signoff sim crossings clean
+.PHONY: all netlist layout layout-png pulse test unit rules signoff sim crossings records clean
 all: netlist pulse
 
 netlist: $(NETLISTS) $(SUBCKTS)
@@ -66,6 +68,11 @@ $(SIMNET): $(LAYOUT) build/spice/bamps_preamp.spice
 # The layout plot in doc/ (a generated file, committed)
 layout-png: $(LAYOUT)
 	$(KLAYOUT) -r layout/bamps_klayout.py -rd mode=png -rd gds=$(LAYOUT) -rd out=doc/bamps_preamp_layout.png
+
+# Generated files, committed: doc/records.md and doc/plots/*.png
+records: netlist layout
+	@set -e; for c in tt ss_cold ff_hot; do signoff sim signoff/bamps.toml model --corner $$c --out build/records/$$c; done
+	$(PYTHON) bench/records.py build/records
 
 pulse: netlist layout
 	signoff sim signoff/bamps.toml func --corner tt

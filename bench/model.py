@@ -232,8 +232,9 @@ def code_bits(code):
 
 # Decks
 
-def channel_deck(title, header, netlist, code, il, body):
+def channel_deck(title, header, netlist, code, il, body, cdet="5p", tp_ac=False):
     b0, b1, b2 = code_bits(code)
+    tp_source = "dc 0 ac 1" if tp_ac else "0"
     return f"""* {title}
 .include {header}
 .include {netlist}
@@ -244,7 +245,7 @@ def channel_deck(title, header, netlist, code, il, body):
 vsup vdd 0 {{vdd}}
 vpd pdd 0 0
 rpd pdd pd 1k
-vtp tpd 0 0
+vtp tpd 0 {tp_source}
 rtp tpd tp 50
 vt0 t0d 0 {{tb0*vdd}}
 rt0 t0d t0 1k
@@ -254,7 +255,7 @@ vt2 t2d 0 {{tb2*vdd}}
 rt2 t2d t2 1k
 xch vdd 0 in tp pd t0 t1 t2 out bamps_channel
 cl out 0 1p
-xs in 0 bamps_sensor il={il}
+xs in 0 bamps_sensor il={il} cdet={cdet}
 {body}
 .end
 """
@@ -324,8 +325,9 @@ def run_ngspice(workdir, name, text, outputs):
     deck = workdir/f"{name}.sp"
     deck.write_text(text)
     log = workdir/f"{name}.log"
+    env = dict(os.environ, PDK="ihp-sg13g2")
     with open(log, "w") as fh:
-        rc = subprocess.call(["ngspice", "-b", deck.name], cwd=workdir, stdout=fh, stderr=subprocess.STDOUT)
+        rc = subprocess.call(["ngspice", "-b", deck.name], cwd=workdir, stdout=fh, stderr=subprocess.STDOUT, env=env)
     text = log.read_text(errors="replace")
     bad = [l for l in text.splitlines() if l.lower().startswith("error") or "timestep too small" in l
            or "simulation interrupted" in l.lower()]
@@ -485,7 +487,9 @@ def main():
                 ["model_pulse.txt"])
     m = read_table(workdir/"model_pulse.txt", 2)
     model_peak, model_t, model_base = peak_above(m[:, 0], m[:, 1], T_Q, T_Q + 100e-9, T_Q - 50e-9, T_Q - 5e-9)
-    (workdir/"params.json").write_text(json.dumps({"corner": corner, "code": code, "params": params}, indent=1))
+    record = {"corner": corner, "code": code, "params": params, "channel_peak": channel_peak,
+              "model_peak": model_peak, "channel_peaks": {str(q): v for q, v in peaks.items()}}
+    (workdir/"params.json").write_text(json.dumps(record, indent=1))
 
     print(f"model_peak_mv = {model_peak*1e3:.3f}")
     print(f"channel_peak_mv = {channel_peak*1e3:.3f}")
