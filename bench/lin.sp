@@ -1,11 +1,9 @@
-* BAMPS lin bench: peaks above baseline for 4, 0.5, 1, 2 and 3 fC from the sensor, in
-* one transient, 600 ns apart (each baseline taken just before its pulse); the line
-* a + bQ by least squares; nonlin_pct = largest abs(V - a - bQ)/(a + bQ), in %.
-* The first pulse (4 fC at tq) is also the trim search's.
+* BAMPS lin bench: linearity
 .include ../spice/bamps_channel.spice
 .include sensor.inc
 .include nodeset.inc
-* supply, pins and load: pd and the trim bits through 1 kOhm, the test step through 50 Ohm
+
+* supply, pins and load
 .param tb0=0 tb1=0 tb2=0
 vsup vdd 0 {vdd}
 vpd pdd 0 0
@@ -20,18 +18,27 @@ vt2 t2d 0 {tb2*vdd}
 rt2 t2d t2 1k
 xch vdd 0 in tp pd t0 t1 t2 out bamps_channel
 cl out 0 1p
-.param tq=400n
+
+* sensor and charges
+* Keep the charges 400 ns apart: the 4 fC pulse has a tail of about 160 ns that a closer
+* spacing would carry into the 0.5 fC peak.
+.param tq=400n spacing=400n
 .csparam trim_tq={tq}
+.csparam lin_spacing={spacing}
 xs in 0 bamps_sensor il=10n
 xq in 0 bamps_charge qe=4 tq={tq}
-xq1 in 0 bamps_charge qe=0.5 tq={tq+600n}
-xq2 in 0 bamps_charge qe=1 tq={tq+1200n}
-xq3 in 0 bamps_charge qe=2 tq={tq+1800n}
-xq4 in 0 bamps_charge qe=3 tq={tq+2400n}
+xq1 in 0 bamps_charge qe=0.5 tq={tq+spacing}
+xq2 in 0 bamps_charge qe=1 tq={tq+2*spacing}
+xq3 in 0 bamps_charge qe=2 tq={tq+3*spacing}
+xq4 in 0 bamps_charge qe=3 tq={tq+4*spacing}
+.save v(out) v(in) v(xch.xslice.vo) v(xch.xslice.sh)
+
 .control
 set num_threads=1
 set n_out = "v(out)"
 set trim_out = $n_out
+
+* figures and windows
 let nonlin_pct = 0
 let code = 0
 let q = vector(5)
@@ -46,14 +53,19 @@ let t0 = 0
 let w0 = 0
 let w1 = 0
 let w2 = 0
-let w_end = trim_tq + 2900n
+let w_end = trim_tq + 4*lin_spacing + 200n
+
 .include trim.inc
-tran 0.05n $&w_end
+
+* Keep the maximum step at 0.1 ns: at 0.2 ns the peaks moved by up to 0.6 % at tt.
+tran 0.1n $&w_end
 let lv_from = trim_tq - 50n
 let lv_to = trim_tq - 5n
 .include levels.inc
+
+* peaks above each baseline
 while j lt 5
-  let t0 = trim_tq + j*600n
+  let t0 = trim_tq + j*lin_spacing
   let w0 = t0 - 50n
   let w1 = t0 - 5n
   let w2 = t0 + 100n
@@ -62,6 +74,7 @@ while j lt 5
   let pk[j] = (l_top - l_base)*1e3
   let j = j + 1
 end
+
 * least squares a + bQ
 let sx = 5*mean(q)
 let sy = 5*mean(pk)
