@@ -1,11 +1,9 @@
-* BAMPS enc bench: ENC at the trimmed code, 5 pF and 10 nA with its shot noise.
-* .noise at the shaper output sh from 1 kHz to 10 GHz, integrated (onoise_total, V rms),
-* divided by the sh peak per electron from a 4 fC transient with the same sensor.
-* Prints enc_e, the gain (gain_uv_per_e), the rms noise (noise_uv) and the code.
+* BAMPS enc bench: equivalent noise charge
 .include ../spice/bamps_channel.spice
 .include sensor.inc
 .include nodeset.inc
-* supply, pins and load: pd and the trim bits through 1 kOhm, the test step through 50 Ohm
+
+* supply, pins and load
 .param tb0=0 tb1=0 tb2=0
 vsup vdd 0 {vdd}
 vpd pdd 0 0
@@ -21,15 +19,20 @@ rt2 t2d t2 1k
 xch vdd 0 in tp pd t0 t1 t2 out bamps_channel
 cl out 0 1p
 .options sparse
+
+* sensor and charge
 .param tq=400n
 .csparam trim_tq={tq}
 xs in 0 bamps_sensor il=10n
 xq in 0 bamps_charge qe=4 tq={tq}
+
 .control
 set num_threads=1
 set n_out = "v(out)"
 set n_sh = "v(xch.xslice.sh)"
 set trim_out = $n_out
+
+* figures and windows
 let enc_e = 0
 let gain_uv_per_e = 0
 let noise_uv = 0
@@ -37,22 +40,29 @@ let code = 0
 let w_b0 = trim_tq - 50n
 let w_b1 = trim_tq - 5n
 let w_p1 = trim_tq + 100n
+
 .include trim.inc
+
+* gain at sh
 tran 0.1n 600n
 meas tran e_base avg $n_sh from=$&w_b0 to=$&w_b1
 meas tran e_top max $n_sh from=$&trim_tq to=$&w_p1
-* volts at sh per electron: 4 fC is 4e-15/1.602176634e-19 electrons
+* 4 fC is 4e-15/1.602176634e-19 electrons
 let gain_uv_per_e = (e_top - e_base)/(4e-15/1.602176634e-19)*1e6
 let lv_from = w_b0
 let lv_to = w_b1
 .include levels.inc
 destroy $curplot
+
+* noise at sh
 reset
 noise $n_sh vtp dec 20 1k 10G 1
-* write the sources for tools/noise_shares.py (shares by block)
+
+* write the sources for tools/noise_shares.py
 setplot noise2
 set filetype=ascii
 write noise.raw all
+
 let noise_uv = onoise_total*1e6
 let enc_e = noise_uv/gain_uv_per_e
 let code = trim_code

@@ -1,10 +1,9 @@
-* BAMPS func bench: 4 fC from the sensor, peak above baseline at out into 1 pF, trimmed code
-* Figures: peak_mv (row pulse, pulse_tt); sh_base_mv, sh_peak_mv (DR1: sh window);
-* undershoot_pct (DR4: shape), code (the trimmed code).
+* BAMPS func bench: the 4 fC pulse
 .include ../spice/bamps_channel.spice
 .include sensor.inc
 .include nodeset.inc
-* supply, pins and load: pd and the trim bits through 1 kOhm, the test step through 50 Ohm
+
+* supply, pins and load
 .param tb0=0 tb1=0 tb2=0
 vsup vdd 0 {vdd}
 vpd pdd 0 0
@@ -19,17 +18,22 @@ vt2 t2d 0 {tb2*vdd}
 rt2 t2d t2 1k
 xch vdd 0 in tp pd t0 t1 t2 out bamps_channel
 cl out 0 1p
-* sensor: 5 pF, 10 nA; 4 fC whose current pulse is centred at tq
+
+* sensor and charge
 .param tq=400n
 .csparam trim_tq={tq}
 xs in 0 bamps_sensor il=10n
 xq in 0 bamps_charge qe=4 tq={tq}
+
 .control
 set num_threads=1
-* channel node names, in one place
+
+* channel nodes
 set n_out = "v(out)"
 set n_sh = "v(xch.xslice.sh)"
 set trim_out = $n_out
+
+* figures and windows
 let peak_mv = 0
 let sh_base_mv = 0
 let sh_peak_mv = 0
@@ -39,7 +43,10 @@ let w_b0 = trim_tq - 50n
 let w_b1 = trim_tq - 5n
 let w_p1 = trim_tq + 100n
 let w_end = trim_tq + 600n
+
 .include trim.inc
+
+* pulse at the trimmed code
 tran 0.1n 1u
 meas tran f_base avg $n_out from=$&w_b0 to=$&w_b1
 meas tran f_top max $n_out from=$&trim_tq to=$&w_p1
@@ -47,9 +54,11 @@ meas tran f_tpk max_at $n_out from=$&trim_tq to=$&w_p1
 meas tran f_shb avg $n_sh from=$&w_b0 to=$&w_b1
 meas tran f_shp max $n_sh from=$&trim_tq to=$&w_p1
 meas tran f_low min $n_out from=$&f_tpk to=$&w_end
+
 let lv_from = w_b0
 let lv_to = w_b1
 .include levels.inc
+
 let peak_mv = (f_top - f_base)*1e3
 let sh_base_mv = f_shb*1e3
 let sh_peak_mv = f_shp*1e3

@@ -1,11 +1,9 @@
-* BAMPS leak bench: baseline at out for 0, 2.5, 5, 7.5 and 10 nA drawn from the input
-* (the source bleak beside a sensor of 5 pF and no leakage of its own), each from its own
-* transient; shift_pct = largest abs(baseline(I) - baseline(0)) over the 4 fC peak at 0 nA.
-* The trim search runs at 10 nA, as in the other benches.
+* BAMPS leak bench: baseline against leakage
 .include ../spice/bamps_channel.spice
 .include sensor.inc
 .include nodeset.inc
-* pins and load: pd and the trim bits through 1 kOhm, the test step through 50 Ohm
+
+* pins and load
 vtp tpd 0 0
 rtp tpd tp 50
 vt0 t0d 0 {tb0*vdd}
@@ -20,17 +18,23 @@ cl out 0 1p
 vsup vdd 0 {vdd}
 vpd pdd 0 0
 rpd pdd pd 1k
+
+* sensor without leakage, and charge
 .param tq=400n
 .csparam trim_tq={tq}
 xs in 0 bamps_sensor il=0
-* the leakage under test: ilk drawn from in (falling to zero near 0 V, as sensor.inc's)
+
+* leakage under test
 .param ilk=10n
 bleak in 0 i={ilk}*tanh(v(in)/0.05)
 xq in 0 bamps_charge qe=4 tq={tq}
+
 .control
 set num_threads=1
 set n_out = "v(out)"
 set trim_out = $n_out
+
+* figures and windows
 let shift_pct = 0
 let code = 0
 let il = vector(5)*2.5n
@@ -41,12 +45,16 @@ let amp0 = 0
 let w_b0 = trim_tq - 50n
 let w_b1 = trim_tq - 5n
 let w_p1 = trim_tq + 100n
+
+* trim at 10 nA
 .include trim.inc
+
+* baseline at each leakage
 while j lt 5
   let v = il[j]
   alterparam ilk = $&v
   reset
-  * a DC operating point first: the transient starts from its solution
+  * operating point, then the transient from it
   op
   destroy $curplot
   tran 0.1n $&w_p1
@@ -62,6 +70,7 @@ while j lt 5
   destroy $curplot
   let j = j + 1
 end
+
 let shift_pct = vecmax(abs(bl - bl[0]))/amp0*100
 let code = trim_code
 print il bl

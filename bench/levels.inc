@@ -1,5 +1,4 @@
 * Operating levels
-* Print in, vo and sh averaged over lv_from..lv_to of the last transient.
 meas tran lv_in avg v(in) from=$&lv_from to=$&lv_to
 meas tran lv_vo avg v(xch.xslice.vo) from=$&lv_from to=$&lv_to
 meas tran lv_sh avg v(xch.xslice.sh) from=$&lv_from to=$&lv_to

@@ -1,13 +1,8 @@
-BAMPS mc: feedback pole and output baseline, for the gamma-mirror mismatch rows
-* The whole channel at the middle trim code (4), the 5 pF sensor with 10 nA, a 1 fC charge.
-* tau_fb_ns: the decay constant of the follower's output vo after the charge, from its tail:
-*   tau = (t(10%) - t(50%)) / ln 5 on the falling side (exact for one exponential). By design
-*   the feedback pole is gamma*R*Cf = 10 ns; the conveyor's pole at M5 (~1-3 ns) sits in the
-*   same loop, so the tail is faster than gamma*R*Cf alone. The gamma mirror's mismatch moves it.
-* baseline_mv: the output's resting level before the charge.
-* Signoff draws the mismatch sample (rows with samples = N); this deck simulates one.
+BAMPS mc bench: feedback pole and baseline
 .include ../spice/bamps_channel.spice
 .include sensor.inc
+
+* supply, pins at code 4, and load
 Vdd vdd 0 PWL(0 0 0.2u {vdd})
 Vpd pdin 0 0
 Rpd pdin pd 1k
@@ -19,16 +14,22 @@ Vtp tpin 0 0.5
 Rtp tpin tp 50
 xch vdd 0 in tp pd t0 t1 t2 out bamps_channel
 Cload out 0 1p
+
+* sensor and 1 fC at 5.001 us
 xsens in 0 bamps_sensor il=10n
-* 1 fC of electrons leaves in as a 2 ns pulse centred on 5.001 us
 Iq in 0 PWL(0 0 5u 0 5.0005u 0.5u 5.0015u 0.5u 5.002u 0)
 .options method=gear reltol=1e-4
+
 .control
 set num_threads=1
 tran 0.2n 5.3u uic
+
+* baselines before the charge
 let vo = v(xch.xslice.vo)
 meas tran vo0 avg vo from=4.8u to=4.99u
 meas tran out0 avg v(out) from=4.8u to=4.99u
+
+* decay of vo from its 50 % to its 10 % point
 let dvo = vo - vo0
 meas tran vopk max dvo from=5u to=5.1u
 let dn = dvo/vopk
@@ -38,6 +39,7 @@ if t10 > t50
   let tau = (t10 - t50)/ln(5)*1e9
   echo "tau_fb_ns = $&tau"
 end
+
 let base = out0*1e3
 echo "baseline_mv = $&base"
 .endc

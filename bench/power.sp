@@ -1,10 +1,9 @@
-* BAMPS power bench: vdd times the average supply current over 8..10 us of an idle
-* transient that starts from zero (uic: every node at 0 V, the supply ramped in 0.2 us),
-* bias core included, trimmed code, sensor with 10 nA.
+* BAMPS power bench: idle power
 .include ../spice/bamps_channel.spice
 .include sensor.inc
 .include nodeset.inc
-* pins and load: pd and the trim bits through 1 kOhm, the test step through 50 Ohm
+
+* pins and load
 vtp tpd 0 0
 rtp tpd tp 50
 vt0 t0d 0 {tb0*vdd}
@@ -19,25 +18,31 @@ cl out 0 1p
 vsup vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vpd pdd 0 0
 rpd pdd pd 1k
+
+* sensor and charge
 .param tq=100n
 .csparam trim_tq={tq}
 xs in 0 bamps_sensor il=10n
-* the 4 fC charge serves the trim search only; the idle run has it long before 8 us
+* The 4 fC charge serves the trim search only. The idle run has it long before 8 us.
 xq in 0 bamps_charge qe=4 tq={tq}
+
 .control
 set num_threads=1
 set n_out = "v(out)"
 set trim_out = $n_out
 let power_uw = 0
 let code = 0
+
 .include trim.inc
-* ramp the supply: a step at t = 0 from the all-zero state stalls the bias core's npn
+
+* Ramp the supply in 0.2 us: a step at t = 0 from the all-zero state stalls the bias core's npn.
 alter vsup pwl = [ 0 0 0.2u $&trim_vc ]
 tran 2n 10u uic
 meas tran p_isup avg i(vsup) from=8u to=10u
 let lv_from = 8u
 let lv_to = 10u
 .include levels.inc
+
 let power_uw = -p_isup*trim_vc*1e6
 let code = trim_code
 print power_uw

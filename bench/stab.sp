@@ -1,34 +1,32 @@
-BAMPS stab: preamplifier loop gain, broken between vo and fb with Tian's injection
-* The preamplifier with its own bias core, a 5 pF sensor with 10 nA leakage, and its next stage
-* (the shaper) on iout. The loop is broken between the follower's output vo and the feedback
-* network on fb (Cf to in and R to vss), so both feedback paths (the Cf path and the current
-* conveyor through R, Q3, M5 and M6) pass the break (design review DR5).
-* Tian's method: run 1 injects a voltage in series (Tv = -v(vo)/v(fb)), run 2 a current into fb
-* (Ti = i_amp/i_net); T = (Tv*Ti - 1)/(Tv + Ti + 2). The formula and the signs are checked on a
-* loop with a known answer in tests/cases/tian_known_loop.sp.
-* The conveyor holds Q3's emitter current, so seen from fb the amplifier is a current output at low
-* frequency: T rises with frequency, crosses unity upward and falls through it again; the margin is
-* read at the last (falling) crossing, with the phase wrapped into (-180, 180].
-* Prints: pm_deg (row preamp_pm), fu_mhz, t0_db (loop gain at 1 kHz), and from a transient of
-* 0.5 fC the closed loop's step: step_undershoot_pct, step_rise_ns.
+BAMPS stab bench: preamplifier loop gain
 .include sensor.inc
+
+* injection amplitudes
 .param av=1 ai=0
+
+* supply and pins
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Rt0 t0 0 1k
 Rt1 t1 0 1k
 Rt2 t2 vdd 1k
+
+* bias core, preamplifier and shaper
 xbias vdd 0 pd vbp vcas bamps_bias
 xpb vdd 0 vbp vcas vbpf vcasf vk bamps_prebias
 xpre vdd 0 in fb vo iout vbpf vcasf vk pd bamps_preamp
 xsh vdd 0 iout sh vbp t0 t1 t2 pd bamps_shaper
 Cw_iout iout 0 10f
+
+* sensor and 0.5 fC at 2.001 us
 xsens in 0 bamps_sensor il=10n
-* 0.5 fC of electrons leaves in as a 2 ns pulse centred on 2.001 us (the step of the transient)
 Iq in 0 DC 0 PWL(0 0 2u 0 2.0005u 0.25u 2.0015u 0.25u 2.002u 0)
+
+* loop break between vo and fb
 Vinj fb vo DC 0 AC {av}
 Iinj 0 fb DC 0 AC {ai}
-* operating-point hints, as bench/nodeset.inc gives them for the channel, for hint_t C
+
+* operating-point hints for hint_t
 .param hint_t=27
 .nodeset v(in)={0.726-1.11e-3*(hint_t-27)} v(vbp)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)} v(vcas)={1.138-0.93e-3*(hint_t-27)}
 .nodeset v(vcasf)={1.132-1.00e-3*(hint_t-27)} v(xbias.bb)={0.708-1.18e-3*(hint_t-27)} v(xbias.cb)={0.410-0.50e-3*(hint_t-27)+0.98*(vdd-1.5)}
@@ -43,19 +41,27 @@ Iinj 0 fb DC 0 AC {ai}
 .nodeset v(xsh.dd)={0.438+0.73e-3*(hint_t-27)+0.13*(vdd-1.5)} v(xsh.mm)={0.435+0.74e-3*(hint_t-27)+0.16*(vdd-1.5)} v(xsh.shc)={0.907-0.53e-3*(hint_t-27)+0.27*(vdd-1.5)}
 .nodeset v(xsh.br)={0.745-1.05e-3*(hint_t-27)} v(xsh.cr)={0.676+0.10e-3*(hint_t-27)} v(xsh.m5)={0.855+0.76e-3*(hint_t-27)+1.00*(vdd-1.5)}
 .nodeset v(xsh.x)={0.620-0.32e-3*(hint_t-27)} v(xsh.y)={0.620-0.32e-3*(hint_t-27)}
+
 .control
 set num_threads=1
+
 * aim the hints at this corner
 alterparam hint_t = $temp
 reset
+
+* run 1, voltage injection
 ac dec 40 1k 10g
 let tv = -v(vo)/v(fb)
+
+* run 2, current injection
 alterparam av=0
 alterparam ai=1
 reset
 ac dec 40 1k 10g
 let iy = i(vinj)
 let ti = iy/(1 - iy)
+
+* loop gain and margin at the last falling crossing
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = vdb(t)
 let phr = 180/pi*cph(t)
@@ -70,9 +76,8 @@ if fu > 0
   echo "fu_mhz = $&fm"
   echo "t0_db = $&t0db"
 end
-* The closed loop's step: a 0.5 fC charge; vo rises and decays back through its baseline. A
-* ringing loop swings below the baseline after the pulse: step_undershoot_pct is the deepest
-* swing below, in % of the peak; step_rise_ns the 10-90% rise of vo.
+
+* The closed loop's step
 alterparam av=0
 reset
 tran 0.1n 2.2u

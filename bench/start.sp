@@ -1,29 +1,29 @@
-* start: bias core start-up from the all-zero state, supply ramp and power-down release
-* Row bias_startup: start_us = the later of (a) the time from the end of a supply ramp
-* (0 -> vdd in 1 us, pd low) and (b) the time from a pd release (pd high -> low, 1 ns edge,
-* 3 us after the same ramp) until the unit current stays within 5% of its final value.
-* The reference current is the one a user sees: a unit PMOS of the bench on vbp.
-* Extra figures: iref_ua (final unit current, ramp run), ipd_ua (supply current in pd).
-* The signoff tool supplies the models, .temp, .param vdd and the cell bamps_bias.
+* BAMPS start bench: bias core start-up
+
+* pd held high in run 2
 .param pdm=0
 Vdd vdd 0 PWL(0 0 1u {vdd})
 Vpd pd 0 PWL(0 0 1u {vdd*pdm} 3u {vdd*pdm} 3.001u 0)
 xbias vdd 0 pd vbp vcas bamps_bias
-* load on vbp: the RC filters and about 40 unit gates of the blocks
+
+* load on vbp, about 40 unit gates and the filters
 Cvbp vbp vdd 1p
-* the reference current: one unit source into a 0 V source
+
+* reference current, one unit source
 XMu du vbp vdd vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
 Vmu du 0 0
-* load on vcas: stand-in for the preamp cascode Q2 (Nx=10) on Q1 (100 uA sink with
-* a transistor's compliance) and 0.5 pF; the gain node above Q2 near 0.8 V
+
+* load on vcas, a stand-in for Q2 on Q1
 XQ2 c2 vcas e2 0 npn13G2 Nx=10
 Vc2 c2 0 0.8
 Be2 e2 0 I = 100u*(1+tanh((v(e2)-0.05)/0.02))/2
 Ce2 e2 0 0.5p
 .options method=gear reltol=1e-4
 .save i(vmu) i(vdd) v(pd)
+
 .control
 set num_threads=1
+
 * run 1: supply ramp with pd low
 tran 2n 8u uic
 let ifin1 = 0
@@ -31,6 +31,7 @@ let tl1 = -1
 meas tran ifin1 avg i(vmu) from=7u to=8u
 let bad1 = abs(i(vmu) - ifin1) gt 0.05*abs(ifin1)
 let tl1 = vecmax(time*bad1)
+
 * run 2: the same ramp with pd high, then pd released at 3 us
 alterparam pdm=1
 reset
@@ -42,7 +43,8 @@ meas tran ipd avg i(vdd) from=2u to=3u
 meas tran ifin2 avg i(vmu) from=9u to=10u
 let bad2 = abs(i(vmu) - ifin2) gt 0.05*abs(ifin2)
 let tl2 = vecmax(time*bad2)
-* figures only when both runs gave a running core and a settling time
+
+* figures only from a running, settled core
 let tl1 = tran1.tl1
 let ifin1 = tran1.ifin1
 if (abs(ifin1) > 1e-6) & (abs(ifin2) > 1e-6) & (tl1 > 0) & (tl2 > 0) & (tl1 < 7u) & (tl2 < 9u)
@@ -68,7 +70,8 @@ if (abs(ifin1) > 1e-6) & (abs(ifin2) > 1e-6) & (tl1 > 0) & (tl2 > 0) & (tl1 < 7u
 else
   echo start: core did not start or did not settle, no figure
 end
-* ipd keeps its sentinel of 1 A if its measure failed: then no figure
+
+* ipd keeps its sentinel of 1 A when its measure fails
 if abs(ipd) < 0.5
   let ipd_ua = abs(ipd)*1e6
   print ipd_ua

@@ -1,11 +1,9 @@
-* BAMPS tpeak bench: peaking time, charge arrival (middle of the 4 fC current pulse) to
-* the output peak. The code is chosen at 27 C, 1.5 V in this run (trim.inc), then held
-* at the corner's supply and temperature. Prints t_p at every code at the corner
-* (tp_code0..7, ns), code, tpeak_ns (trimmed code), tpeak_untrimmed_ns (code 4).
+* BAMPS tpeak bench: peaking time
 .include ../spice/bamps_channel.spice
 .include sensor.inc
 .include nodeset.inc
-* supply, pins and load: pd and the trim bits through 1 kOhm, the test step through 50 Ohm
+
+* supply, pins and load
 .param tb0=0 tb1=0 tb2=0
 vsup vdd 0 {vdd}
 vpd pdd 0 0
@@ -20,14 +18,19 @@ vt2 t2d 0 {tb2*vdd}
 rt2 t2d t2 1k
 xch vdd 0 in tp pd t0 t1 t2 out bamps_channel
 cl out 0 1p
+
+* sensor and charge
 .param tq=100n
 .csparam trim_tq={tq}
 xs in 0 bamps_sensor il=10n
 xq in 0 bamps_charge qe=4 tq={tq}
+
 .control
 set num_threads=1
 set n_out = "v(out)"
 set trim_out = $n_out
+
+* figures and windows
 let tpeak_ns = 0
 let tpeak_untrimmed_ns = 0
 let code = 0
@@ -36,8 +39,10 @@ let tp_found = vector(8)*0
 let k = 0
 let v = 0
 let w_end = trim_tq + 80n
+
 .include trim.inc
-* every code at the corner: each transient stops 80 ns after the charge
+
+* every code at the corner
 while k lt 8
   let v = k - 2*floor(k/2)
   alterparam tb0 = $&v
@@ -46,7 +51,7 @@ while k lt 8
   let v = floor(k/4)
   alterparam tb2 = $&v
   reset
-  * a DC operating point first: the transient starts from its solution
+  * operating point, then the transient from it
   op
   destroy $curplot
   tran 50p $&w_end
@@ -58,7 +63,8 @@ while k lt 8
   echo "tp_code$&k = $&v"
   let k = k + 1
 end
-* leave the chosen code on the pins
+
+* trimmed and untrimmed figures
 let code = trim_code
 let tpeak_ns = tp_all[trim_code]
 let tpeak_untrimmed_ns = tp_all[4]

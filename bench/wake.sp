@@ -1,13 +1,9 @@
-* BAMPS wake bench: power-down current and wake-up time, trimmed code.
-* pd (through 1 kOhm, 1 ns edge) is high from the start and released at t_rel = 4 us;
-* ipd_ua = supply current averaged over the last 2 us of power-down; the final baseline
-* is out averaged over the last 0.5 us before a 4 fC pulse at 10 us, which gives the
-* peak; wake_us = the last time before 9.5 us that out lies more than 1% of that peak
-* from its final baseline, less t_rel. The trim search runs first, with pd low.
+* BAMPS wake bench: power-down and wake-up
 .include ../spice/bamps_channel.spice
 .include sensor.inc
 .include nodeset.inc
-* pins and load: pd and the trim bits through 1 kOhm, the test step through 50 Ohm
+
+* pins and load
 vtp tpd 0 0
 rtp tpd tp 50
 vt0 t0d 0 {tb0*vdd}
@@ -22,18 +18,23 @@ cl out 0 1p
 vsup vdd 0 {vdd}
 vpd pdd 0 pwl(0 0 1 0)
 rpd pdd pd 1k
-* the trim search's charge at tq (during power-down in the wake run: 0.8 mV on 5 pF, gone by
-* the release); the wake run's own 4 fC at tq2
+
+* sensor and charges
+* The trim search's charge at tq falls in power-down in the wake run. It leaves 0.8 mV on
+* 5 pF, gone by the release. The wake run's own 4 fC comes at tq2.
 .param tq=400n tq2=10u
 .csparam trim_tq={tq}
 .csparam wake_tq={tq2}
 xs in 0 bamps_sensor il=10n
 xq in 0 bamps_charge qe=4 tq={tq}
 xq2 in 0 bamps_charge qe=4 tq={tq2}
+
 .control
 set num_threads=1
 set n_out = "v(out)"
 set trim_out = $n_out
+
+* figures and windows
 let wake_us = 0
 let ipd_ua = 0
 let code = 0
@@ -43,9 +44,12 @@ let w_fin0 = wake_tq - 0.5u
 let w_fin1 = wake_tq - 5n
 let w_p1 = wake_tq + 100n
 let ok = 0
-* the trim search sees pd low for its short runs
+
+* trim with pd low
 alter vpd pwl = [ 0 0 1 0 ]
 .include trim.inc
+
+* power-down, release and pulse
 alter vpd pwl = [ 0 $&trim_vc $&w_rel $&trim_vc $&w_rel1 0 ]
 tran 1n $&w_p1
 meas tran w_isup avg i(vsup) from=2u to=3.99u
@@ -53,13 +57,13 @@ meas tran w_fin avg $n_out from=$&w_fin0 to=$&w_fin1
 meas tran w_top max $n_out from=$&wake_tq to=$&w_p1
 let ipd_ua = -w_isup*1e6
 let amp = w_top - w_fin
-* out of the 1% band, after the release and before the final window: its last time
+
+* last time outside the 1 % band
 let outside = (abs($n_out - w_fin) gt 0.01*amp) * (time gt w_rel) * (time lt w_fin0)
 let w_last = vecmax(outside*time)
 let wake_us = (w_last - w_rel)*1e6
-* each stage's time after the release (design review DR7): the last time outside a band
-* around its final value: the core's vbp (5 mV), the input in (1 mV), the follower vo (0.2 mV:
-* 2 uA in R), the shaper output sh (1% of its 4 fC peak)
+
+* settling of each stage
 meas tran w_vbp avg v(xch.vbp) from=$&w_fin0 to=$&w_fin1
 meas tran w_in avg v(in) from=$&w_fin0 to=$&w_fin1
 meas tran w_vo avg v(xch.xslice.vo) from=$&w_fin0 to=$&w_fin1
@@ -70,6 +74,7 @@ let st_core_us = (vecmax((abs(v(xch.vbp) - w_vbp) gt 5m)*win*time) - w_rel)*1e6
 let st_in_us = (vecmax((abs(v(in) - w_in) gt 1m)*win*time) - w_rel)*1e6
 let st_vo_us = (vecmax((abs(v(xch.xslice.vo) - w_vo) gt 0.2m)*win*time) - w_rel)*1e6
 let st_sh_us = (vecmax((abs(v(xch.xslice.sh) - w_sh) gt 0.01*(w_shtop - w_sh))*win*time) - w_rel)*1e6
+
 let code = trim_code
 print st_core_us
 print st_in_us

@@ -1,8 +1,4 @@
 # KLayout steps of the preamplifier layout
-#
-# klayout -zz -r layout/bamps_klayout.py -rd mode=cells -rd out=build/gds/bamps_npn.gds
-# klayout -zz -r layout/bamps_klayout.py -rd mode=extblock -rd gds=build/gds/bamps_preamp.gds
-# klayout -zz -r layout/bamps_klayout.py -rd mode=png -rd gds=build/gds/bamps_preamp.gds -rd out=doc/bamps_preamp_layout.png
 import os
 import pya
 

@@ -1,6 +1,6 @@
-* BAMPS channel, the hard macro: bias core and one slice.
-* Hand-written level above the xschem leaves; includes the slice.
+* BAMPS channel
 .include bamps_slice.spice
+
 .subckt bamps_channel vdd vss in tp pd t0 t1 t2 out
 xbias vdd vss pd vbp vcas bamps_bias
 xslice vdd vss in tp pd t0 t1 t2 out vbp vcas bamps_slice

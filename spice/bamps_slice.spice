@@ -1,13 +1,14 @@
 * BAMPS slice
-* fb and vo are joined here, so that the stability bench can break the loop between them.
-* The preamplifier's wiring comes with its extraction; the wires between blocks are
-* estimates (cap_cpara, ~0.1 fF/um of minimum-width metal, slice ~150 x 120 um).
+
 .subckt bamps_slice vdd vss in tp pd t0 t1 t2 out vbp vcas
 xcal tp in bamps_calcap
 xpb vdd vss vbp vcas vbpf vcasf vk bamps_prebias
+* Join fb and vo here, so that the stab bench can break the loop between them.
 xpre vdd vss in vo vo iout vbpf vcasf vk pd bamps_preamp
 xsh vdd vss iout sh vbp t0 t1 t2 pd bamps_shaper
 xob vdd vss sh out vbp pd bamps_outbuf
+
+* wire loads between blocks, estimated
 XCW_in in vss cparasitic C=6f ; input net outside the drawn preamp: its port to Ccal, ~50 um, the sensor's pad not counted
 XCW_vo vo vss cparasitic C=2f ; the join of vo and fb over the drawn preamp, ~15 um
 XCW_iout iout vss cparasitic C=10f ; iout: M7 to the shaper's node A, ~80 um

@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""List every npn13G2 in a SPICE netlist, through every level of subcircuit.
-
-Reads a deck and the files that it names with .include/.inc (relative to the including
-file), with .subckt/.ends (also xschem's '**.subckt'/'**.ends'), '+' continuation lines,
-'*' comment lines and ';' or '$ ' end-of-line comments; .control blocks and .lib lines
-are skipped. An npn13G2 is an X-line whose model is npn13G2 (c b e [bn] ...); its
-hierarchical path is ngspice's (xch.xslice.xq1) and its nodes are ngspice's node
-vectors (v(xch.xslice.c1)), a port being named by the node it is joined to outside.
-
-    find_npn.py DECK            one line a device: path, collector and emitter vectors
-    find_npn.py --save DECK     .save lines for the collector and emitter of each device
-
-Fails (exit 1, a message on stderr) on a missing file, an X-line with too few nodes,
-an instance of a known subcircuit with the wrong number of nodes, a recursion, or a
-netlist with no npn13G2 at all. Python standard library only.
-"""
+"""List every npn13G2 in a SPICE netlist."""
 
 import argparse
 import re

@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""Noise shares by block at the shaper output.
-
-    noise_shares.py --raw RAW --netlist CELLS
-
-RAW is the integrated-noise plot of an ngspice .noise run, written as an ASCII rawfile
-(`setplot noise2`, `set filetype=ascii`, `write FILE all`). Every noise source of every
-device has its own vector onoise_total_<device>_<source>; those vectors add as powers to
-onoise_total. Per-device vectors (onoise_total_<device>) are not summed, since for the
-kit's OSDI devices they hold an input-referred figure.
-
-CELLS is the netlist of the cells that were simulated. The preamplifier's devices are sorted
-by what they connect to, since an extracted preamplifier names them X0, X1 and so on: the
-npn13G2 whose base is `in` is Q1; the cascode (collector on `gn`) and the PMOS sources
-on `gn` are Q1's load; whatever touches the conveyor's nets is the conveyor; the rest
-(keeper, power-down switches) is counted as other. Other blocks are sorted by instance path.
-
-Prints one line a block, `share_<block>_pct = x`, then `share_sum_pct`. Exits 1 on a
-missing or garbled rawfile, one without onoise_total, or sources that do not add up to
-onoise_total within 1 %.
-"""
+"""Noise shares by block at the shaper output."""
 
 import argparse
 import math
@@ -99,6 +80,7 @@ def preamp_blocks(netlist):
     match = re.search(r"^\.subckt\s+bamps_preamp\b(.*?)^\.ends", text, re.S | re.M)
     if not match:
         raise NoiseError(f"{path}: no subcircuit bamps_preamp")
+    # Sort by nets: an extracted preamplifier names its devices X0, X1 and so on.
     blocks = {}
     for line in match.group(1).splitlines()[1:]:
         fields = line.split()
@@ -151,7 +133,8 @@ def shares(vectors, preamp):
         for i in range(1, len(parts)):
             prefixes.add("_".join(parts[:i]))
 
-    # Sum only leaves: a name that prefixes another is a device total.
+    # Sum only the sources. A name that prefixes another is a device's total, which the kit's
+    # OSDI devices fill with an input-referred figure.
     power = {}
     for name, value in output:
         if name == "onoise_total" or name in prefixes:

@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Latch-up tie distance and wide-line spacing on an IHP SG13G2 GDS.
-
-    rule_check.py GDS [--cell TOP]
-
-Measures two of the kit's rules with the project's own geometry:
-
-- LU.b: every part of an N+ area outside an NWell lies within 20 um of a substrate tie.
-- Space beside a wide line: 0.22 um on Metal1 (wider than 0.3 um) and 0.24 um on Metal2 to
-  Metal5 (wider than 0.39 um) over a parallel run above 1 um; 0.6 um where width and run
-  pass 10 um; 5 um on TopMetal2 (wider than 5 um, run above 50 um).
-
-Prints the count of each rule's violations as `name = N`, then one line a violation.
-Exits 1 on a violation, a missing or unreadable file, or a top cell that is not there.
-"""
+"""Latch-up tie distance and wide-line spacing on an IHP SG13G2 GDS."""
 
 import argparse
 import math

@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""The largest collector-emitter voltage of every npn13G2 over a run.
-
-    vce_max.py --deck DECK --raw RAW [--from T0]
-
-DECK is the netlist that was simulated (read by find_npn.py: the devices are found from
-the netlist itself); RAW is ngspice's rawfile of the run (`write FILE` in .control,
-binary or ascii, real, with the scale 'time' and the node vectors v(...)). For each
-device Vce(t) = v(collector) - v(emitter); the figure is the largest over all devices
-and times t >= T0. It prints
-
-    vce_max_v = 1.234
-    vce_max_at_us = 5.678
-    worst npn13G2: PATH, collector v(...), emitter v(...)
-
-and one line a device with its own largest Vce. Fails (exit 1) on a missing or garbled
-rawfile, a device node that the rawfile lacks, or a deck with no npn13G2.
-Python standard library only.
-"""
+"""The largest collector-emitter voltage of every npn13G2 over a run."""
 
 import argparse
 import array
