@@ -5,6 +5,7 @@
 #   make crossings               each block's shortest bench at the crossings, into doc/crossings.md
 #   make layout                  the drawn preamplifier, build/gds/bamps_preamp.gds
 #   make layout-png              its plot, doc/bamps_preamp_layout.png
+#   make schematic-png           the leaf schematics as plots, doc/schematics/CELL.png
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -22,7 +23,7 @@ SIMNET := build/extracted/bamps_preamp.selft0.spice
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: all netlist layout layout-png pulse test unit rules signoff sim crossings clean
+.PHONY: all netlist layout layout-png schematic-png pulse test unit rules signoff sim crossings clean
 all: netlist pulse
 
 netlist: $(NETLISTS) $(SUBCKTS)
@@ -66,6 +67,19 @@ $(SIMNET): $(LAYOUT) build/spice/bamps_preamp.spice
 # The layout plot in doc/ (a generated file, committed)
 layout-png: $(LAYOUT)
 	$(KLAYOUT) -r layout/bamps_klayout.py -rd mode=png -rd gds=$(LAYOUT) -rd out=doc/bamps_preamp_layout.png
+
+# The schematic plots in doc/schematics, from xschem's own PNG export (generated files,
+# committed; not part of CI). xschem needs an X display for it: apt-get install -y xvfb.
+schematic-png:
+	@mkdir -p doc/schematics "$${HOME:-/tmp}/.xschem"
+	@set -e; for c in $(CELLS); do \
+	  echo "schematic-png: doc/schematics/$$c.png"; \
+	  PNG_OUT=$(CURDIR)/doc/schematics/$$c.png PNG_SCALE=1.2 PNG_WIDTH=2800 \
+	    xvfb-run -a xschem --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set dark_colorscheme 0; set draw_grid 0' \
+	    --command 'source $(CURDIR)/tools/schematic_png.tcl' xschem/$$c.sch < /dev/null > /dev/null 2>&1; \
+	  test -s doc/schematics/$$c.png || { echo "xschem wrote no doc/schematics/$$c.png"; exit 1; }; \
+	done
 
 pulse: netlist layout
 	signoff sim signoff/bamps.toml func --corner tt

@@ -174,10 +174,12 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
    * - R11
      - schematics cannot be read
      - low
-     - every leaf, the preamplifier too, is drawn by hand in xschem (rails, upright stacks,
-       mirrors side by side)
-     - the datasheet's figures (third step)
-     - drawn; the datasheet's PNG of each leaf is the third step
+     - every leaf is drawn by hand in xschem: rails, upright stacks, mirrors side by side,
+       wires between neighbours, labels only for rails, bias lines and distant nets, the reason
+       for each size beside the device
+     - ``make schematic-png`` (``doc/schematics``); netgen and the device lines match the
+       netlists before the redraw
+     - drawn
    * - B1
      - a slow baseline holder cannot settle in the wake-up
      - high

@@ -24,10 +24,10 @@ peaking-time trim. It is for electron-collecting sensors: the signal is charge d
  bamps_prebias: the preamp's vbp and vcas filters and the clamp reference vk (one per slice)
 ```
 
-The leaves are xschem schematics in `xschem/`, netlisted to `build/spice/` by `make`. The
-levels above are hand-written SPICE: `spice/bamps_slice.spice` (all but the bias core, with
-estimated wire loads) and `spice/bamps_channel.spice` (the macro, ports
-`vdd vss in tp pd t0 t1 t2 out`). The preamplifier is also drawn, by the Magic script
+The leaves are xschem schematics in `xschem/`, netlisted to `build/spice/` by `make`, with
+their plots in `doc/schematics/`. The levels above are hand-written SPICE:
+`spice/bamps_slice.spice` (all but the bias core, with estimated wire loads) and
+`spice/bamps_channel.spice` (the macro, ports `vdd vss in tp pd t0 t1 t2 out`). The preamplifier is also drawn, by the Magic script
 `layout/bamps_preamp.tcl` (`make layout`), and signed off on its own in
 `signoff/preamp.toml`. The benches are plain ngspice decks in `bench/`.
 
@@ -97,6 +97,7 @@ vcas line for large charges of the other sign, the supply-ramp tie-down, and the
     make test     # the project's tests, the rule measure on the layout, then `signoff run` on each configuration
     make sim BENCH=enc CORNER=ss_cold    # one bench at one corner
     make crossings                       # each block's shortest bench at the crossings (outside CI)
+    make schematic-png                   # the leaf schematics as PNG in doc/schematics/ (outside CI, needs xvfb)
 
 `make test` is what CI runs (`.ci/run`, with an empty HOME; it prints its duration and
 CPU-seconds). The project's own measurement code has short tests in `tests/` (pytest): the
@@ -119,3 +120,4 @@ mirror, carried into the layout) must fail the row pulse_tt, and
   that everything that failed is on the pending list.
 - xschem, ngspice 45, Magic and KLayout with the IHP SG13G2 0.3.0 kit under `$PDK_ROOT`;
   Python 3 with pytest and the klayout module for the project's own tests; GNU make.
+- xvfb for `make schematic-png` only (`apt-get install -y xvfb`).
