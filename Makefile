@@ -5,6 +5,7 @@
 #   make crossings               each block's shortest bench at the crossings, into doc/crossings.md
 #   make layout                  the drawn preamplifier, build/gds/bamps_preamp.gds
 #   make layout-png              its plot, doc/bamps_preamp_layout.png
+#   make schematic-png           the leaf schematics as plots, doc/schematics/CELL.png
 #   make records                 the model bench at each corner, then the long records and the
 #                                datasheet's curves (doc/records.md, doc/plots/)
 SHELL := /bin/bash
@@ -24,7 +25,7 @@ SIMNET := build/extracted/bamps_preamp.selft0.spice
 BENCH ?= func
 CORNER ?= tt
 
-.PHONY: all netlist layout layout-png pulse test unit rules signoff sim crossings records clean
+.PHONY: all netlist layout layout-png schematic-png pulse test unit rules signoff sim crossings records clean
 all: netlist pulse
 
 netlist: $(NETLISTS) $(SUBCKTS)
@@ -73,6 +74,19 @@ layout-png: $(LAYOUT)
 records: netlist layout
 	@set -e; for c in tt ss_cold ff_hot; do signoff sim signoff/bamps.toml model --corner $$c --out build/records/$$c; done
 	$(PYTHON) bench/records.py build/records
+
+# The schematic plots in doc/schematics, from xschem's own PNG export (generated files,
+# committed; not part of CI). xschem needs an X display for it: apt-get install -y xvfb.
+schematic-png:
+	@mkdir -p doc/schematics "$${HOME:-/tmp}/.xschem"
+	@set -e; for c in $(CELLS); do \
+	  echo "schematic-png: doc/schematics/$$c.png"; \
+	  PNG_OUT=$(CURDIR)/doc/schematics/$$c.png PNG_SCALE=1.2 PNG_WIDTH=2800 \
+	    xvfb-run -a xschem --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set dark_colorscheme 0; set draw_grid 0' \
+	    --command 'source $(CURDIR)/tools/schematic_png.tcl' xschem/$$c.sch < /dev/null > /dev/null 2>&1; \
+	  test -s doc/schematics/$$c.png || { echo "xschem wrote no doc/schematics/$$c.png"; exit 1; }; \
+	done
 
 pulse: netlist layout
 	signoff sim signoff/bamps.toml func --corner tt
