@@ -59,12 +59,12 @@ extracted preamplifier):
 | corner | code | channel (mV) | model (mV) | peak_err_pct | linear_err_pct | t_p channel / model (ns) |
 |---|---|---|---|---|---|---|
 | tt | 1 | 127.51 | 129.97 | 1.93 | +5.77 | 19.80 / 21.46 |
-| ss_cold | SS_CODE | SS_CH | SS_MO | SS_ERR | SS_LIN | SS_TP |
-| ff_hot | FF_CODE | FF_CH | FF_MO | FF_ERR | FF_LIN | FF_TP |
+| ss_cold | 4 | 138.60 | 137.87 | 0.52 | +5.96 | 20.30 / 21.66 |
+| ff_hot | 0 | 124.64 | 120.73 | 3.14 | −11.92 | 18.70 / 21.14 |
 
 Where the model falls short:
 
-- It peaks 1.2 to 2.4 ns later than the transistors. Its poles are small-signal ones, and the
+- It peaks 1.4 to 2.4 ns later than the transistors. Its poles are small-signal ones, and the
   transistors' peak moves earlier with the signal (21.0 ns at 0.4 fC, 19.8 ns at 4 fC at tt).
 - The large-signal curve is a static function after the poles. It carries the shaper's gain change
   with amplitude but not the change of its poles.
