@@ -77,7 +77,22 @@ or the transistors. The tables behind them are in `doc/records.md`.
 
 ## Limits of use
 
-LIMITS
+The channel is specified for 0 to 10 nA of leakage drawn from `in`, where the baseline moves by
+6 % of the 4 fC peak at most (row baseline_shift). The records at tt (`make records`, transistors)
+show how far it stretches:
+
+| condition | limit or figure |
+|---|---|
+| leakage drawn from `in` | the baseline moves by 25 % of the 4 fC peak at 40 nA |
+| leakage pushed into `in` (the other sign) | the baseline moves by 25 % of the 4 fC peak at 40 nA |
+| +4 fC (the other sign) | `out` falls by 98 mV and is back within 1 % of the 4 fC peak after 0.09 us |
+| +40 fC | falls by 114 mV (the shaper's floor), back after 0.38 us |
+| +100 fC | falls by 114 mV, back after 0.56 us |
+| electron charge above about 16 fC (tt) | `out` reaches its ceiling, 0.57 V above the baseline at 1.5 V (model) |
+
+A charge of the other sign first turns M5 off. The supply's Vce row holds for +4 and +40 fC
+(row vce_max, 1.29 V at most). In the four-channel array, +40 and +100 fC on one channel move its
+neighbours (see `doc/array.md`).
 
 ## Model
 
