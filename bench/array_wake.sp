@@ -62,7 +62,7 @@ alter vpd pwl = [ 0 0 1 0 ]
 
 * hold pd high from the operating point to the release
 alter vpd pwl = [ 0 $&trim_vc $&w_rel $&trim_vc $&w_rel1 0 ]
-save i(vsup) v(out1) v(out2) v(out3) v(out4) v(xarr.vbp)
+save i(vsup) v(out1) v(out2) v(out3) v(out4) v(xarr.vbp) v(xarr.vcas) v(in2) v(xarr.xslice2.vo) v(xarr.xslice2.sh)
 echo "array wake: release at $&w_rel s, code $&trim_code, transient to $&w_p1 s"
 tran 1n $&w_p1
 
@@ -85,13 +85,27 @@ foreach c 1 2 3 4
 end
 let wake_us = worst
 
-* take the core's time within 5 mV of its final vbp
+* take each stage's last time outside a band around its final value: the core's vbp and the
+* vcas line (5 mV), and on channel 2 the input (1 mV), vo (0.2 mV) and sh (1 % of its peak)
 meas tran w_vbp avg v(xarr.vbp) from=$&w_fin0 to=$&w_fin1
+meas tran w_vcas avg v(xarr.vcas) from=$&w_fin0 to=$&w_fin1
+meas tran w_in avg v(in2) from=$&w_fin0 to=$&w_fin1
+meas tran w_vo avg v(xarr.xslice2.vo) from=$&w_fin0 to=$&w_fin1
+meas tran w_sh avg v(xarr.xslice2.sh) from=$&w_fin0 to=$&w_fin1
+meas tran w_shtop max v(xarr.xslice2.sh) from=$&wake_tq to=$&w_p1
 let win = (time gt w_rel) * (time lt w_fin0)
 let st_core_us = (vecmax((abs(v(xarr.vbp) - w_vbp) gt 5m)*win*time) - w_rel)*1e6
+let st_vcas_us = (vecmax((abs(v(xarr.vcas) - w_vcas) gt 5m)*win*time) - w_rel)*1e6
+let st_in_us = (vecmax((abs(v(in2) - w_in) gt 1m)*win*time) - w_rel)*1e6
+let st_vo_us = (vecmax((abs(v(xarr.xslice2.vo) - w_vo) gt 0.2m)*win*time) - w_rel)*1e6
+let st_sh_us = (vecmax((abs(v(xarr.xslice2.sh) - w_sh) gt 0.01*(w_shtop - w_sh))*win*time) - w_rel)*1e6
 
 let code = trim_code
 print st_core_us
+print st_vcas_us
+print st_in_us
+print st_vo_us
+print st_sh_us
 print ipd_ua
 print wake_us
 print code

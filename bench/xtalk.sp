@@ -3,9 +3,9 @@
 .include sensor.inc
 .include nodeset_array.inc
 
-* Hold code 4 on the shared pins, with no trim search: a search would cost as much CPU as the
-* run itself, and the figures are ratios of pulses through the same code.
-.param tb0=0 tb1=0 tb2=1
+* Hold code 0 on the shared pins, with no trim search. The lowest code gives the smallest 4 fC
+* peak and so the largest ratios, and a search on the array costs more CPU than this run.
+.param tb0=0 tb1=0 tb2=0
 
 * supply and pins
 vsup vdd 0 {vdd}

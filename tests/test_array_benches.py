@@ -37,7 +37,12 @@ def test_wake_per_channel_and_core():
     assert figures["wake_ch2_us"] == pytest.approx(1.1, abs=0.005)
     assert figures["wake_ch3_us"] == pytest.approx(0.5, abs=0.005)
     assert figures["wake_us"] == pytest.approx(1.1, abs=0.005)
+    # each stage ramps linearly to its level: it enters its band a band's width early
     assert figures["st_core_us"] == pytest.approx(0.3 * (1 - 5e-3 / 0.437), abs=0.005)
+    assert figures["st_vcas_us"] == pytest.approx(0.4 * (1 - 5e-3 / 1.13), abs=0.005)
+    assert figures["st_in_us"] == pytest.approx(0.5 * (1 - 1e-3 / 0.226), abs=0.005)
+    assert figures["st_vo_us"] == pytest.approx(0.6 * (1 - 0.2e-3 / 0.046), abs=0.005)
+    assert figures["st_sh_us"] == pytest.approx(0.7 * (1 - 1e-3 / 0.18), abs=0.005)
     assert figures["ipd_ua"] == pytest.approx(1, rel=1e-3)
     assert figures["code"] == 3
 
