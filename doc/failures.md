@@ -320,3 +320,22 @@ said; "scratch" runs were single-block decks outside the project.
     `in` has charged the 5 pF sensor; a faster wake-up has to come from the preamplifier's
     start (the keeper on `in`), which is drawn and extracted and was not changed in this
     step. The row (2 us) is met; the aim stays pending (margins).
+
+## Four-channel array
+
+43. **Crosstalk of large charges over the row.** For +40 fC on channel 2 the other channels
+    move 6.6 to 9.5 % of the 4 fC peak, and for +100 fC 8.3 to 11.3 %, against 5 %
+    (`signoff sim` of xtalk at tt, ss_cold and ff_hot on 910de21, code 0). Cause: Q1 and Q2
+    of the hit slice saturate and Q2's base draws its current through the slice's vcas
+    filter; the core's vcas generator cannot source it, the shared line falls 45 to 117 mV,
+    and every other slice's Q2 base follows it. Fix: none in this step. The line needs a
+    source that delivers a few microamperes, or Q2 has to stay out of saturation (pending).
+44. **Array power per channel over 500 uW at ff_hot.** 568.5 uW per channel at 1.6 V and
+    85 C, code 0 (`signoff sim` of array_power on d220e48). Cause: the channel itself, which
+    reads 609.5 uW there alone (power bench at ff_hot on 910de21); the specification bounds
+    its power at tt only, and the shared core saves only about 41 uW per
+    channel. Fix: none in this step (pending).
+45. **The crosstalk bench first held code 4.** Its ratios were 18 % lower than at code 0 for
+    +40 fC at tt (6.56 against 8.02 %), since the neighbours move by nearly the same
+    millivolts at every code while the 4 fC peak grows with the code. Fix: the bench holds
+    code 0, the lowest gain, which gives the largest ratios of codes 0, 1, 4 and 7.
