@@ -249,10 +249,10 @@ C {lab_pin.sym} 660 -200 0 0 {name=l30 lab=s}
 C {lab_pin.sym} 760 -200 0 1 {name=l31 lab=vdd}
 T {lifts vcas with vbp} 560 -270 0 0 0.2 0.2 {}
 T {during the start} 560 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 860 -320 0 0 {name=MC model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 -320 0 0 {name=MC model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=4}
 C {lab_pin.sym} 840 -320 0 0 {name=l32 lab=vbp}
-T {one unit, vcas shunt} 910 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 -40 0 0 {name=R1 model=rhigh spiceprefix=X body=vss w=0.5u l=123u b=0 m=1 value=364k}
+T {four units: QS keeps sinking while slices draw Q2 base current} 910 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 -40 0 0 {name=R1 model=rhigh spiceprefix=X body=vss w=0.5u l=107u b=0 m=1 value=317k}
 C {sg13g2_pr/rhigh.sym} 800 60 0 0 {name=R2 model=rhigh spiceprefix=X body=vss w=0.5u l=420u b=0 m=1 value=1.24M}
 C {lab_wire.sym} 900 10 0 0 {name=l33 lab=nb}
 C {sg13g2_pr/npn13G2.sym} 980 10 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}

@@ -328,14 +328,26 @@ said; "scratch" runs were single-block decks outside the project.
     (`signoff sim` of xtalk at tt, ss_cold and ff_hot on 910de21, code 0). Cause: Q1 and Q2
     of the hit slice saturate and Q2's base draws its current through the slice's vcas
     filter; the core's vcas generator cannot source it, the shared line falls 45 to 117 mV,
-    and every other slice's Q2 base follows it. Fix: none in this step. The line needs a
-    source that delivers a few microamperes, or Q2 has to stay out of saturation (pending).
+    and every other slice's Q2 base follows it. Fix: see 46.
 44. **Array power per channel over 500 uW at ff_hot.** 568.5 uW per channel at 1.6 V and
     85 C, code 0 (`signoff sim` of array_power on d220e48). Cause: the channel itself, which
     reads 609.5 uW there alone (power bench at ff_hot on 910de21); the specification bounds
     its power at tt only, and the shared core saves only about 41 uW per
-    channel. Fix: none in this step (pending).
+    channel. Fix: none; the project's row follows the specification's and holds at tt
+    (416.6 uW per channel), and the other corners are recorded in `doc/array.md`.
 45. **The crosstalk bench first held code 4.** Its ratios were 18 % lower than at code 0 for
     +40 fC at tt (6.56 against 8.02 %), since the neighbours move by nearly the same
     millivolts at every code while the 4 fC peak grows with the code. Fix: the bench holds
     code 0, the lowest gain, which gives the largest ratios of codes 0, 1, 4 and 7.
+46. **The vcas source of the core (fix for 43).** The shunt QS carried about 4 uA beside the
+    divider R1/R2, less than the base current that a saturated Q2 draws. A first scratch
+    attempt with MC at three units moved the shared line 19 and 34 mV for +40 and +100 fC
+    at tt (crosstalk 3.61 and 4.40 %), 23 and 36 mV at ss_cold (4.09 and 5.09 %, the
+    second over the row), and raised vcas by 48 mV, since QS's Vbe grew with its current.
+    MC at four units with R1 at 95 um overshot to 1.096 V at tt (crosstalk 2.17 and
+    2.55 %). Kept: MC at four units (about 20 uA at tt) and R1 shortened from 123 to 107 um, which
+    brings vcas back to 1.141 V at tt (1.138 V before). Scratch runs of `signoff sim` of
+    xtalk with the core's netlist changed: crosstalk 2.49 and 2.95 % at tt, 2.59 and
+    3.16 % at ss_cold, the line moving 12 and 23 mV at tt; the channel's pulse at tt is
+    unchanged (127.52 mV) and its power rises from 445.5 to 467.4 uW (func and power at
+    tt). The budget of 10 mV for +100 fC on the line is still missed (vcas_kick).
