@@ -41,6 +41,11 @@ Iinj 0 fb DC 0 AC {ai}
 .nodeset v(xsh.dd)={0.438+0.73e-3*(hint_t-27)+0.13*(vdd-1.5)} v(xsh.mm)={0.435+0.74e-3*(hint_t-27)+0.16*(vdd-1.5)} v(xsh.shc)={0.907-0.53e-3*(hint_t-27)+0.27*(vdd-1.5)}
 .nodeset v(xsh.br)={0.745-1.05e-3*(hint_t-27)} v(xsh.cr)={0.676+0.10e-3*(hint_t-27)} v(xsh.m5)={0.855+0.76e-3*(hint_t-27)+1.00*(vdd-1.5)}
 .nodeset v(xsh.x)={0.620-0.32e-3*(hint_t-27)} v(xsh.y)={0.620-0.32e-3*(hint_t-27)}
+.nodeset v(xsh.tb0)={vdd} v(xsh.tb1)={vdd} v(xsh.sr0)={vdd} v(xsh.sr1)={vdd} v(xsh.sn2)=0.539
+.nodeset v(xsh.srf)={1.034+(vdd-1.5)} v(xsh.svc)={1.2335+(vdd-1.5)} v(xsh.spx)=0.073
+.nodeset v(xpre.s5)={1.496+(vdd-1.5)} v(xpre.s6)={1.496+(vdd-1.5)} v(xpre.s7)={1.496+(vdd-1.5)} v(xpre.m7x)={1.458+(vdd-1.5)}
+.nodeset v(xpre.m6a)={1.483+(vdd-1.5)} v(xpre.m6b)={1.468+(vdd-1.5)} v(xpre.m6c)={1.448+(vdd-1.5)} v(xpre.m6d)={1.419+(vdd-1.5)}
+.nodeset v(xbias.pdb)={vdd} v(xbias.nv)={vdd}
 
 .control
 set num_threads=1

@@ -351,3 +351,10 @@ said; "scratch" runs were single-block decks outside the project.
     3.16 % at ss_cold, the line moving 12 and 23 mV at tt; the channel's pulse at tt is
     unchanged (127.52 mV) and its power rises from 445.5 to 467.4 uW (func and power at
     tt). The budget of 10 mV for +100 fC on the line is still missed (vcas_kick).
+47. **The stab bench's operating point at ff_hot.** After the bias core's schematic was
+    redrawn, its netlist lists the same devices in another order, and the stab deck found no
+    operating point at ff_hot (gmin and source stepping failed at QA; CI run of 6739f29).
+    Cause: the stab deck lacked the hints that the channel's got in failures 38 (the
+    shaper's code switches, the preamplifier's pd switches and M6's stack) and those of the
+    core's pdb and nv. Fix: the same hints in bench/stab.sp; the deck then solves at ff_hot
+    on that netlist (92.4 deg, a scratch signoff sim of stab).
