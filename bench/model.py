@@ -273,15 +273,27 @@ wrdata {name}.txt v(xch.xslice.vo) v(xch.xslice.sh) v(out)
 .endc"""
 
 
-def dc_body(name):
-    return f"""idc in 0 dc 0
+RAMP_START = 1e-6
+
+
+def ramp_body(name, current, duration):
+    """A slow ramp of the input current from zero, as a DC transfer: a DC sweep of the channel finds
+    no first point at some corners (its solve takes no .nodeset), a transient starts from the
+    operating point."""
+    return f"""idc in 0 pwl(0 0 {RAMP_START:g} 0 {RAMP_START + duration:g} {current:g})
 .control
 set num_threads=1
-dc idc 0 2u 0.02u
-wrdata {name}_up.txt v(out)
-dc idc 0 -0.5u -0.02u
-wrdata {name}_down.txt v(out)
+op
+tran 20n {RAMP_START + duration:g}
+wrdata {name}.txt v(out)
 .endc"""
+
+
+def ramp_transfer(path, current, duration):
+    """Input current and out from a ramp's transient, the ramp's start dropped."""
+    d = read_table(path, 2)
+    keep = d[:, 0] >= RAMP_START
+    return np.column_stack([current*(d[keep, 0] - RAMP_START)/duration, d[keep, 1]])
 
 
 def trim_body(name):
@@ -452,15 +464,21 @@ def main():
         tau2[c], ks[c] = pc[1], pc[0]
     print("  tau2 per code (ns): " + " ".join(f"{tau2[c]*1e9:.2f}" for c in range(8)), flush=True)
 
-    # Swing: DC transfer of the channel
-    run_ngspice(workdir, "dc_swing", channel_deck("DC swing", header, netlist, code, 0, dc_body("dc_swing")),
-                ["dc_swing_up.txt", "dc_swing_down.txt"])
-    up = read_table(workdir/"dc_swing_up.txt", 2)
-    down = read_table(workdir/"dc_swing_down.txt", 2)
-    dc = np.vstack([down[::-1], up[1:]])
+    # Swing: DC transfer of the channel, from slow ramps of the input current
+    transfer = {}
+    for side, current, duration in (("up", 2e-6, 40e-6), ("down", -0.5e-6, 20e-6)):
+        name = f"dc_ramp_{side}"
+        run_ngspice(workdir, name, channel_deck("DC transfer", header, netlist, code, 0,
+                                                ramp_body(name, current, duration)), [f"{name}.txt"])
+        transfer[side] = ramp_transfer(workdir/f"{name}.txt", current, duration)
+        np.savetxt(workdir/f"dc_swing_{side}.txt", transfer[side])
+    dc = np.vstack([transfer["down"][::-1], transfer["up"][1:]])
     current, vout = dc[:, 0], dc[:, 1]
     zero = int(np.argmin(np.abs(current)))
-    slope = (vout[zero + 1] - vout[zero - 1])/(current[zero + 1] - current[zero - 1])
+    near = np.abs(current) <= 50e-9
+    if near.sum() < 5:
+        raise BenchError("the DC transfer holds too few points near zero")
+    slope = np.polyfit(current[near], vout[near], 1)[0]
     y_lin = slope*current
     usable = y_lin < 1.5
     yhi, ylo, ysoft, e_clamp = fit_clamp(y_lin[usable], vout[usable] - vout[zero])

@@ -167,10 +167,12 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
    * - R10
      - ``vcas`` is one stiff-less line
      - medium
-     - a 50 kOhm, 1 pF filter at each slice's Q2 base (``bamps_prebias``)
-     - scratch deck of the bias core (4 fC: 0.4 to 0.55 mV); the array's bench is the third
-       step
-     - 4 fC met; +100 fC not (``signoff/pending``)
+     - a 50 kOhm, 1 pF filter at each slice's Q2 base (``bamps_prebias``); the core's vcas
+       source at four units, so that its shunt keeps sinking while a saturated slice draws
+       Q2's base current (``doc/failures.md`` 46)
+     - xtalk, the four-channel array's bench, at every corner (rows crosstalk,
+       crosstalk_40fc, crosstalk_100fc)
+     - crosstalk met; the line's 10 mV budget for +100 fC not (``signoff/pending``)
    * - R11
      - schematics cannot be read
      - low

@@ -158,6 +158,18 @@ def test_table_reading(tmp_path):
         model.read_table(tmp_path / "missing.txt", 2)
 
 
+def test_ramp_transfer_maps_time_to_current(tmp_path):
+    ramp = tmp_path / "ramp.txt"
+    t = np.linspace(0, 41e-6, 411)
+    ramp.write_text("\n".join(f"{x:.6e} {0.9 + 0.5*max(x - 1e-6, 0)/40e-6:.6e}" for x in t))
+    d = model.ramp_transfer(ramp, 2e-6, 40e-6)
+    assert d[0, 0] == pytest.approx(0, abs=1e-12)
+    assert d[-1, 0] == pytest.approx(2e-6)
+    assert np.interp(1e-6, d[:, 0], d[:, 1]) == pytest.approx(1.15, abs=1e-3)
+    down = model.ramp_transfer(ramp, -0.5e-6, 40e-6)
+    assert down[-1, 0] == pytest.approx(-0.5e-6)
+
+
 def test_log_values(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("trimmed code 3 ok 1\noperating point: out 0.9328\n")

@@ -44,7 +44,7 @@ the corner's supply and temperature with that code on the pins, and prints the c
 | mc | channel at code 4, 1 fC at 5.001 us | `tau_fb_ns`, `baseline_mv` | tau_fb_spread, baseline_spread |
 | stab | preamplifier with the bias core, its filters and the shaper, the loop broken between `vo` and `fb` | `pm_deg`, `fu_mhz`, `t0_db`, `step_undershoot_pct`, `step_rise_ns` | preamp_pm, in both configurations |
 | start | bias core alone | `start_us`, `ramp_us`, `release_us`, `iref_ua`, `ipd_ua` | bias_startup |
-| model | command bench `bench/model.py`: the channel trimmed with 4, 0.25, 1 and 8 fC, AC of the channel at every code and at 10 nA, a DC sweep of the input current, then `model/bamps.va` fitted and simulated | `peak_err_pct`, `linear_err_pct`, `model_peak_mv`, `channel_peak_mv`, `model_tpeak_ns`, `channel_tpeak_ns`, the fitted `tau1_ns`, `tau2_ns`, `rf_kohm`, `gl`, `xl_mv`, `kleak_mv_per_na`, `code` | model_agree |
+| model | command bench `bench/model.py`: the channel trimmed with 4, 0.25, 1 and 8 fC, AC of the channel at every code and at 10 nA, slow ramps of the input current for the DC transfer, then `model/bamps.va` fitted and simulated | `peak_err_pct`, `linear_err_pct`, `model_peak_mv`, `channel_peak_mv`, `model_tpeak_ns`, `channel_tpeak_ns`, the fitted `tau1_ns`, `tau2_ns`, `rf_kohm`, `gl`, `xl_mv`, `kleak_mv_per_na`, `code` | model_agree |
 
 The model bench fails (exit 1) when a simulation, a fit or the large-signal curve cannot be
 made; `doc/model.md` describes its steps. `bench/records.py` (`make records`) reads the model

@@ -17,9 +17,10 @@ BiCMOS charge amplifier with current conveyor feedbacks", section 2).
 
 M7 copies the follower's current into the current-mode shaper. Node A integrates it against a
 diode-connected NMOS held in strong inversion, whose bias current carries the 3-bit trim: tau2 is
-the second pole and moves with the code. The shaper mirrors node A's current to the diode node P,
-where a copy of the code current is taken off, and drives R2 to `sh`. A PMOS source follower drives
-`out`. A PTAT bias core feeds every block, and the power-down pin holds every node low.
+the second pole and moves with the code. The shaper mirrors node A's current towards the diode
+node P, takes a copy of the code current off on the way, and mirrors P into R2 at `sh`. A PMOS
+source follower drives `out`. A PTAT bias core feeds every block, and the power-down pin holds
+every node low.
 
 ![Preamplifier](schematics/bamps_preamp.png)
 ![Shaper](schematics/bamps_shaper.png)
@@ -93,6 +94,11 @@ show how far it stretches:
 A charge of the other sign first turns M5 off. The supply's Vce row holds for +4 and +40 fC
 (row vce_max, 1.29 V at most). In the four-channel array, +40 and +100 fC on one channel move its
 neighbours (see `doc/array.md`).
+
+## Four-channel array
+
+`spice/bamps_array4.spice` places four slices on one bias core, with the core's lines loaded as
+they run along the slices. The code and power-down pins are shared. ARRAY_TEXT
 
 ## Model
 

@@ -358,3 +358,11 @@ said; "scratch" runs were single-block decks outside the project.
     shaper's code switches, the preamplifier's pd switches and M6's stack) and those of the
     core's pdb and nv. Fix: the same hints in bench/stab.sp; the deck then solves at ff_hot
     on that netlist (92.4 deg, a scratch signoff sim of stab).
+48. **The model bench's DC transfer at ff_hot.** Its DC sweep of the input current found no
+    first point at ff_hot once the core's vcas source had four units (CI run of 7d726ab), and
+    with an `op` before it, the sweep towards a pushed-in current stopped at -0.14 uA. Cause:
+    ngspice's DC sweep does not take the deck's .nodeset hints for its first point. Fix: the
+    bench takes the DC transfer from slow ramps of the input current in transients, which start
+    from the operating point (0 to 2 uA in 40 us, 0 to -0.5 uA in 20 us); on the netlist of
+    that run the ramp agrees with the DC sweep within 1 mV (scratch runs at ff_hot), and the
+    bench reads 3.08 % at ff_hot.

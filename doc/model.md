@@ -39,7 +39,8 @@ extracted, the rest schematic):
    of its low-frequency value; 30 % for the output stage).
 3. The same at 10 nA gives ktau. The operating points at 0 and 10 nA give out0 and kleak.
 4. The AC analysis at each other code gives tau2 and ks there, the fixed poles held.
-5. A DC sweep of the input current from −0.5 to 2 µA gives the swing clamp.
+5. Slow ramps of the input current (0 to 2 µA in 40 µs, 0 to −0.5 µA in 20 µs) give the DC
+   transfer, and with it the swing clamp.
 6. The large-signal curve takes the channel's gain at 1 and 8 fC relative to its gain at 0.25 fC.
    The preamplifier's `vo` is linear to 0.01 % at 4 fC (a scratch transient at tt: 17.96 mV
    against ten times 1.796 mV at 0.4 fC), so the curve belongs to the shaper and the output stage.
