@@ -63,7 +63,8 @@ Power and wake-up follow the code current and the code's speed, so those two ben
 the trim search (`bench/trim.inc`) on channel 2, as a tester trims the die. On the array a
 search costs about 100 CPU-seconds, which is more than the whole crosstalk transient, so the
 crosstalk bench holds code 0 instead. Code 0 gives the smallest 4 fC peak and so the
-largest crosstalk ratios, as these runs of the crosstalk deck at tt show:
+largest crosstalk ratios, as these runs of the crosstalk deck at tt, before the vcas source
+change, show:
 
 | code | 0 | 1 | 4 | 7 |
 |---|---|---|---|---|
@@ -79,18 +80,18 @@ at tt, 153 s in all, of which its final transient took 47 s (ngspice's `rusage`)
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/bamps.toml BENCH --corner C` with the
-drawn preamplifier extracted (selft=0) and the other leaves from their schematics. xtalk and
-array_wake ran on commit 910de21 and array_power on commit d220e48, whose deck and array are
-unchanged in 910de21.
+The rows come from the CI run of commit 7d726ab (`.ci/run`), with the drawn preamplifier
+extracted (selft=0) and the other leaves from their schematics, after the core's vcas source
+was raised to four units (`doc/failures.md` 46). The figures before that change are from
+`signoff sim` of xtalk and array_wake on commit 910de21 and of array_power on d220e48.
 
-| row | figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| crosstalk | xtalk.xtalk_pct | <= 1 % | 0.028 % | 0.021 % | 0.038 % |
-| crosstalk_40fc | xtalk.xtalk40_pct | <= 5 % | 8.02 % (missed) | 9.51 % (missed) | 6.62 % (missed) |
-| crosstalk_100fc | xtalk.xtalk100_pct | <= 5 % | 9.77 % (missed) | 11.34 % (missed) | 8.25 % (missed) |
-| array_power | array_power.power_per_ch_uw | <= 500 uW at tt | 416.6 uW | 336.1 uW (recorded) | 568.5 uW (recorded) |
-| array_wakeup | array_wake.wake_us | <= 2 us | 1.43 us | 1.97 us | 1.30 us |
+| row | figure | limit | tt | ss_cold | ff_hot | before the change (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|---|---|
+| crosstalk | xtalk.xtalk_pct | <= 1 % | 0.029 % | 0.022 % | 0.039 % | 0.028 / 0.021 / 0.038 % |
+| crosstalk_40fc | xtalk.xtalk40_pct | <= 5 % | 2.49 % | 2.59 % | 2.21 % | 8.02 / 9.51 / 6.62 % |
+| crosstalk_100fc | xtalk.xtalk100_pct | <= 5 % | 2.95 % | 3.16 % | 2.63 % | 9.77 / 11.34 / 8.25 % |
+| array_power | array_power.power_per_ch_uw | <= 500 uW at tt | 422.0 uW | | | 416.6 / 336.1 / 568.5 uW |
+| array_wakeup | array_wake.wake_us | <= 2 us | 1.38 us | 1.69 us | 1.30 us | 1.43 / 1.97 / 1.30 us |
 
 The limits are chosen as a user of the array would set them. 1 % of the 4 fC pulse is 250
 electrons, well under the 900 e of the ENC row, so the pickup of a normal signal stays within
@@ -99,38 +100,30 @@ set at five times the ENC row, so a large charge fires no neighbour. The wake-up
 channel's own limit at every corner, and the power per channel the channel's 500 uW at
 typical, as the specification bounds it.
 
-| figure | tt | ss_cold | ff_hot |
+| figure (CI run of 7d726ab) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 4 fC peak of channel 2, code 0 (xtalk peak_mv) | 117.7 mV | 103.9 mV | 125.8 mV |
-| vcas move, 4 fC | 0.086 mV | 0.074 mV | 0.101 mV |
-| vcas move, +40 fC | 55.4 mV | 66.7 mV | 45.1 mV |
-| vcas move, +100 fC | 93.1 mV | 117.0 mV | 70.6 mV |
-| rest_mv | 0.0001 mV | 0.0001 mV | 0.0001 mV |
-| array power (power_uw) | 1666.2 uW | 1344.2 uW | 2273.9 uW |
-| trimmed code (power and wake) | 1 | 4 | 0 |
+| vcas move, 4 fC | 0.049 mV | 0.043 mV | 0.051 mV |
+| vcas move, +40 fC | 12.1 mV | 14.5 mV | 9.8 mV |
+| vcas move, +100 fC | 23.2 mV | 25.6 mV | 19.0 mV |
 | pd current of the array (ipd_ua) | 2.11 uA | 1.47 uA | 2.73 uA |
-| core's vbp settled (st_core_us) | 0.72 us | 0.84 us | 0.68 us |
-| vcas line settled (st_vcas_us) | 1.20 us | 1.92 us | 0.86 us |
-| channel 2's in settled (st_in_us) | 0.76 us | 1.22 us | 0.61 us |
-| channel 2's vo settled (st_vo_us) | 1.09 us | 1.89 us | 1.16 us |
-| channel 2's sh settled (st_sh_us) | 1.44 us | 1.95 us | 1.34 us |
+| core's vbp settled (st_core_us) | 0.67 us | 0.84 us | 0.69 us |
+| vcas line settled (st_vcas_us) | 0.66 us | 1.09 us | 0.66 us |
+| channel 2's sh settled (st_sh_us) | 1.41 us | 1.66 us | 1.35 us |
 
 Channels 1, 3 and 4 give the same figures to the digits printed, and so do the four wake
 times, since the shared lines have no resistance in the netlist.
 
 For a large charge of the other sign, Q1 and Q2 of the hit slice saturate and Q2's base
-draws its current through the slice's vcas filter. The vcas generator of the core cannot
-source that current, so the shared line falls by up to 117 mV, and every other slice's
-Q2 base follows it through its own filter. The neighbours' outputs then move by 8 to 12 mV.
-The same line slows the array's wake-up. The core's single vcas source now charges four
-slice filters, and at ss_cold the line settles at 1.92 us, channel 2's vo at 1.89 us and sh
-at 1.95 us. The array then wakes 0.03 us inside its row, where one channel alone took
-1.25 us (CI run of 92c940f).
+draws its current through the slice's vcas filter. With one unit the core's vcas source could
+not supply it: the shared line fell by up to 117 mV and every other slice's Q2 base followed
+it through its own filter. At four units the shunt QS keeps sinking, and the line moves 19 to
+26 mV for +100 fC, still over the 10 mV budget of the plan (`signoff/pending`). The same
+source charges the four slice filters after a power-down release, and the array now wakes
+in 1.69 us at ss_cold, against 1.97 us before.
 
-The power per channel at ff_hot is over 500 uW because the channel is. One channel alone
-reads 445.5 uW at tt and 609.5 uW at ff_hot (`signoff sim signoff/bamps.toml power`, at tt
-on commit b6bfa10 and at ff_hot on 910de21, with the same channel), and the specification
-bounds its power at tt only. Sharing the core saves
+The power per channel at ff_hot was 568.5 uW before the change, over 500 uW because the
+channel is: one channel alone reads 609.5 uW there (`signoff sim signoff/bamps.toml power`
+on 910de21), and the specification bounds its power at tt only. Sharing the core saves
 about 29 uW per channel at tt and 41 uW at ff_hot.
 
 ## Runs and CPU time
@@ -144,5 +137,4 @@ Each run uses one ngspice thread. The CPU time is that of the whole `signoff sim
 | array_power | 180 s | 149 s | 220 s |
 | array_wake | 200 s | 163 s | 210 s |
 
-The crosstalk of +40 fC and +100 fC at every corner and the power per channel at ff_hot are
-not met. They are listed in `signoff/pending`.
+These CPU times are from the runs before the vcas change.

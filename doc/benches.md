@@ -44,9 +44,13 @@ the corner's supply and temperature with that code on the pins, and prints the c
 | mc | channel at code 4, 1 fC at 5.001 us | `tau_fb_ns`, `baseline_mv` | tau_fb_spread, baseline_spread |
 | stab | preamplifier with the bias core, its filters and the shaper, the loop broken between `vo` and `fb` | `pm_deg`, `fu_mhz`, `t0_db`, `step_undershoot_pct`, `step_rise_ns` | preamp_pm, in both configurations |
 | start | bias core alone | `start_us`, `ramp_us`, `release_us`, `iref_ua`, `ipd_ua` | bias_startup |
+| xtalk | the four-channel array at code 0; on channel 2, 4 fC, then +40 and +100 fC | `xtalk_pct`, `xtalk40_pct`, `xtalk100_pct` (worst neighbour, in % of channel 2's 4 fC peak), per channel, `vcas_mv`, `vcas40_mv`, `vcas100_mv`, `rest_mv` | crosstalk, crosstalk_40fc, crosstalk_100fc |
+| array_power | the array idle from zero, trimmed on channel 2 | `power_uw`, `power_per_ch_uw`, `drift_pct` | array_power |
+| array_wake | the array with pd high, then released; 4 fC on every channel | `wake_us` (worst channel), `wake_ch1_us` to `wake_ch4_us`, stage times | array_wakeup |
 | model | command bench `bench/model.py`: the channel trimmed with 4, 0.25, 1 and 8 fC, AC of the channel at every code and at 10 nA, slow ramps of the input current for the DC transfer, then `model/bamps.va` fitted and simulated | `peak_err_pct`, `linear_err_pct`, `model_peak_mv`, `channel_peak_mv`, `model_tpeak_ns`, `channel_tpeak_ns`, the fitted `tau1_ns`, `tau2_ns`, `rf_kohm`, `gl`, `xl_mv`, `kleak_mv_per_na`, `code` | model_agree |
 
-The model bench fails (exit 1) when a simulation, a fit or the large-signal curve cannot be
+The array's benches are described in `doc/array.md`, with their hints in
+`bench/nodeset_array.inc`. The model bench fails (exit 1) when a simulation, a fit or the large-signal curve cannot be
 made; `doc/model.md` describes its steps. `bench/records.py` (`make records`) reads the model
 bench's run folders and runs the long records on the model and the transistors.
 

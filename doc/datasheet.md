@@ -2,7 +2,7 @@
 
 BAMPS is one readout channel for silicon strip and pixel sensors, a hard macro on IHP SG13G2. It
 takes the charge of a 5 pF sensor and gives a semi-Gaussian pulse of about 20 ns peaking time into
-1 pF, with 550 to 600 electrons rms of noise and 446 uW at 1.5 V. It is for sensors that collect
+1 pF, with 550 to 600 electrons rms of noise and 467 uW at 1.5 V. It is for sensors that collect
 electrons: the signal is charge drawn out of `in`.
 
 ## How it works
@@ -61,7 +61,56 @@ temperature.
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification at the locked corners, from the CI run of commit 7d726ab
+(`.ci/run`). The preamplifier is its extracted layout and the other blocks are schematics
+(marked "extracted preamp" below); model_agree compares the model with that channel. The
+corners are tt (1.5 V, 27 C), ss_cold (ss transistors with wcs passives, 1.4 V, −20 C) and
+ff_hot (ff with bcs passives, 1.6 V, 85 C). The trim code is chosen in each run at 27 C and
+1.5 V.
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| pulse_tt, pulse (4 fC, out into 1 pF) | >= 100 mV | 127.5 mV | 138.6 mV | 124.7 mV | extracted preamp |
+| tpeak (trimmed code) | 17 to 23 ns | 19.83 ns (1) | 20.33 ns (4) | 18.68 ns (0) | extracted preamp |
+| tpeak_untrimmed (code 4) | reported | 18.28 ns | 20.33 ns | 16.78 ns | extracted preamp |
+| enc (5 pF, 10 nA) | <= 900 e | 594 e | 578 e | 551 e | extracted preamp |
+| enc_stretch | <= 700 e | met | met | met | extracted preamp |
+| linearity (0.5 to 4 fC) | <= 3 % | 1.35 % | 2.16 % | 2.57 % | extracted preamp |
+| return (200 ns after the peak) | <= 1 % | 0.021 % | 0.015 % | 0.031 % | extracted preamp |
+| baseline_shift (0 to 10 nA) | <= 25 % | 6.23 % | 6.08 % | 5.93 % | extracted preamp |
+| wakeup | <= 2 us | 0.93 us | 1.26 us | 0.98 us | extracted preamp |
+| pd_current | <= 2 uA | 0.53 uA | 0.37 uA | 0.68 uA | extracted preamp |
+| power | <= 500 uW at tt | 467.4 uW | | | extracted preamp |
+| vce_max | <= 1.4 V | 1.280 V | 1.271 V | 1.289 V | extracted preamp |
+| preamp_pm | >= 45 deg | 93.0 deg | 92.1 deg | 92.4 deg | extracted preamp |
+| bias_startup | <= 2 us | 0.22 us | 0.35 us | 0.20 us | schematic (bias core) |
+| model_agree | <= 5 % | 1.92 % | 0.52 % | 3.08 % | model against the extracted preamp, `make records` on f597f43 |
+
+Mismatch, ten fixed-seed samples at tt in the same run (extracted preamp): tpeak_mc 19.68 to
+20.33 ns, return_mc at most 0.027 %, baseline_shift_mc at most 6.92 %, linearity_mc 0.60 to
+1.93 %, tau_fb_spread 5.6 % (sigma/mean), baseline_spread 19.7 mV (sigma); pulse_mc_ff_hot
+106.4 to 136.0 mV at ff_hot.
+
+The project's rows at crossings, same run: linearity at ff, 1.4 V, 85 C 2.33 % and at ss,
+1.4 V, 85 C 2.53 % (at most 3 %); wake-up at ff, 1.6 V, −20 C 1.68 us and at ss, 1.6 V,
+−20 C 1.24 us (at most 2 us).
+
+At the crossings that the ranges also allow, each block's shortest bench ran once
+(`make crossings` on commit f597f43, extracted preamp; `doc/crossings.md`):
+
+| crossing | pulse | t_p (code) | ENC | linearity | wake-up | pd current | phase margin | core start |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.4 V, 85 C | 126.4 mV | 20.48 ns | 739 e | 2.53 % | 1.59 us | 0.33 uA | 90.9 deg | 0.32 us |
+| ff, 1.4 V, 85 C | 127.7 mV | 18.93 ns | 634 e | 2.33 % | 0.96 us | 0.45 uA | 94.9 deg | 0.23 us |
+| ff, 1.6 V, −20 C | 124.1 mV | 18.68 ns | 402 e | 0.97 % | 1.68 us | 0.85 uA | 93.6 deg | 0.17 us |
+| ss, 1.6 V, −20 C | 142.8 mV | 19.98 ns | 577 e | 1.74 % | 1.24 us | 0.62 uA | 91.5 deg | 0.24 us |
+| ss transistors, bcs passives, 1.5 V, 27 C | 125.6 mV | 18.93 ns | 583 e | 2.95 % | 1.12 us | 0.45 uA | 96.0 deg | 0.25 us |
+| ff transistors, wcs passives, 1.5 V, 27 C | 132.5 mV | 20.38 ns | 633 e | 0.33 % | 1.34 us | 0.62 uA | 90.1 deg | 0.26 us |
+
+Every row of the specification is met at every crossing; the stretch ENC (700 e) is missed
+at ss, 1.4 V, 85 C. The project's linearity rows that carry a supply and temperature run at
+each crossing too, and read 3.66 % with ss transistors and bcs passives at 1.4 V and 85 C, a
+combination that the specification's crossings do not list.
 
 ## Curves
 
@@ -80,25 +129,36 @@ or the transistors. The tables behind them are in `doc/records.md`.
 
 The channel is specified for 0 to 10 nA of leakage drawn from `in`, where the baseline moves by
 6 % of the 4 fC peak at most (row baseline_shift). The records at tt (`make records`, transistors)
-show how far it stretches:
+on commit f597f43 show how far it stretches:
 
 | condition | limit or figure |
 |---|---|
-| leakage drawn from `in` | the baseline moves by 25 % of the 4 fC peak at 40 nA |
-| leakage pushed into `in` (the other sign) | the baseline moves by 25 % of the 4 fC peak at 40 nA |
+| leakage drawn from `in` | the baseline moves by 25 % of the 4 fC peak at 42 nA |
+| leakage pushed into `in` (the other sign) | the baseline moves by 25 % of the 4 fC peak at 41 nA |
 | +4 fC (the other sign) | `out` falls by 98 mV and is back within 1 % of the 4 fC peak after 0.09 us |
-| +40 fC | falls by 114 mV (the shaper's floor), back after 0.38 us |
-| +100 fC | falls by 114 mV, back after 0.56 us |
+| +40 fC | falls by 114 mV (the shaper's floor), back after 0.36 us |
+| +100 fC | falls by 114 mV, back after 0.54 us |
 | electron charge above about 16 fC (tt) | `out` reaches its ceiling, 0.57 V above the baseline at 1.5 V (model) |
 
-A charge of the other sign first turns M5 off. The supply's Vce row holds for +4 and +40 fC
-(row vce_max, 1.29 V at most). In the four-channel array, +40 and +100 fC on one channel move its
-neighbours (see `doc/array.md`).
+A charge of the other sign first turns M5 off. No npn13G2 sees more than 1.29 V for +4 and
++40 fC (row vce_max). In the four-channel array, +40 and +100 fC on one channel move its
+neighbours by up to 2.6 and 3.2 % of the 4 fC pulse.
 
 ## Four-channel array
 
 `spice/bamps_array4.spice` places four slices on one bias core, with the core's lines loaded as
-they run along the slices. The code and power-down pins are shared. ARRAY_TEXT
+they run along the slices. The code and power-down pins are shared. In the CI run of 7d726ab:
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| crosstalk, 4 fC on channel 2, neighbours in % of its pulse | <= 1 % | 0.029 % | 0.022 % | 0.039 % |
+| crosstalk_40fc, +40 fC | <= 5 % | 2.49 % | 2.59 % | 2.21 % |
+| crosstalk_100fc, +100 fC | <= 5 % | 2.95 % | 3.16 % | 2.63 % |
+| array_power, per channel, core included | <= 500 uW at tt | 422.0 uW | | |
+| array_wakeup, all four channels | <= 2 us | 1.38 us | 1.69 us | 1.30 us |
+
+The benches hold code 0 for crosstalk, the code with the largest ratios, and trim on channel 2
+for power and wake-up. `doc/array.md` describes them.
 
 ## Model
 

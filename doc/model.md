@@ -54,14 +54,14 @@ carries.
 
 ## Agreement
 
-From `make records` (the model bench at each corner through `signoff sim`, on the schematic with the
-extracted preamplifier):
+From `make records` on commit f597f43 (the model bench at each corner through `signoff sim`, on
+the schematic with the extracted preamplifier):
 
 | corner | code | channel (mV) | model (mV) | peak_err_pct | linear_err_pct | t_p channel / model (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1 | 127.51 | 129.97 | 1.93 | +5.77 | 19.80 / 21.46 |
-| ss_cold | 4 | 138.60 | 137.87 | 0.52 | +5.96 | 20.30 / 21.66 |
-| ff_hot | 0 | 124.64 | 120.73 | 3.14 | −11.92 | 18.70 / 21.14 |
+| tt | 1 | 127.52 | 129.96 | 1.92 | +5.76 | 19.80 / 21.46 |
+| ss_cold | 4 | 138.60 | 137.88 | 0.52 | +5.96 | 20.30 / 21.66 |
+| ff_hot | 0 | 124.65 | 120.81 | 3.08 | −11.87 | 18.70 / 21.14 |
 
 Where the model falls short:
 
