@@ -39,13 +39,11 @@ the main curves and the limits of use.
 
 ## Results
 
-The rows at the locked corners come from the CI run of 2026-12-24 on commit 7d726ab
-(`.ci/run`, that is `make test`; 1515 s, 10,293 CPU-seconds), with the drawn preamplifier
+The rows at the locked corners come from the CI run of 2026-12-24 on commit b764321
+(`.ci/run`, that is `make test`; 1516 s, 10,149 CPU-seconds), with the drawn preamplifier
 extracted (selft=0) and the other leaves from their schematics; signoff's own tables say "on
 the schematic" for every row, since the bench decks, not a layout of theirs, hold the
-channel. The trim code is chosen in each run. model_agree at ff_hot is from the model bench
-on commit f597f43 (`make records`), whose bench takes its DC transfer from ramps; that CI
-run's bench found no first point of its DC sweep there (doc/failures.md 48).
+channel. The trim code is chosen in each run.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

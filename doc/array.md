@@ -80,7 +80,7 @@ at tt, 153 s in all, of which its final transient took 47 s (ngspice's `rusage`)
 
 ## Results
 
-The rows come from the CI run of commit 7d726ab (`.ci/run`), with the drawn preamplifier
+The rows come from the CI run of commit b764321 (`.ci/run`), with the drawn preamplifier
 extracted (selft=0) and the other leaves from their schematics, after the core's vcas source
 was raised to four units (`doc/failures.md` 46). The figures before that change are from
 `signoff sim` of xtalk and array_wake on commit 910de21 and of array_power on d220e48.
@@ -100,7 +100,7 @@ set at five times the ENC row, so a large charge fires no neighbour. The wake-up
 channel's own limit at every corner, and the power per channel the channel's 500 uW at
 typical, as the specification bounds it.
 
-| figure (CI run of 7d726ab) | tt | ss_cold | ff_hot |
+| figure (CI run of b764321) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | vcas move, 4 fC | 0.049 mV | 0.043 mV | 0.051 mV |
 | vcas move, +40 fC | 12.1 mV | 14.5 mV | 9.8 mV |

@@ -61,7 +61,7 @@ temperature.
 
 ## Results
 
-Every row of the specification at the locked corners, from the CI run of commit 7d726ab
+Every row of the specification at the locked corners, from the CI run of commit b764321
 (`.ci/run`). The preamplifier is its extracted layout and the other blocks are schematics
 (marked "extracted preamp" below); model_agree compares the model with that channel. The
 corners are tt (1.5 V, 27 C), ss_cold (ss transistors with wcs passives, 1.4 V, −20 C) and
@@ -84,7 +84,7 @@ ff_hot (ff with bcs passives, 1.6 V, 85 C). The trim code is chosen in each run 
 | vce_max | <= 1.4 V | 1.280 V | 1.271 V | 1.289 V | extracted preamp |
 | preamp_pm | >= 45 deg | 93.0 deg | 92.1 deg | 92.4 deg | extracted preamp |
 | bias_startup | <= 2 us | 0.22 us | 0.35 us | 0.20 us | schematic (bias core) |
-| model_agree | <= 5 % | 1.92 % | 0.52 % | 3.08 % | model against the extracted preamp, `make records` on f597f43 |
+| model_agree | <= 5 % | 1.92 % | 0.52 % | 3.08 % | model against the extracted preamp |
 
 Mismatch, ten fixed-seed samples at tt in the same run (extracted preamp): tpeak_mc 19.68 to
 20.33 ns, return_mc at most 0.027 %, baseline_shift_mc at most 6.92 %, linearity_mc 0.60 to
@@ -147,7 +147,7 @@ neighbours by up to 2.6 and 3.2 % of the 4 fC pulse.
 ## Four-channel array
 
 `spice/bamps_array4.spice` places four slices on one bias core, with the core's lines loaded as
-they run along the slices. The code and power-down pins are shared. In the CI run of 7d726ab:
+they run along the slices. The code and power-down pins are shared. In the CI run of b764321:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
