@@ -24,7 +24,8 @@ cl out 0 1p
 .param tq=400n
 .csparam trim_tq={tq}
 xs in 0 bamps_sensor il=10n
-xq in 0 bamps_charge qe=4 tq={tq}
+.param qg=4
+xq in 0 bamps_charge qe={qg} tq={tq}
 
 .control
 set num_threads=1
@@ -43,12 +44,19 @@ let w_p1 = trim_tq + 100n
 
 .include trim.inc
 
-* gain at sh
+* Take the gain from 0.1 fC, not from the 4 fC of the trim search: the channel's gain
+* grows with the charge, and ENC is a small-signal figure.
+let e_q = 0.1
+alterparam qg = $&e_q
+reset
+op
+destroy $curplot
+
+* small-signal gain at sh
 tran 0.1n 600n
 meas tran e_base avg $n_sh from=$&w_b0 to=$&w_b1
 meas tran e_top max $n_sh from=$&trim_tq to=$&w_p1
-* 4 fC is 4e-15/1.602176634e-19 electrons
-let gain_uv_per_e = (e_top - e_base)/(4e-15/1.602176634e-19)*1e6
+let gain_uv_per_e = (e_top - e_base)/(e_q*1e-15/1.602176634e-19)*1e6
 let lv_from = w_b0
 let lv_to = w_b1
 .include levels.inc

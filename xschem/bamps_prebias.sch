@@ -15,19 +15,30 @@ N -100 20 40 20 {lab=vbpf}
 N 40 20 100 20 {lab=vbpf}
 N -100 -10 -100 20 {lab=vbpf}
 N -100 -70 -100 -240 {lab=vdd}
-N 40 20 40 -140 {lab=vbpf}
-N 40 -140 200 -140 {lab=vbpf}
-N 240 -170 240 -240 {lab=vdd}
-N 240 -140 260 -140 {lab=vdd}
-N 260 -140 260 -200 {lab=vdd}
-N 260 -200 240 -200 {lab=vdd}
-N 240 -110 240 60 {lab=vk}
-N 240 60 240 120 {lab=vk}
+N 40 20 40 -60 {lab=vbpf}
+N 40 -60 100 -60 {lab=vbpf}
+N 140 -90 140 -240 {lab=vdd}
+N 140 -30 140 80 {lab=kn}
+N 140 50 180 50 {lab=kn}
+N 180 50 180 110 {lab=kn}
+N 180 110 200 110 {lab=kn}
+N 140 140 140 360 {lab=vss}
+N 240 -220 240 -240 {lab=vdd}
+N 240 -160 240 -140 {lab=ys}
+N 240 -80 240 -40 {lab=yc}
+N 200 -110 200 -80 {lab=yc}
+N 200 -80 240 -80 {lab=yc}
+N 240 -60 270 -60 {lab=yc}
+N 270 -60 270 -10 {lab=yc}
+N 270 -10 240 -10 {lab=yc}
+N 240 20 240 80 {lab=vk}
+N 200 -10 200 40 {lab=vk}
+N 200 40 240 40 {lab=vk}
 N 240 60 360 60 {lab=vk}
 N 360 60 480 60 {lab=vk}
-N 360 60 360 120 {lab=vk}
-N 240 180 240 360 {lab=vss}
-N 360 180 360 360 {lab=vss}
+N 360 20 360 60 {lab=vk}
+N 360 -40 360 -240 {lab=vdd}
+N 240 140 240 360 {lab=vss}
 N -400 140 -300 140 {lab=vcas}
 N -300 140 -300 170 {lab=vcas}
 N -300 230 -300 250 {lab=vcasf}
@@ -46,14 +57,31 @@ C {sg13g2_pr/rppd.sym} -300 -40 0 0 {name=RB model=rppd spiceprefix=X body=vss w
 T {vbp filter in each slice} -285 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 -40 2 0 {name=CB model=cap_cmim spiceprefix=X w=26u l=26u m=1}
 T {1 pF to vdd, 1.8 MHz with RB} -85 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 220 -140 0 0 {name=MK model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=1}
-T {half a PTAT unit} 270 -95 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 240 150 0 0 {name=RK model=rppd spiceprefix=X body=vss w=0.5u l=380u b=0 m=1 value=195k}
-T {vk near 0.5 V, tracks} 255 195 0 0 0.2 0.2 {}
-T {the load's V_SG} 255 215 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 150 0 0 {name=CK model=cap_cmim spiceprefix=X w=18u l=18u m=1}
-T {0.5 pF, filters vk} 375 195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 120 -60 0 0 {name=MK model=sg13_hv_pmos spiceprefix=X w=1u l=8u ng=1 m=1}
+C {lab_pin.sym} 140 -60 0 1 {name=l1 lab=vdd}
+T {0.3 uA off the PTAT line} 0 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 110 0 1 {name=MN1 model=sg13_hv_nmos spiceprefix=X w=1u l=4u ng=1 m=1}
+C {lab_pin.sym} 140 110 0 0 {name=l2 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 110 0 0 {name=MN2 model=sg13_hv_nmos spiceprefix=X w=1u l=4u ng=1 m=1}
+C {lab_pin.sym} 240 110 0 1 {name=l3 lab=vss}
+T {1:1 sink} 150 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -190 0 0 {name=MSK model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 200 -190 0 0 {name=l4 lab=vbpf}
+C {lab_pin.sym} 240 -190 0 1 {name=l5 lab=vdd}
+T {as M5's pd switch; off in pd} 260 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -110 0 0 {name=M5R model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=21}
+C {lab_pin.sym} 240 -110 0 1 {name=l6 lab=vdd}
+T {M5's unit at 1/50 of its density:} 290 -135 0 0 0.2 0.2 {}
+T {yc 0.2 V above y at rest} 290 -115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -10 0 0 {name=MCR model=sg13_hv_pmos spiceprefix=X w=8u l=0.5u ng=1 m=1}
+T {MC over 5: MC takes 1.5 uA} 290 -25 0 0 0.2 0.2 {}
+T {once y reaches yc} 290 -5 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 -10 0 0 {name=CK model=cap_cmim spiceprefix=X w=18u l=18u m=1}
+T {0.5 pF to vdd, as y} 375 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 200 0 0 {name=RC model=rppd spiceprefix=X body=vss w=0.5u l=96u b=0 m=1 value=49.5k}
 T {vcas filter in each slice} -285 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=CC model=cap_cmim spiceprefix=X w=26u l=26u m=1}
 T {1 pF to vss} 0 290 0 0 0.2 0.2 {}
+C {lab_wire.sym} 140 0 0 0 {name=l7 lab=kn}
+C {lab_wire.sym} 240 -150 0 0 {name=l8 lab=ys}
+C {lab_wire.sym} 240 -50 0 0 {name=l9 lab=yc}

@@ -1,0 +1,84 @@
+"""The sign bench's excursion and recovery on a stand-in whose output is known."""
+import re
+from pathlib import Path
+
+import pytest
+
+from ngspice_run import control_block, run
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests/cases/sign_standin.cir"
+BENCH = ROOT / "bench/sign.sp"
+
+# The trim search is tested on its own (test_trim.py); here it stands as a chosen code.
+TRIMMED = "let trim_vc = 1.5\nlet trim_code = 5\n"
+
+
+def timing():
+    """The bench's own charge times, as it declares them."""
+    lines = re.findall(r"(?m)^\.(?:param tq=|csparam (?:trim_tq|sg_)).*$", BENCH.read_text())
+    if len(lines) != 6:
+        raise ValueError("the bench's timing lines are not where the test expects them")
+    return "\n".join(lines)
+
+
+def measure(case=CASE, **moves):
+    block = control_block(BENCH)
+    for include, text in ((".include trim.inc", TRIMMED),
+                          (".include recover.inc", f".include {ROOT / 'bench/recover.inc'}"),
+                          (".include levels.inc", f".include {ROOT / 'bench/levels.inc'}")):
+        if include not in block:
+            raise ValueError(f"the bench no longer has '{include}' where the test expects it")
+        block = block.replace(include, text)
+    params = ".param " + " ".join(f"{k}={v}" for k, v in moves.items()) if moves else ""
+    deck = "sign test\n" + timing() + "\n" + case.read_text() + "\n" + params + "\n" + block + "\n.end\n"
+    figures, _ = run(deck)
+    return figures
+
+
+def test_quiet_return():
+    figures = measure()
+    print("quiet:", figures)
+    assert figures["peak_mv"] == pytest.approx(120, rel=1e-3)
+    assert figures["exc4_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["exc40_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["vo_min_mv"] == pytest.approx(48, rel=1e-3)
+    assert figures["code"] == 5
+    # 30 mV under a 1.2 mV band: the band is left at 20 + 30*(28.8/30) ns on the way up
+    assert figures["rec4_us"] == pytest.approx(0.0588, abs=0.002)
+
+
+def test_known_false_pulse_and_its_recovery():
+    figures = measure(e4="18m", r4="200n", e40="6m", r40="500n")
+    print("false pulse:", figures)
+    assert figures["exc4_pct"] == pytest.approx(15, rel=1e-2)
+    assert figures["exc40_pct"] == pytest.approx(5, rel=1e-2)
+    # 18 mV decays to the 1.2 mV band at 60 ns + 200 ns*(16.8/18) after the charge
+    assert figures["rec4_us"] == pytest.approx(0.06 + 0.2 * 16.8 / 18, abs=0.002)
+    assert figures["rec40_us"] == pytest.approx(0.06 + 0.5 * 4.8 / 6, abs=0.002)
+
+
+@pytest.mark.parametrize("first, second", [("9m", "3m"), ("3m", "9m")])
+def test_each_window_keeps_its_own_excursion(first, second):
+    figures = measure(e4=first, e40=second)
+    assert figures["exc4_pct"] == pytest.approx(float(first[:-1]) / 1.2, rel=1e-2)
+    assert figures["exc40_pct"] == pytest.approx(float(second[:-1]) / 1.2, rel=1e-2)
+
+
+def test_baseline_still_moved_counts_the_whole_window():
+    figures = measure(s4="3m")
+    # the window runs from 1.25 ns before the 4 fC charge to 60 ns before the 40 fC one
+    window = (3.0 - 0.06) - (1.5 - 0.00125)
+    assert figures["rec4_us"] == pytest.approx(window, abs=0.002)
+
+
+def test_test_step_edge():
+    figures = measure(ep="2.4m")
+    assert figures["excp_pct"] == pytest.approx(2, rel=1e-2)
+
+
+def test_missing_output_fails(tmp_path):
+    broken = tmp_path / "sign_standin.cir"
+    broken.write_text(CASE.read_text().replace("vout out 0", "vout outx 0").replace("rout out 0", "rout outx 0"))
+    with pytest.raises(RuntimeError):
+        measure(broken)
