@@ -6,7 +6,7 @@ S {}
 E {}
 T {PTAT bias core} -1280 -600 0 0 0.4 0.4 {}
 T {Self-heating is off in every npn13G2 (selft=0). Their P*rth stays below 0.1 K, and with it on the operating point stalls.} -1280 -540 0 0 0.2 0.2 {}
-T {The start-up trips when the sense copy MS outruns QR, at about 70 % of the core current at every corner. QR is a quarter copy of QB with a 1.43 times larger emitter drop, so the threshold tracks the PTAT current.} -1280 -515 0 0 0.2 0.2 {}
+T {The start-up trips when the sense copy MS outruns QR, at about 70 % of the core current at every corner. QR is a quarter copy of QB and QB2 with a 1.43 times larger emitter drop, so the threshold tracks the PTAT current.} -1280 -515 0 0 0.2 0.2 {}
 N -1280 -400 1240 -400 {lab=vdd}
 N -1280 400 1240 400 {lab=vss}
 N -1160 -330 -1160 -400 {lab=vdd}
@@ -172,9 +172,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -1180 -160 0 0 {name=MIN model=sg13_hv_nmos spice
 C {lab_pin.sym} -1100 -230 0 1 {name=l1 lab=pdb}
 C {sg13g2_pr/sg13_hv_pmos.sym} -900 -300 0 1 {name=MA model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=1}
 T {one unit, QA at 5 uA} -1060 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -560 -300 0 0 {name=MB model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=3}
-T {three units, 15 uA:} -520 -260 0 0 0.2 0.2 {}
-T {gm for a fast wake-up} -520 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -560 -300 0 0 {name=MB model=sg13_hv_pmos spiceprefix=X w=4u l=2u ng=1 m=1}
+T {one unit, 5 uA} -520 -260 0 0 0.2 0.2 {}
 C {lab_wire.sym} -700 -300 0 0 {name=l2 lab=vbp}
 C {sg13g2_pr/sg13_hv_nmos.sym} -560 -150 2 1 {name=MSW model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
 C {lab_pin.sym} -580 -150 0 0 {name=l3 lab=pdb}
@@ -185,16 +184,16 @@ C {lab_wire.sym} -640 -20 0 0 {name=l5 lab=cb}
 C {sg13g2_pr/npn13G2.sym} -900 40 0 1 {name=QA model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} -970 40 0 0 {name=l6 lab=vss}
 T {one emitter} -1010 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -720 40 0 1 {name=QB2 model=npn13G2 spiceprefix=X Nx=12 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} -720 40 0 1 {name=QB2 model=npn13G2 spiceprefix=X Nx=4 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} -790 40 0 0 {name=l7 lab=vss}
-C {sg13g2_pr/npn13G2.sym} -560 40 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=12 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} -560 40 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=4 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} -490 40 0 1 {name=l8 lab=vss}
-T {QB + QB2: 24 emitters,} -730 -80 0 0 0.2 0.2 {}
+T {QB + QB2: 8 emitters,} -730 -80 0 0 0.2 0.2 {}
 T {8 per unit of MB} -730 -60 0 0 0.2 0.2 {}
 C {lab_wire.sym} -840 130 0 0 {name=l9 lab=bb}
 C {lab_wire.sym} -600 100 0 0 {name=l10 lab=eb}
-C {sg13g2_pr/rppd.sym} -540 160 0 0 {name=R model=rppd spiceprefix=X body=vss w=3u l=42.6u b=0 m=1 value=3.71k}
-T {V_T ln 8 at 15 uA} -525 205 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -540 160 0 0 {name=R model=rppd spiceprefix=X body=vss w=3u l=127.8u b=0 m=1 value=11.1k}
+T {V_T ln 8 at 5 uA} -525 205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -660 240 0 0 {name=MTB model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} -680 240 0 0 {name=l11 lab=pd}
 T {pd: bb low} -610 320 0 0 0.2 0.2 {}
@@ -221,7 +220,7 @@ C {lab_wire.sym} 20 100 3 0 {name=l19 lab=cr}
 C {sg13g2_pr/npn13G2.sym} 0 160 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=2 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} -20 160 0 0 {name=l20 lab=bb}
 C {lab_pin.sym} 70 160 0 1 {name=l21 lab=vss}
-T {replica, a quarter of QB} 110 130 0 0 0.2 0.2 {}
+T {replica, a quarter of QB and QB2} 110 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 250 0 0 {name=RR model=rppd spiceprefix=X body=vss w=1u l=243u b=0 m=1 value=62.9k}
 T {5.7 R at a third of QB's width:} 35 295 0 0 0.2 0.2 {}
 T {trips at 70 % of the core current} 35 315 0 0 0.2 0.2 {}

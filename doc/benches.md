@@ -39,13 +39,13 @@ the corner's supply and temperature with that code on the pins, and prints the c
 | ret | channel frame, 4 fC in an 800 ns transient | `residue_pct`, `code` | return, return_mc |
 | leak | channel frame with a leakage source beside a sensor that has none, one transient for each leakage | the table `il bl`, `shift_pct`, `code` | baseline_shift, baseline_shift_mc |
 | wake | channel frame with pd high until 4 us, 4 fC at 10 us | `ipd_ua`, `wake_us`, `st_core_us`, `st_in_us`, `st_vo_us`, `st_sh_us`, `code` | wakeup, pd_current, wakeup_ff_cold_high, wakeup_ss_cold_high |
-| power | channel frame, the supply ramped from zero, 10 us idle | `power_uw`, `code` | power |
+| power | the channel wired from its leaves with one sensed supply a block, the supply ramped from zero, 10 us idle | `power_uw`, `i_preamp_ua`, `i_shaper_ua`, `i_outbuf_ua`, `i_bias_ua`, `i_prebias_ua`, `i_channel_ua`, `code` | power, power_budget |
 | vce | channel frame at code 4, a 30 us transient through every state | `vce_max_v`, `vce_max_at_us` and the worst device, from `tools/vce_max.py` | vce_max |
 | mc | channel at code 4, 1 fC at 5.001 us | `tau_fb_ns`, `baseline_mv` | tau_fb_spread, baseline_spread |
 | stab | preamplifier with the bias core, its filters and the shaper, the loop broken between `vo` and `fb` | `pm_deg`, `fu_mhz`, `t0_db`, `step_undershoot_pct`, `step_rise_ns` | preamp_pm, in both configurations |
 | start | bias core alone | `start_us`, `ramp_us`, `release_us`, `iref_ua`, `ipd_ua` | bias_startup |
 | xtalk | the four-channel array at code 0; on channel 2, 4 fC, then +40 and +100 fC | `xtalk_pct`, `xtalk40_pct`, `xtalk100_pct` (worst neighbour, in % of channel 2's 4 fC peak), per channel, `vcas_mv`, `vcas40_mv`, `vcas100_mv`, `rest_mv` | crosstalk, crosstalk_40fc, crosstalk_100fc |
-| array_power | the array idle from zero, trimmed on channel 2 | `power_uw`, `power_per_ch_uw`, `drift_pct` | array_power |
+| array_power | the array idle from zero, trimmed on channel 2 | `power_uw`, `power_per_ch_uw`, `drift_pct` | array_power, array_power_budget |
 | array_wake | the array with pd high, then released; 4 fC on every channel | `wake_us` (worst channel), `wake_ch1_us` to `wake_ch4_us`, stage times | array_wakeup |
 | model | command bench `bench/model.py`: the channel trimmed with 4, 0.25, 1 and 8 fC, AC of the channel at every code and at 10 nA, slow ramps of the input current for the DC transfer, then `model/bamps.va` fitted and simulated | `peak_err_pct`, `linear_err_pct`, `model_peak_mv`, `channel_peak_mv`, `model_tpeak_ns`, `channel_tpeak_ns`, the fitted `tau1_ns`, `tau2_ns`, `rf_kohm`, `gl`, `xl_mv`, `kleak_mv_per_na`, `code` | model_agree |
 
@@ -113,7 +113,10 @@ wake run, where it leaves 0.8 mV on 5 pF that is gone by the release.
 **power.** `power_uw` is vdd times the supply current averaged from 8 to 10 us of an idle
 transient. The transient starts from zero (`uic`, every node at 0 V) with the supply ramped
 in 0.2 us, since a step at t = 0 stalls the bias core's npn13G2. The bias core is included,
-and the 4 fC charge serves the trim search only.
+and the 4 fC charge serves the trim search only. Each block takes its supply through a 0 V source of
+its own, in a copy of the channel's wiring that `tests/test_power.py` holds equal to
+`spice/bamps_slice.spice` and `spice/bamps_channel.spice`. The bench prints `power_uw` only
+when the blocks' currents add up to the supply's within 0.1 %.
 
 **vce.** The bench runs at code 4 without a trim search, since its supply is a ramp (t2
 rises with the supply). 10 nA are drawn from the input throughout. The states are:

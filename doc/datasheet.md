@@ -86,6 +86,21 @@ ff_hot (ff with bcs passives, 1.6 V, 85 C). The trim code is chosen in each run 
 | bias_startup | <= 2 us | 0.22 us | 0.35 us | 0.20 us | schematic (bias core) |
 | model_agree | <= 5 % | 1.92 % | 0.52 % | 3.08 % | model against the extracted preamp |
 
+The power bench also reads the supply current of each block. At tt, from a `signoff sim` of
+power on the branch power (schematic leaves and the extracted preamplifier, code 1, bias core
+with its diode at one unit):
+
+| block | supply current |
+|---|---|
+| preamplifier | 147.6 uA |
+| shaper (code 1) | 54.7 uA |
+| output stage | 67.9 uA |
+| bias core | 30.6 uA |
+| prebias | 2.5 uA |
+| channel | 303.4 uA (455.2 uW) |
+
+The shaper's current grows with the trim code, by about 7.3 uA a unit of its code current.
+
 Mismatch, ten fixed-seed samples at tt in the same run (extracted preamp): tpeak_mc 19.68 to
 20.33 ns, return_mc at most 0.027 %, baseline_shift_mc at most 6.92 %, linearity_mc 0.60 to
 1.93 %, tau_fb_spread 5.6 % (sigma/mean), baseline_spread 19.7 mV (sigma); pulse_mc_ff_hot

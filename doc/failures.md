@@ -366,3 +366,34 @@ said; "scratch" runs were single-block decks outside the project.
     from the operating point (0 to 2 uA in 40 us, 0 to -0.5 uA in 20 us); on the netlist of
     that run the ramp agrees with the DC sweep within 1 mV (scratch runs at ff_hot), and the
     bench reads 3.08 % at ff_hot.
+
+## Power
+
+49. **The power bench's second copy of the channel stalled its operating points.** A first
+    cut of the per-block bench ran a copy of the channel, its blocks on separate sensed
+    supplies held at 0 V during the trim search, beside the channel itself. With the bias core
+    and output stage of 50 and 51 the copy's operating point failed at every trim run
+    ("singular matrix" at the sense sources, then a failed transient operating point), and
+    the run took over five minutes at tt instead of 1.5. Fix: the bench holds one channel,
+    wired again from the leaves with one sensed supply a block; `tests/test_power.py` holds
+    that wiring equal to `spice/bamps_slice.spice` and `spice/bamps_channel.spice`, and the
+    bench prints no power when the blocks do not account for the supply's current.
+50. **The bias core's diode at one unit (kept).** MB at three units carried 15 uA for a fast
+    tail; at one unit, with QB and QB2 at four emitters each and R at 11.1k (the same
+    V_T ln 8 across R, and the same density in QR as in QB, so the start-up threshold holds),
+    the core draws 30.6 uA instead of 40.4 uA at tt and the unit current is unchanged
+    (preamp 147.6 uA, shaper 54.7 uA at code 1; power bench at tt). The core starts in
+    0.33 us at tt against 0.22 us before (start at tt). Scratch runs of `signoff sim`.
+51. **The output stage at 29 uA moved the trim and raised the power.** MS at 32 units of
+    2/1 um from a 1.8 uA branch (MR at 4/10 um, PR one 2/1 unit) gives a 28.7 uA follower, but
+    MF (60/0.45 um) then runs in moderate inversion at about 12 gm/I, and the pole at `out`
+    into 1 pF is 3.09 ns (1.92 ns at 58 uA; AC of the stage alone from an ideal `sh`, scratch
+    deck at tt). The peak came 2.2 ns later at every code, the trim at tt chose code 5 for
+    code 1, and the shaper's code current rose from 54.4 to 120.5 uA: the channel read
+    498.0 uW (power at tt) against 467.4 uW. A wider MF lowers the pole at `out` but loads
+    `sh`, which R2 (41.2k) drives: into 1.05 pF and with 28.7 uA, MF at 60, 120 and 240 um gives
+    3.00, 2.48 and 2.03 ns at `out`, while the pole at `sh` grows from 1.91 to 2.61 and
+    3.59 ns and the two together from 2.64 to 3.02 and 3.81 ns (2.00 ns for today's stage;
+    scratch deck with an ideal current source). Fix: none yet. The output stage stays at
+    60 uA, and the budget is pending (output_stage); a follower of the same speed at half the
+    current needs more than a plain source follower, for example a flipped voltage follower.
