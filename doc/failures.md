@@ -383,7 +383,10 @@ said; "scratch" runs were single-block decks outside the project.
     V_T ln 8 across R, and the same density in QR as in QB, so the start-up threshold holds),
     the core draws 30.6 uA instead of 40.4 uA at tt and the unit current is unchanged
     (preamp 147.6 uA, shaper 54.7 uA at code 1; power bench at tt). The core starts in
-    0.33 us at tt against 0.22 us before (start at tt). Scratch runs of `signoff sim`.
+    0.33 us at tt against 0.22 us before (start at tt), and the channel wakes in 1.46 us at
+    tt, 1.57 us at ss_cold and 1.11 us at ff_hot (0.93, 1.26 and 0.98 us before), 1.62 us at
+    ff, 1.6 V, -20 C and 1.48 us at ss, 1.6 V, -20 C (wake at the three corners). The pulse at
+    tt is 127.7 mV at code 1 (func at tt). Scratch runs of `signoff sim` on the branch power.
 51. **The output stage at 29 uA moved the trim and raised the power.** MS at 32 units of
     2/1 um from a 1.8 uA branch (MR at 4/10 um, PR one 2/1 unit) gives a 28.7 uA follower, but
     MF (60/0.45 um) then runs in moderate inversion at about 12 gm/I, and the pole at `out`
