@@ -48,7 +48,7 @@ C {sg13g2_pr/cap_cmim.sym} -100 -40 2 0 {name=CB model=cap_cmim spiceprefix=X w=
 T {1 pF to vdd, 1.8 MHz with RB} -85 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 -140 0 0 {name=MK model=sg13_hv_pmos spiceprefix=X w=2u l=2u ng=1 m=1}
 T {half a PTAT unit} 270 -95 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 240 150 0 0 {name=RK model=rppd spiceprefix=X body=vss w=0.5u l=380u b=0 m=1 value=195k}
+C {sg13g2_pr/rppd.sym} 240 150 0 0 {name=RK model=rppd spiceprefix=X body=vss w=0.5u l=190u b=0 m=1 value=97.5k}
 T {vk near 0.5 V, tracks} 255 195 0 0 0.2 0.2 {}
 T {the load's V_SG} 255 215 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 150 0 0 {name=CK model=cap_cmim spiceprefix=X w=18u l=18u m=1}
