@@ -366,3 +366,36 @@ said; "scratch" runs were single-block decks outside the project.
     from the operating point (0 to 2 uA in 40 us, 0 to -0.5 uA in 20 us); on the netlist of
     that run the ramp agrees with the DC sweep within 1 mV (scratch runs at ff_hot), and the
     bench reads 3.08 % at ff_hot.
+
+## Supply rejection
+
+49. **The supply reaches `out` in the shaping band.** The psrr bench reads -18.5 dB at 1 MHz,
+    -1.3 dB at 10 MHz and -3.2 dB at 30 MHz from vdd to `out` (largest -1.1 dB at 12.6 MHz),
+    and a 10 mV supply step moves `out` by 6.46 mV, 5.2 % of the 4 fC pulse (`signoff sim` of
+    psrr at tt, extracted preamp, code 1). Scratch decks of that run, held at code 1, give each
+    block its own supply. The blocks partly cancel, and a block's share is only clean once the
+    lines that cross into it (vbp, vcas) follow its own supply. With vbp held at vdd - 1.063 V
+    and vcas at 1.138 V, the preamplifier with its prebias gives -7.6 dB at 10 MHz and -5.8 dB
+    at 30 MHz, the shaper -24.8 and -13.3 dB, the output stage -33.4 and -28.9 dB. The bias
+    core's vbp follows vdd to within -17.9 dB at 10 MHz, and that error alone moves the
+    channel from -7.3 to -1.3 dB at 10 MHz and from -28.4 to -18.5 dB at 1 MHz. Holding vcas
+    changes less than 0.3 dB.
+50. **The gain node is not the main path in the preamplifier.** With ideal vbp and vcas, the
+    gain node's coupling to the supply was taken out in a scratch copy of the extracted
+    netlist: MPL's drain junctions set to nil, and the wiring from `gn` to vdd (7.7 fF) and to
+    vbpf (6.5 fF) moved to vss. `vo` falls from -28.8 to -32.1 dB at 10 MHz, but `out` only
+    from -7.3 to -9.6 dB at 10 MHz and from -3.7 to -6.5 dB at 30 MHz. The current into the
+    shaper's node A carries the rest: 6.8 uA/V at 10 MHz and 16 uA/V at 30 MHz, from M7,
+    whose gate `y` falls behind vdd (`y` - vdd is -7.4 dB at 10 MHz and 0 dB at 30 MHz).
+    Filtering MPL's well is struck: with its well held quiet, body effect takes the channel
+    to +22.5 dB at 10 MHz.
+51. **The mirror node `y`, first attempt: MC's well on vdd (not kept).** MC's body on vdd
+    instead of `y` (or MC left out) takes `vo` from -36.0 to -56.1 dB at 1 MHz, but `out`
+    only from -7.3 to -9.4 dB at 10 MHz, and it moves the clamp's threshold. Adding 100 fF
+    from `y` to vss moves `y`'s error by 0.8 dB only, so `y` is not held back by its own
+    capacitance. 1 pF from `y` to vdd makes it worse near the loop's peak (-3.6 dB at
+    10 MHz, -2.8 dB at 12.6 MHz) and better at 30 MHz (-9.3 dB). Cause: `y` is set by the
+    conveyor loop (M6 into `in`, Q1, `vo`, Q3, M5), whose time constant is the first shaping
+    pole, so above a few MHz `y` follows the loop and not vdd. Not mended in this step; the
+    next step is to take M7's and M6's gate drive from a node referenced to vdd at those
+    frequencies, in the drawn preamplifier.
