@@ -49,8 +49,6 @@ let w_p1 = trim_tq + 100n
 let e_q = 0.1
 alterparam qg = $&e_q
 reset
-op
-destroy $curplot
 
 * small-signal gain at sh
 tran 0.1n 600n

@@ -212,3 +212,31 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
      - MD and MM in strong inversion
      - lin at every corner
      - followed
+   * - T1
+     - a charge of the other sign leaves a false pulse: at ss_cold the test step's rising edge
+       gave +33 mV of the signal's sign at ``out``, 24 % of a 4 fC pulse
+     - high
+     - the clamp MC on Q3's collector takes its reference vk from a replica of M5 and MC
+       (``bamps_prebias``: M5R, MCR, sunk by a constant 0.3 uA), so that it catches ``y``
+       just under its resting point at every corner and conducts only while M5 is off; no
+       standing current (``doc/failures.md`` 55 to 58)
+     - sign at every corner (rows sign_4fc_excursion, sign_4fc_recovery,
+       sign_40fc_recovery)
+     - mended: 0.18 / 0.36 / 0.46 % at ss_cold / tt / ff_hot, back within 1 % in 0.12 us
+       at most after -4 fC and 0.43 us after -40 fC (signoff sim of sign on b2ee29f)
+   * - T2
+     - ENC divided by the 4 fC gain, 12 % above the small-signal gain at ff_hot
+     - medium
+     - enc takes the gain from 0.1 fC; checked once against the impulse response from the
+       AC transimpedance (0.6 % apart, ``doc/benches.md``); lin prints the gain at 0.25 fC
+       against 4 fC
+     - enc at every corner (row enc_budget, 650 e); lin (row gain_flatness)
+     - ENC 601 e at ff_hot (signoff sim of enc on 5c290c6)
+   * - P2
+     - the standing current for the other sign was sized too small, and the right size cost
+       ENC
+     - medium
+     - no standing current: the replica-referenced clamp (T1) conducts only while M5 is off;
+       MC's rest current is 2 to 18 nA over the corners
+     - sign and enc at every corner
+     - followed

@@ -1,0 +1,79 @@
+"""The samp bench's figures on a stand-in whose output is known."""
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ngspice_run import control_block, run
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests/cases/samp_standin.cir"
+BENCH = ROOT / "bench/samp.sp"
+
+# The trim search is tested on its own (test_trim.py); here it stands as a chosen code.
+TRIMMED = "let trim_vc = 1.5\nlet trim_code = 3\n"
+
+
+def timing():
+    """The bench's own charge times, as it declares them."""
+    lines = re.findall(r"(?m)^\.(?:param tq=|csparam ).*$", BENCH.read_text())
+    if len(lines) != 3:
+        raise ValueError("the bench's timing lines are not where the test expects them")
+    return "\n".join(lines)
+
+
+def measure(case=CASE, **moves):
+    block = control_block(BENCH)
+    for include, text in ((".include trim.inc", TRIMMED),
+                          (".include levels.inc", f".include {ROOT / 'bench/levels.inc'}")):
+        if include not in block:
+            raise ValueError(f"the bench no longer has '{include}' where the test expects it")
+        block = block.replace(include, text)
+    params = ".param " + " ".join(f"{k}={v}" for k, v in moves.items()) if moves else ""
+    deck = "samp test\n" + timing() + "\n" + case.read_text() + "\n" + params + "\n" + block + "\n.end\n"
+    figures, _ = run(deck)
+    return figures
+
+
+def nonlin(peaks):
+    q = np.array([4, 0.5, 1, 2, 3])
+    b, a = np.polyfit(q, peaks, 1)
+    fit = a + b * q
+    return np.max(np.abs(peaks - fit) / fit) * 100
+
+
+def test_linear_pulses():
+    figures = measure()
+    print("linear:", figures)
+    assert figures["tpeak_ns"] == pytest.approx(18, abs=0.1)
+    assert figures["residue_pct"] == pytest.approx(1, rel=1e-2)
+    assert figures["nonlin_pct"] == pytest.approx(0, abs=1e-3)
+    # 1 MV/A times 10 nA over the 120 mV pulse
+    assert figures["shift_pct"] == pytest.approx(10 / 120 * 100, rel=1e-3)
+    assert figures["code"] == 3
+
+
+def test_peak_time_and_residue_follow_the_wave():
+    figures = measure(tp="22n", r="-3.6m")
+    assert figures["tpeak_ns"] == pytest.approx(22, abs=0.1)
+    assert figures["residue_pct"] == pytest.approx(3, rel=1e-2)
+
+
+@pytest.mark.parametrize("p1, p4", [("0.0165", "0.09"), ("0.015", "0.0945")])
+def test_linearity_error_either_end(p1, p4):
+    figures = measure(p1=p1, p4=p4)
+    expect = nonlin(np.array([0.12, float(p1), 0.03, 0.06, float(p4)]) * 1e3)
+    assert figures["nonlin_pct"] == pytest.approx(expect, rel=1e-2)
+    assert expect > 1
+
+
+def test_shift_of_either_sign():
+    assert measure(kl="-2e6")["shift_pct"] == pytest.approx(20 / 120 * 100, rel=1e-3)
+
+
+def test_missing_output_fails(tmp_path):
+    broken = tmp_path / "samp_standin.cir"
+    broken.write_text(CASE.read_text().replace("vout out 0", "vout outx 0").replace("rout out 0", "rout outx 0"))
+    with pytest.raises(RuntimeError):
+        measure(broken)

@@ -34,7 +34,8 @@ the corner's supply and temperature with that code on the pins, and prints the c
 |---|---|---|---|
 | func | channel frame, 4 fC at 400 ns, a 1 us transient | `peak_mv`, `sh_base_mv`, `sh_peak_mv`, `undershoot_pct`, `code` | pulse, pulse_tt, pulse_mc_ff_hot |
 | tpeak | channel frame, 4 fC at 100 ns, one transient for each code stopped 80 ns after the charge | `tp_code0` to `tp_code7`, `peak_in_window`, `tpeak_ns`, `tpeak_untrimmed_ns`, `code` | tpeak, tpeak_mc, tpeak_untrimmed |
-| enc | channel frame, a 600 ns transient for the gain at `sh`, then `.noise` at `sh` | `gain_uv_per_e`, `noise_uv`, `enc_e`, `code`, and `share_<block>_pct` from `tools/noise_shares.py` | enc, enc_stretch |
+| enc | channel frame, a 600 ns transient with 0.1 fC for the small-signal gain at `sh`, then `.noise` at `sh` | `gain_uv_per_e`, `noise_uv`, `enc_e`, `code`, and `share_<block>_pct` from `tools/noise_shares.py` | enc, enc_stretch, enc_budget |
+| sign | channel frame, 4 fC at 400 ns, then -4 fC at 1.5 us, -40 fC at 3 us and the test step's rising edge (+100 mV through Ccal) at 5.5 us | `peak_mv`, `exc4_pct`, `rec4_us`, `exc40_pct`, `rec40_us`, `excp_pct`, `recp_us`, `vo_min_mv`, `code` | sign_4fc_excursion, sign_4fc_recovery, sign_40fc_recovery |
 | lin | channel frame, 4, 0.5, 1, 2 and 3 fC, 400 ns apart in one transient | the table `q pk fit`, `nonlin_pct`, `code` | linearity, linearity_mc, linearity_ff_hot_low, linearity_ss_hot_low |
 | ret | channel frame, 4 fC in an 800 ns transient | `residue_pct`, `code` | return, return_mc |
 | leak | channel frame with a leakage source beside a sensor that has none, one transient for each leakage | the table `il bl`, `shift_pct`, `code` | baseline_shift, baseline_shift_mc |
@@ -48,6 +49,12 @@ the corner's supply and temperature with that code on the pins, and prints the c
 | array_power | the array idle from zero, trimmed on channel 2 | `power_uw`, `power_per_ch_uw`, `drift_pct` | array_power, array_power_budget |
 | array_wake | the array with pd high, then released; 4 fC on every channel | `wake_us` (worst channel), `wake_ch1_us` to `wake_ch4_us`, stage times | array_wakeup |
 | model | command bench `bench/model.py`: the channel trimmed with 4, 0.25, 1 and 8 fC, AC of the channel at every code and at 10 nA, slow ramps of the input current for the DC transfer, then `model/bamps.va` fitted and simulated | `peak_err_pct`, `linear_err_pct`, `model_peak_mv`, `channel_peak_mv`, `model_tpeak_ns`, `channel_tpeak_ns`, the fitted `tau1_ns`, `tau2_ns`, `rf_kohm`, `gl`, `xl_mv`, `kleak_mv_per_na`, `code` | model_agree |
+
+The gain that enc divides by was checked once against the AC transimpedance from a current
+into `in` to `sh`: the impulse response computed from that AC (0 to 2 GHz in 100 kHz steps)
+peaks at 5.855 uV/e at 18.7 ns, against 5.819 uV/e from the 0.1 fC transient of the same run
+(0.6 % apart; a scratch copy of the enc run at ff_hot with the extracted preamplifier, on
+commit 5c290c6). The 4 fC gain of the same run would have read about 12 % higher.
 
 The array's benches are described in `doc/array.md`, with their hints in
 `bench/nodeset_array.inc`. The model bench fails (exit 1) when a simulation, a fit or the large-signal curve cannot be

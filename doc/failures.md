@@ -432,3 +432,41 @@ said; "scratch" runs were single-block decks outside the project.
     pole, so above a few MHz `y` follows the loop and not vdd. Not mended in this step; the
     next step is to take M7's and M6's gate drive from a node referenced to vdd at those
     frequencies, in the drawn preamplifier.
+
+## Charges of the other sign
+
+55. **A charge of the other sign fired a false pulse.** The sign bench (`bench/sign.sp`: -4 fC,
+    then -40 fC, then the test step's own rising edge, each against the same run's 4 fC peak)
+    read an excursion of the signal's sign of 23.9 % of the 4 fC peak at ss_cold with the
+    extracted preamp (14.3 % on the preamp's schematic). Cause: for a charge Q of the other
+    sign M6 must lower its current by Q/tau1, about 400 nA for 4 fC, but it carries only
+    I_b + I_L; M5 turns off, `y` falls and the conveyor re-engages with an overshoot of `vo`.
+    The clamp MC on Q3's collector caught `y` only at its PTAT reference vk, which at ss_cold
+    sat 0.4 V under `y`'s resting point.
+56. **A class-AB return from `in` (not kept).** Three scratch variants of a path that conducts
+    from `in` only while M5 is off: a PMOS from the gain node (29 % at ss_cold, 43 % with a
+    lower threshold), a copy of M5's current at N = 4 (24.5 %) and at N = 10 (25 to 28 %).
+    Each conducted too late: by the time its gate moved, `vo` had already left. An NMOS diode
+    mirror from MC's drain cannot work at ss_cold, where its threshold does not fit under
+    `y`. Scratch decks at ss_cold with the extracted preamp.
+57. **vk from a PTAT current into a resistor cannot follow `y` (not kept).** With RK halved
+    (vk 0.205 V at ss_cold) the sign bench read 6.0 % at ss_cold (signoff sim of sign at
+    ss_cold: peak 138.6 mV, rec4 0.088 us, rec40 0.32 us), 0.36 % at tt and 0.004 % at ff_hot,
+    but MC carried 0.61 uA at rest at tt, 8 % of M5's current, whose shot noise counts in ENC;
+    with RK quartered ss_cold read 0.11 % and MC carried 7.8 uA at tt. `y` moves with the
+    threshold and temperature of M5 and MC, while PTAT times R does not: the margin needs vk at
+    most about 0.15 V under `y` at ss_cold and at least about 0.25 V at tt. A chain sunk by a
+    resistor (rhigh) moved its margin and MC's rest current tenfold over the corners (MC
+    1.46 uA at ff_hot; four times R: 4.5 % at ss_cold). A chain of ten M5 units had no
+    operating point at ss_cold without hints.
+58. **vk from a replica of `y` (kept).** vk is now set by a replica of M5 and MC in series, M5R
+    (21 units of M5's 1/0.5 um, diode) and MCR (8/0.5 um, diode, body on its source), run from
+    vdd through MSK (off in power-down) and sunk by a constant 0.3 uA from the prebias's own
+    vbpf (MK 1/8 um into the mirror MN1, MN2 at 1/4 um). The replica runs at a current density
+    about a seventh of M5's, so vk sits a fixed few tens of mV of MC's threshold under `y` at
+    every corner, and CK (18 x 18 um cmim) now ties vk to vdd, which the replica follows. Sign
+    bench, extracted preamp (signoff sim of sign at each corner, commit b2ee29f with the bias
+    core of 50): excursion 0.18 / 0.36 / 0.46 % of the 4 fC peak at ss_cold / tt / ff_hot,
+    back within 1 % in 0.064 / 0.094 / 0.115 us after -4 fC and 0.37 / 0.35 / 0.43 us after
+    -40 fC. MC's rest current (scratch decks at the trimmed code) is 2 / 6 / 18 nA, the
+    chain's 0.2 / 0.3 / 0.4 uA. The nodeset hints gained vk, yc, kn and ys.
