@@ -35,7 +35,10 @@ N 240 20 240 80 {lab=vk}
 N 200 -10 200 40 {lab=vk}
 N 200 40 240 40 {lab=vk}
 N 240 60 360 60 {lab=vk}
-N 360 60 480 60 {lab=vk}
+N 360 60 440 60 {lab=vk}
+N 440 60 480 60 {lab=vk}
+N 440 60 440 80 {lab=vk}
+N 440 140 440 360 {lab=vss}
 N 360 20 360 60 {lab=vk}
 N 360 -40 360 -240 {lab=vdd}
 N 240 140 240 360 {lab=vss}
@@ -73,11 +76,16 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 220 -110 0 0 {name=M5R model=sg13_hv_pmos spicepr
 C {lab_pin.sym} 240 -110 0 1 {name=l6 lab=vdd}
 T {M5's unit at 1/50 of its density:} 290 -135 0 0 0.2 0.2 {}
 T {yc 0.2 V above y at rest} 290 -115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 220 -10 0 0 {name=MCR model=sg13_hv_pmos spiceprefix=X w=8u l=0.5u ng=1 m=1}
-T {MC over 5: MC takes 1.5 uA} 290 -25 0 0 0.2 0.2 {}
-T {once y reaches yc} 290 -5 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -10 0 0 {name=MCR model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
+T {MC over 40: with all of MPS's 40 uA} 290 -25 0 0 0.2 0.2 {}
+T {in MC, y stays 0.11 V over yc} 290 -5 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 -10 0 0 {name=CK model=cap_cmim spiceprefix=X w=18u l=18u m=1}
 T {0.5 pF to vdd, as y} 375 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 110 0 0 {name=MTK model=sg13_hv_nmos spiceprefix=X w=0.45u l=20u ng=1 m=1}
+C {lab_pin.sym} 400 110 0 0 {name=l10 lab=vbpf}
+C {lab_pin.sym} 440 110 0 1 {name=l11 lab=vss}
+T {holds vk low in pd, when vbpf is at vdd,} 460 125 0 0 0.2 0.2 {}
+T {so that MC clamps y on release; 10 nA at ff_hot} 460 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 200 0 0 {name=RC model=rppd spiceprefix=X body=vss w=0.5u l=96u b=0 m=1 value=49.5k}
 T {vcas filter in each slice} -285 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=CC model=cap_cmim spiceprefix=X w=26u l=26u m=1}
