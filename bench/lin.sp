@@ -31,6 +31,7 @@ xq1 in 0 bamps_charge qe=0.5 tq={tq+spacing}
 xq2 in 0 bamps_charge qe=1 tq={tq+2*spacing}
 xq3 in 0 bamps_charge qe=2 tq={tq+3*spacing}
 xq4 in 0 bamps_charge qe=3 tq={tq+4*spacing}
+xq5 in 0 bamps_charge qe=0.25 tq={tq+5*spacing}
 .save v(out) v(in) v(xch.xslice.vo) v(xch.xslice.sh)
 
 .control
@@ -40,9 +41,12 @@ set trim_out = $n_out
 
 * figures and windows
 let nonlin_pct = 0
+let gain_dev_pct = 0
+let gain_dev_abs_pct = 0
 let code = 0
 let q = vector(5)
 let pk = vector(5)
+let pk_small = 0
 let q[0] = 4
 let q[1] = 0.5
 let q[2] = 1
@@ -53,7 +57,7 @@ let t0 = 0
 let w0 = 0
 let w1 = 0
 let w2 = 0
-let w_end = trim_tq + 4*lin_spacing + 200n
+let w_end = trim_tq + 5*lin_spacing + 200n
 
 .include trim.inc
 
@@ -75,6 +79,15 @@ while j lt 5
   let j = j + 1
 end
 
+* peak at 0.25 fC
+let t0 = trim_tq + 5*lin_spacing
+let w0 = t0 - 50n
+let w1 = t0 - 5n
+let w2 = t0 + 100n
+meas tran l_base avg $n_out from=$&w0 to=$&w1
+meas tran l_top max $n_out from=$&t0 to=$&w2
+let pk_small = (l_top - l_base)*1e3
+
 * least squares a + bQ
 let sx = 5*mean(q)
 let sy = 5*mean(pk)
@@ -84,9 +97,18 @@ let b = (5*sxy - sx*sy)/(5*sxx - sx*sx)
 let a = (sy - b*sx)/5
 let fit = a + b*q
 let nonlin_pct = vecmax(abs(pk - fit)/fit)*100
+
+* gain at 0.25 fC against 4 fC
+let gain_small = pk_small/0.25
+let gain_large = pk[0]/q[0]
+let gain_dev_pct = 100*(gain_small/gain_large - 1)
+let gain_dev_abs_pct = abs(gain_dev_pct)
 let code = trim_code
 print q pk fit
+print gain_small gain_large
 print nonlin_pct
+print gain_dev_pct
+print gain_dev_abs_pct
 print code
 .endc
 .end
