@@ -432,3 +432,17 @@ said; "scratch" runs were single-block decks outside the project.
     pole, so above a few MHz `y` follows the loop and not vdd. Not mended in this step; the
     next step is to take M7's and M6's gate drive from a node referenced to vdd at those
     frequencies, in the drawn preamplifier.
+
+## Shaper gain flatness, pedestal and trim ends
+
+100. **The gain at 0.25 fC is 3.1 to 5.5 % above that at 4 fC.** The new row gain_flatness
+    reads 3.13 % at tt, 3.64 % at ss_cold and 5.13 % at ff_hot (`signoff sim` of lin on
+    1b91fb9, extracted preamplifier). The error is compressive, not the expansion at small
+    charge that the review expected. `vo` is linear to 0.02 %, and the loss sits between
+    `iout` and `sh` (2.95 % at tt) with 0.7 % more in the output stage. Fix: none yet.
+101. **A larger C_A does not lift the fast corner off code 0 (not kept).** C1 at 21 um
+    (0.66 pF, C_A about 25 % larger) moved tt from code 1 to code 2, but ff_hot stayed on
+    code 0 (18.53 to 18.98 ns at 27 C), and the gain error grew to 3.62 % at tt and 5.54 % at
+    ff_hot, which fits a chosen code with more current, where the shaper's own small
+    expansion offsets less of the compression. Scratch copies of the lin runs with the
+    shaper's netlist changed. C1 stays at 17 um.

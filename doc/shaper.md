@@ -243,3 +243,69 @@ only about 0.18 V above the `sh` baseline (the source's saturation voltage is 0.
 vbp). A trim that lengthens the peaking time at the fast corner must therefore also slow
 another pole, which the 2 ns budget for P, `sh` and `out` does not allow. The drawn shaper keeps
 the second-step trim until the budget is settled.
+
+## Gain at small charges
+
+The lin bench also gives a 0.25 fC charge and prints `gain_dev_pct`, the gain at 0.25 fC
+over the gain at 4 fC less one, each peak taken over the baseline just before it. The row
+`gain_flatness` holds its absolute value to 3 % at every corner, so that a calibration at
+4 fC holds near the threshold. The table is `signoff sim` of lin on commit 1b91fb9 (the
+shaper as it was before the replica change below, extracted preamplifier).
+
+| corner | trimmed code | linearity | gain at 0.25 fC against 4 fC |
+|---|---|---|---|
+| tt | 1 | 1.31 % | +3.13 % |
+| ss_cold | 4 | 2.15 % | +3.64 % |
+| ff_hot | 0 | 2.00 % | +5.13 % |
+| ff, 1.4 V, 85 C | 0 | 2.33 % | +5.49 % |
+| ss, 1.4 V, 85 C | 4 | 2.59 % | +3.23 % |
+
+The error is compressive at every corner: the gain falls steadily from 0.25 to 4 fC
+(34.5 to 32.8 mV/fC at ff_hot). It does not come from the preamplifier's voltage. In a
+scratch copy of the tt run with the stage peaks measured (C1 at 21 um and the replica
+below, code 2), `vo` gives 4.49 mV/fC at both
+charges, `sh` loses 2.95 % between them and `out` 3.62 %. The output stage adds about
+0.7 %, and the rest sits between the current `iout` and `sh`. The row is not met
+(`signoff/pending`, gain_flatness).
+
+## Pedestal at the lowest code
+
+The pedestal at P is the current that MC and MP carry with no signal: the unit PED plus
+the preamplifier's standing output current less the replica's sink. At ff_hot and code 0
+it is 2.93 uA (PED 2.82 uA, `iout` 1.41 uA, sink 1.30 uA), at tt 2.26 uA (operating points
+of the lin deck, scratch). The table is a hand budget of the sigma of that current at
+ff_hot and code 1, with the kit's figures (sigma of dVT 4.5 mV um for PMOS and 7 mV um for
+NMOS a device, sigma of beta 0.4 and 0.5 % um) and gm/I from the inversion level of each
+pair.
+
+| source at P | pair | sigma |
+|---|---|---|
+| M7 against M6 in the preamplifier (`iout`, 1.41 uA) | 3.6 mV, weak inversion | 128 nA |
+| MD against MM (12.9 uA) | 0.9 mV, strong inversion | 78 nA |
+| MS against MDR (sink, 1.30 uA) | 2.7 mV, moderate inversion | 64 nA |
+| beta of QR against Q1, 3 % | counted by hand | 39 nA |
+| MBA against MBP (9.9 uA) | 0.45 mV | 26 nA |
+| M6R against M5R | 1.4 mV, moderate inversion | 18 nA |
+| M7R against M5R | 1.4 mV, moderate inversion | 18 nA |
+| beta terms of MD/MM and MBA/MBP | | 9 nA |
+| sum of powers | | 172 nA |
+
+Four sigma is 0.69 uA, a quarter of the 2.93 uA pedestal. The kit cannot draw a beta
+mismatch between QR and Q1 (its npn13G2 mismatch scales I_S and the base current
+together), so that line is entered by hand. The largest line is in the preamplifier, and
+no replica in the shaper can follow it.
+
+The base feed M6R was one 1/2 um device at about 26 nA, whose draw against M5R gave
+about 10 % of the sink (127 nA). It is now a stack of five 1/4 um units, as the
+preamplifier's M6 is a stack of five units, with M5R and M7R at five parallel units of the
+same size. The ratio stays 25, the three devices run in moderate inversion, and their
+gate area on `m5` falls from 102 to 60 um². The sink at tt moves from 1.309 to 1.293 uA
+(operating point, scratch).
+
+## Trim ends
+
+At 27 C the fast process peaks at 18.5 ns at code 0 and the slow one at 20.7 and 19.8 ns
+at codes 3 and 4 (trim search of the lin runs above). The spread between the two corners
+at one code is larger than the whole range of the trim (about 3.3 ns), so a shift of the
+range alone cannot put ff_hot on code 1 and keep ss_cold at or below code 6
+(`doc/failures.md`).
