@@ -204,22 +204,7 @@ N 1460 -330 1460 -400 {lab=vdd}
 N 1460 -300 1440 -300 {lab=vdd}
 N 1440 -300 1440 -350 {lab=vdd}
 N 1440 -350 1460 -350 {lab=vdd}
-N 1460 -30 1460 0 {lab=br}
-N 1460 -240 1440 -240 {lab=vdd}
-N 1440 -300 1440 -240 {lab=vdd}
-N 1500 -240 1540 -240 {lab=m5}
-N 1460 -180 1440 -180 {lab=vdd}
-N 1440 -240 1440 -180 {lab=vdd}
-N 1500 -180 1540 -180 {lab=m5}
-N 1460 -120 1440 -120 {lab=vdd}
-N 1440 -180 1440 -120 {lab=vdd}
-N 1500 -120 1540 -120 {lab=m5}
-N 1460 -60 1440 -60 {lab=vdd}
-N 1440 -120 1440 -60 {lab=vdd}
-N 1500 -60 1540 -60 {lab=m5}
-N 1540 -240 1540 -180 {lab=m5}
-N 1540 -180 1540 -120 {lab=m5}
-N 1540 -120 1540 -60 {lab=m5}
+N 1460 -270 1460 0 {lab=br}
 N 1460 0 1460 80 {lab=br}
 N 1460 80 1300 80 {lab=br}
 N 1500 -300 1540 -300 {lab=m5}
@@ -289,13 +274,9 @@ T {Q1 density} 1160 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1340 -60 0 0 {name=CM model=cap_cmim spiceprefix=X w=3u l=3u m=1}
 T {14 fF: loop pole} 1355 -25 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1400 80 0 0 {name=l34 lab=br}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -300 0 1 {name=M6RA model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -240 0 1 {name=M6RB model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -180 0 1 {name=M6RC model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -120 0 1 {name=M6RD model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -60 0 1 {name=M6RE model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=1}
-T {base feed: five in series, as M6} 1300 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -300 0 0 {name=M5R model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=5}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1480 -300 0 1 {name=M6R model=sg13_hv_pmos spiceprefix=X w=1u l=2u ng=1 m=1}
+T {base feed} 1470 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -300 0 0 {name=M5R model=sg13_hv_pmos spiceprefix=X w=1u l=2u ng=1 m=25}
 T {25 M6R: carries 25 I_b} 1630 -180 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1690 -200 0 0 {name=l35 lab=m5}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 0 {name=MNR model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
@@ -303,7 +284,7 @@ T {senses cr} 1650 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1860 -300 0 1 {name=MT5 model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 1880 -300 0 1 {name=l36 lab=pdb}
 T {pd: m5 high} 1850 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=M7R model=sg13_hv_pmos spiceprefix=X w=1u l=4u ng=1 m=5}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -300 0 0 {name=M7R model=sg13_hv_pmos spiceprefix=X w=1u l=2u ng=1 m=25}
 T {= M5R} 2050 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 100 0 0 {name=MDR model=sg13_hv_nmos spiceprefix=X w=1u l=2u ng=1 m=5}
 T {output diode} 2050 180 0 0 0.2 0.2 {}

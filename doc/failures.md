@@ -446,3 +446,11 @@ said; "scratch" runs were single-block decks outside the project.
     ff_hot, which fits a chosen code with more current, where the shaper's own small
     expansion offsets less of the compression. Scratch copies of the lin runs with the
     shaper's netlist changed. C1 stays at 17 um.
+102. **A stacked base feed in the replica raised the noise (not kept).** M6R as five 1/4 um
+    units in series, with M5R and M7R at five parallel 1/4 um units (ratio 25 kept), cuts the
+    hand sigma of the sink from about 130 to 70 nA and moves the sink at tt from 1.309 to
+    1.293 uA. lin is unchanged (tt 1.32 % and +3.11 %, ff_hot 2.01 % and +5.19 %; scratch copies
+    of the lin runs), func, tpeak and ret at tt hold (127.7 mV, 19.78 ns at code 1, 0.015 %),
+    but ENC at tt reads 608 e with the shaper's share at 32.0 % (`signoff sim` of each at tt on
+    e40fcad), against 575 e and 23.9 % for the same bench on the former replica. The replica's
+    own noise passes its filter more, which was not traced further. M6R stays one 1/2 um device.

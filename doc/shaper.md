@@ -262,8 +262,8 @@ shaper as it was before the replica change below, extracted preamplifier).
 
 The error is compressive at every corner: the gain falls steadily from 0.25 to 4 fC
 (34.5 to 32.8 mV/fC at ff_hot). It does not come from the preamplifier's voltage. In a
-scratch copy of the tt run with the stage peaks measured (C1 at 21 um and the replica
-below, code 2), `vo` gives 4.49 mV/fC at both
+scratch copy of the tt run with the stage peaks measured (C1 at 21 um and the stacked
+base feed of `doc/failures.md` 102, code 2), `vo` gives 4.49 mV/fC at both
 charges, `sh` loses 2.95 % between them and `out` 3.62 %. The output stage adds about
 0.7 %, and the rest sits between the current `iout` and `sh`. The row is not met
 (`signoff/pending`, gain_flatness).
@@ -285,8 +285,8 @@ pair.
 | MS against MDR (sink, 1.30 uA) | 2.7 mV, moderate inversion | 64 nA |
 | beta of QR against Q1, 3 % | counted by hand | 39 nA |
 | MBA against MBP (9.9 uA) | 0.45 mV | 26 nA |
-| M6R against M5R | 1.4 mV, moderate inversion | 18 nA |
-| M7R against M5R | 1.4 mV, moderate inversion | 18 nA |
+| M6R against M5R (a stack of five 1/4 um units, see below) | 1.4 mV, moderate inversion | 18 nA |
+| M7R against M5R (the same) | 1.4 mV, moderate inversion | 18 nA |
 | beta terms of MD/MM and MBA/MBP | | 9 nA |
 | sum of powers | | 172 nA |
 
@@ -295,12 +295,11 @@ mismatch between QR and Q1 (its npn13G2 mismatch scales I_S and the base current
 together), so that line is entered by hand. The largest line is in the preamplifier, and
 no replica in the shaper can follow it.
 
-The base feed M6R was one 1/2 um device at about 26 nA, whose draw against M5R gave
-about 10 % of the sink (127 nA). It is now a stack of five 1/4 um units, as the
-preamplifier's M6 is a stack of five units, with M5R and M7R at five parallel units of the
-same size. The ratio stays 25, the three devices run in moderate inversion, and their
-gate area on `m5` falls from 102 to 60 um². The sink at tt moves from 1.309 to 1.293 uA
-(operating point, scratch).
+The base feed M6R is one 1/2 um device at about 26 nA, whose draw against M5R gives about
+10 % of the sink (127 nA) by the same count, so the sum of powers with today's replica is
+about 210 nA and four sigma 0.84 uA, still under a third of the pedestal. A stacked base feed
+that lowers this line raised the noise (`doc/failures.md` 102) and is not used. Mismatch
+samples were not run for this note.
 
 ## Trim ends
 
