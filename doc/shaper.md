@@ -285,21 +285,18 @@ pair.
 | MS against MDR (sink, 1.30 uA) | 2.7 mV, moderate inversion | 64 nA |
 | beta of QR against Q1, 3 % | counted by hand | 39 nA |
 | MBA against MBP (9.9 uA) | 0.45 mV | 26 nA |
-| M6R against M5R (a stack of five 1/4 um units, see below) | 1.4 mV, moderate inversion | 18 nA |
-| M7R against M5R (the same) | 1.4 mV, moderate inversion | 18 nA |
+| M6R against M5R (one 1/2 um device against 25) | 3.2 mV, weak inversion | 127 nA |
+| M7R against M5R | 0.9 mV, weak inversion | 35 nA |
 | beta terms of MD/MM and MBA/MBP | | 9 nA |
-| sum of powers | | 172 nA |
+| sum of powers | | 215 nA |
 
-Four sigma is 0.69 uA, a quarter of the 2.93 uA pedestal. The kit cannot draw a beta
+Four sigma is 0.86 uA, under a third of the 2.93 uA pedestal. The kit cannot draw a beta
 mismatch between QR and Q1 (its npn13G2 mismatch scales I_S and the base current
 together), so that line is entered by hand. The largest line is in the preamplifier, and
 no replica in the shaper can follow it.
 
-The base feed M6R is one 1/2 um device at about 26 nA, whose draw against M5R gives about
-10 % of the sink (127 nA) by the same count, so the sum of powers with today's replica is
-about 210 nA and four sigma 0.84 uA, still under a third of the pedestal. A stacked base feed
-that lowers this line raised the noise (`doc/failures.md` 102) and is not used. Mismatch
-samples were not run for this note.
+A stacked base feed lowers the M6R line to about 18 nA but raised the noise
+(`doc/failures.md` 102), and is not used. Mismatch samples were not run for this note.
 
 ## Trim ends
 
