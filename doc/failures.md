@@ -470,3 +470,36 @@ said; "scratch" runs were single-block decks outside the project.
     back within 1 % in 0.064 / 0.094 / 0.115 us after -4 fC and 0.37 / 0.35 / 0.43 us after
     -40 fC. MC's rest current (scratch decks at the trimmed code) is 2 / 6 / 18 nA, the
     chain's 0.2 / 0.3 / 0.4 uA. The nodeset hints gained vk, yc, kn and ys.
+59. **The replica's vk left Q3 unclamped on wake-up and at -40 fC.** With vk held by CK to
+    vdd and nothing sinking it in power-down, vk sat at its operating level when pd fell, and
+    `y` rose to 1.486 V over `vo` 134 ns after the release at ff_hot (vce at ff_hot: 1.485 V
+    against the 1.4 V row); at -40 fC the clamp held `y` at vk + 0.66 V, since MC then takes
+    all of MPS's 40 uA (1.453 V). Fix: MTK (0.45/20 um, gate on vbpf, which sits at vdd in
+    power-down) ties vk to vss in power-down and lets go as vbpf falls; it draws about 10 nA
+    from the 0.4 uA sink at ff_hot. MCR at 1 um in place of 8 um lowers vk by about 0.12 V,
+    so that MC, at forty times MCR's width, holds `y` 0.11 V over yc with MPS's current in it.
+    vce at ff_hot then reads 1.365 V at -40 fC (signoff sim of vce and sign at ff_hot on the
+    schematic with the extracted preamp); the sign figures at ff_hot barely move (0.47 %,
+    0.10 us and 0.36 us), and the 4 fC pulse falls from 131.4 to 130.2 mV.
+
+## Shaper gain flatness, pedestal and trim ends
+
+60. **The gain at 0.25 fC is 3.1 to 5.5 % above that at 4 fC.** The new row gain_flatness
+    reads 3.13 % at tt, 3.64 % at ss_cold and 5.13 % at ff_hot (`signoff sim` of lin on
+    1b91fb9, extracted preamplifier). The error is compressive, not the expansion at small
+    charge that the review expected. `vo` is linear to 0.02 %, and the loss sits between
+    `iout` and `sh` (2.95 % at tt) with 0.7 % more in the output stage. Fix: none yet.
+61. **A larger C_A does not lift the fast corner off code 0 (not kept).** C1 at 21 um
+    (0.66 pF, C_A about 25 % larger) moved tt from code 1 to code 2, but ff_hot stayed on
+    code 0 (18.53 to 18.98 ns at 27 C), and the gain error grew to 3.62 % at tt and 5.54 % at
+    ff_hot, which fits a chosen code with more current, where the shaper's own small
+    expansion offsets less of the compression. Scratch copies of the lin runs with the
+    shaper's netlist changed. C1 stays at 17 um.
+62. **A stacked base feed in the replica raised the noise (not kept).** M6R as five 1/4 um
+    units in series, with M5R and M7R at five parallel 1/4 um units (ratio 25 kept), cuts the
+    hand sigma of the sink from about 130 to 70 nA and moves the sink at tt from 1.309 to
+    1.293 uA. lin is unchanged (tt 1.32 % and +3.11 %, ff_hot 2.01 % and +5.19 %; scratch copies
+    of the lin runs), func, tpeak and ret at tt hold (127.7 mV, 19.78 ns at code 1, 0.015 %),
+    but ENC at tt reads 608 e with the shaper's share at 32.0 % (`signoff sim` of each at tt on
+    e40fcad), against 575 e and 23.9 % for the same bench on the former replica. The replica's
+    own noise passes its filter more, which was not traced further. M6R stays one 1/2 um device.
