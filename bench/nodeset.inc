@@ -10,7 +10,7 @@
 .nodeset v(xch.xbias.eb)={0.055+0.19e-3*(hint_t-27)} v(xch.xbias.ep)={0.057+0.15e-3*(hint_t-27)} v(xch.xbias.nb)={0.700-1.21e-3*(hint_t-27)}
 .nodeset v(xch.xbias.s)={1.327-0.54e-3*(hint_t-27)+0.92*(vdd-1.5)} v(xch.xbias.g)=0.000 v(xch.xbias.cr)={0.703+0.15e-3*(hint_t-27)+0.86*(vdd-1.5)}
 .nodeset v(xch.xbias.er)={0.061+0.21e-3*(hint_t-27)} v(xch.xslice.vo)={0.046+0.20e-3*(hint_t-27)} v(xch.xslice.xpre.c1)={0.405+0.11e-3*(hint_t-27)}
-.nodeset v(xch.xslice.xpre.gn)={0.796-0.81e-3*(hint_t-27)} v(xch.xslice.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xch.xslice.vk)={0.425+4.7e-3*(hint_t-27)+1.00*(vdd-1.5)}
+.nodeset v(xch.xslice.xpre.gn)={0.796-0.81e-3*(hint_t-27)} v(xch.xslice.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xch.xslice.vk)={0.324+4.0e-3*(hint_t-27)+1.00*(vdd-1.5)}
 .nodeset v(xch.xslice.xpre.y)={0.765+0.10e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xch.xslice.iout)={0.3925+0.1446*sqrt(((2+tb0+2*tb1)*(1+3*tb2))+4)+0.07e-3*(hint_t-27)} v(xch.xslice.sh)={0.1825+0.0523*(((2+tb0+2*tb1)*(1+3*tb2)-2)/18)**4+0.19e-3*(hint_t-27)}
 .nodeset v(xch.xslice.xob.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xch.xslice.xsh.p)={0.686+0.81e-3*(hint_t-27)+0.99*(vdd-1.5)} v(xch.xslice.xsh.sbp)={0.830+0.0764*sqrt(((2+tb0+2*tb1)*(1+3*tb2)))-0.16e-3*(hint_t-27)+0.31*(vdd-1.5)}
 .nodeset v(xch.xslice.xsh.vc)={0.885-0.117*sqrt(((2+tb0+2*tb1)*(1+3*tb2)))+0.12e-3*(hint_t-27)+0.98*(vdd-1.5)} v(xch.xslice.xsh.vcf)={0.885-0.117*sqrt(((2+tb0+2*tb1)*(1+3*tb2)))+0.12e-3*(hint_t-27)+0.98*(vdd-1.5)} v(xch.xslice.xsh.nr)={0.535+0.1017*sqrt(2+tb0+2*tb1)-0.53e-3*(hint_t-27)}

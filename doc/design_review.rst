@@ -3,10 +3,13 @@ BAMPS design review
 
 The plan was reviewed three times before and during the design: the architecture (DR1 to DR9),
 two cases from a second reading of the plan (S1, S2), the first cut at its corners, crossings
-and mismatch samples (R1 to R11), and the budgets of the second step (B1 to B5). The reviews
-themselves were reading and hand calculation; the table gives, for each finding, what the
-project built and the run that shows it. Figures are from the schematic unless marked
-extracted, from ``make test`` (``signoff run`` on ``signoff/bamps.toml`` and
+and mismatch samples (R1 to R11), and the budgets of the second step (B1 to B5). A fourth
+review ran the built channel as a sensor and a chip use it (T1 to T14), and a reading of its
+budgets mended them (P1 to P5); this table holds the findings that the first part of that work
+took up, and the rest (T4 to T6, T8, T10, T11, P1, P4) follow with the array, the model and the
+datasheet. The reviews themselves were reading and hand calculation; the table gives, for each
+finding, what the project built and the run that shows it. Figures are from the schematic
+unless marked extracted, from ``make test`` (``signoff run`` on ``signoff/bamps.toml`` and
 ``signoff/preamp.toml``) of 2026-12-24 unless another run is named. Severity: *high* fails a
 row of the specification, *medium* eats a margin or a budget, *low* costs time or clarity.
 
@@ -240,3 +243,15 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
        MC's rest current is 2 to 18 nA over the corners
      - sign and enc at every corner
      - followed
+   * - T14
+     - no operating point on one mismatch sample: ss_cold, seed 9011, sample 9 gave no tpeak,
+       return or baseline shift
+     - high
+     - hints for the prebias's new nodes (vk, yc, kn, ys) that follow temperature and supply;
+       a short bench (``bench/samp.sp``) that takes tpeak, return, linearity and the leakage
+       shift on one trim, so that the sampled rows run at ss_cold and ff_hot too
+     - rows tpeak_mc_corners, return_mc_corners, baseline_shift_mc_corners and
+       linearity_mc_corners (ten samples at ss_cold and at ff_hot); the locked sampled rows at tt
+     - mended: the same draw reaches its operating point in tpeak and leak (20.48 ns,
+       6.92 %; a copy of the run folder with that sample's seed, on 6de9658) and in samp
+       (all ten samples, worst linearity 2.89 %, signoff sim of samp at ss_cold with seed 9011)
