@@ -29,4 +29,4 @@
 .nodeset v(xch.xslice.xpre.m6a)={1.483+(vdd-1.5)} v(xch.xslice.xpre.m6b)={1.468+(vdd-1.5)} v(xch.xslice.xpre.m6c)={1.448+(vdd-1.5)} v(xch.xslice.xpre.m6d)={1.419+(vdd-1.5)}
 
 * output stage's reference for MS
-.nodeset v(xch.xslice.xob.vb2)={0.567+(vdd-1.5)} v(xch.xslice.xob.nr1)=0.916
+.nodeset v(xch.xslice.xob.x)={0.749+(vdd-1.5)} v(xch.xslice.xob.nr1)=0.709 v(xch.xslice.xob.vc)=0.975 v(xch.xslice.xob.d)=0.216

@@ -27,8 +27,8 @@
 .nodeset v(xarr.xslice1.xsh.svc)={1.2335+(vdd-1.5)} v(xarr.xslice1.xsh.spx)=0.073 v(xarr.xslice1.xsh.sn2)={tb2*(0.844-0.216*sqrt(2+tb0+2*tb1))}
 .nodeset v(xarr.xslice1.xpre.s5)={1.496+(vdd-1.5)} v(xarr.xslice1.xpre.s6)={1.496+(vdd-1.5)} v(xarr.xslice1.xpre.s7)={1.496+(vdd-1.5)}
 .nodeset v(xarr.xslice1.xpre.m7x)={1.458+(vdd-1.5)} v(xarr.xslice1.xpre.m6a)={1.483+(vdd-1.5)} v(xarr.xslice1.xpre.m6b)={1.468+(vdd-1.5)}
-.nodeset v(xarr.xslice1.xpre.m6c)={1.448+(vdd-1.5)} v(xarr.xslice1.xpre.m6d)={1.419+(vdd-1.5)} v(xarr.xslice1.xob.vb2)={0.567+(vdd-1.5)}
-.nodeset v(xarr.xslice1.xob.nr1)=0.916
+.nodeset v(xarr.xslice1.xpre.m6c)={1.448+(vdd-1.5)} v(xarr.xslice1.xpre.m6d)={1.419+(vdd-1.5)} v(xarr.xslice1.xob.x)={0.749+(vdd-1.5)}
+.nodeset v(xarr.xslice1.xob.nr1)=0.709 v(xarr.xslice1.xob.vc)=0.975 v(xarr.xslice1.xob.d)=0.216
 
 * slice 2
 .nodeset v(in2)={0.726-1.11e-3*(hint_t-27)} v(xarr.xslice2.vcasf)={1.132-1.00e-3*(hint_t-27)} v(xarr.xslice2.vo)={0.046+0.20e-3*(hint_t-27)}
@@ -46,8 +46,8 @@
 .nodeset v(xarr.xslice2.xsh.svc)={1.2335+(vdd-1.5)} v(xarr.xslice2.xsh.spx)=0.073 v(xarr.xslice2.xsh.sn2)={tb2*(0.844-0.216*sqrt(2+tb0+2*tb1))}
 .nodeset v(xarr.xslice2.xpre.s5)={1.496+(vdd-1.5)} v(xarr.xslice2.xpre.s6)={1.496+(vdd-1.5)} v(xarr.xslice2.xpre.s7)={1.496+(vdd-1.5)}
 .nodeset v(xarr.xslice2.xpre.m7x)={1.458+(vdd-1.5)} v(xarr.xslice2.xpre.m6a)={1.483+(vdd-1.5)} v(xarr.xslice2.xpre.m6b)={1.468+(vdd-1.5)}
-.nodeset v(xarr.xslice2.xpre.m6c)={1.448+(vdd-1.5)} v(xarr.xslice2.xpre.m6d)={1.419+(vdd-1.5)} v(xarr.xslice2.xob.vb2)={0.567+(vdd-1.5)}
-.nodeset v(xarr.xslice2.xob.nr1)=0.916
+.nodeset v(xarr.xslice2.xpre.m6c)={1.448+(vdd-1.5)} v(xarr.xslice2.xpre.m6d)={1.419+(vdd-1.5)} v(xarr.xslice2.xob.x)={0.749+(vdd-1.5)}
+.nodeset v(xarr.xslice2.xob.nr1)=0.709 v(xarr.xslice2.xob.vc)=0.975 v(xarr.xslice2.xob.d)=0.216
 
 * slice 3
 .nodeset v(in3)={0.726-1.11e-3*(hint_t-27)} v(xarr.xslice3.vcasf)={1.132-1.00e-3*(hint_t-27)} v(xarr.xslice3.vo)={0.046+0.20e-3*(hint_t-27)}
@@ -65,8 +65,8 @@
 .nodeset v(xarr.xslice3.xsh.svc)={1.2335+(vdd-1.5)} v(xarr.xslice3.xsh.spx)=0.073 v(xarr.xslice3.xsh.sn2)={tb2*(0.844-0.216*sqrt(2+tb0+2*tb1))}
 .nodeset v(xarr.xslice3.xpre.s5)={1.496+(vdd-1.5)} v(xarr.xslice3.xpre.s6)={1.496+(vdd-1.5)} v(xarr.xslice3.xpre.s7)={1.496+(vdd-1.5)}
 .nodeset v(xarr.xslice3.xpre.m7x)={1.458+(vdd-1.5)} v(xarr.xslice3.xpre.m6a)={1.483+(vdd-1.5)} v(xarr.xslice3.xpre.m6b)={1.468+(vdd-1.5)}
-.nodeset v(xarr.xslice3.xpre.m6c)={1.448+(vdd-1.5)} v(xarr.xslice3.xpre.m6d)={1.419+(vdd-1.5)} v(xarr.xslice3.xob.vb2)={0.567+(vdd-1.5)}
-.nodeset v(xarr.xslice3.xob.nr1)=0.916
+.nodeset v(xarr.xslice3.xpre.m6c)={1.448+(vdd-1.5)} v(xarr.xslice3.xpre.m6d)={1.419+(vdd-1.5)} v(xarr.xslice3.xob.x)={0.749+(vdd-1.5)}
+.nodeset v(xarr.xslice3.xob.nr1)=0.709 v(xarr.xslice3.xob.vc)=0.975 v(xarr.xslice3.xob.d)=0.216
 
 * slice 4
 .nodeset v(in4)={0.726-1.11e-3*(hint_t-27)} v(xarr.xslice4.vcasf)={1.132-1.00e-3*(hint_t-27)} v(xarr.xslice4.vo)={0.046+0.20e-3*(hint_t-27)}
@@ -84,5 +84,5 @@
 .nodeset v(xarr.xslice4.xsh.svc)={1.2335+(vdd-1.5)} v(xarr.xslice4.xsh.spx)=0.073 v(xarr.xslice4.xsh.sn2)={tb2*(0.844-0.216*sqrt(2+tb0+2*tb1))}
 .nodeset v(xarr.xslice4.xpre.s5)={1.496+(vdd-1.5)} v(xarr.xslice4.xpre.s6)={1.496+(vdd-1.5)} v(xarr.xslice4.xpre.s7)={1.496+(vdd-1.5)}
 .nodeset v(xarr.xslice4.xpre.m7x)={1.458+(vdd-1.5)} v(xarr.xslice4.xpre.m6a)={1.483+(vdd-1.5)} v(xarr.xslice4.xpre.m6b)={1.468+(vdd-1.5)}
-.nodeset v(xarr.xslice4.xpre.m6c)={1.448+(vdd-1.5)} v(xarr.xslice4.xpre.m6d)={1.419+(vdd-1.5)} v(xarr.xslice4.xob.vb2)={0.567+(vdd-1.5)}
-.nodeset v(xarr.xslice4.xob.nr1)=0.916
+.nodeset v(xarr.xslice4.xpre.m6c)={1.448+(vdd-1.5)} v(xarr.xslice4.xpre.m6d)={1.419+(vdd-1.5)} v(xarr.xslice4.xob.x)={0.749+(vdd-1.5)}
+.nodeset v(xarr.xslice4.xob.nr1)=0.709 v(xarr.xslice4.xob.vc)=0.975 v(xarr.xslice4.xob.d)=0.216
