@@ -13,9 +13,9 @@ T {0.3 pF, 20 MHz with RB} -525 -10 0 0 0.2 0.2 {}
 T {pd: MR, MR2 off} -390 -150 0 0 0.2 0.2 {}
 T {0.9 uA} -230 -150 0 0 0.2 0.2 {}
 T {NA : NR1 = 31 : 1} -180 160 0 0 0.2 0.2 {}
-T {cascode gate, 0.45 uA} -90 -40 0 0 0.2 0.2 {}
+T {cascode gate, 0.45 uA} -70 10 0 0 0.2 0.2 {}
 T {M2 : MX = 5 : 2} 150 -290 0 0 0.2 0.2 {}
-T {follower, own well} 310 -10 0 0 0.2 0.2 {}
+T {follower, own well} 300 40 0 0 0.2 0.2 {}
 T {pd: out low} 490 170 0 0 0.2 0.2 {}
 N -1000 -340 620 -340 {lab=vdd}
 N -1000 320 620 320 {lab=vss}
@@ -96,6 +96,7 @@ N 160 -140 100 -140 {lab=x}
 N 100 -170 100 -140 {lab=x}
 N 100 -140 100 10 {lab=x}
 N 100 40 120 40 {lab=vss}
+N 120 40 120 70 {lab=vss}
 N 100 70 100 100 {lab=d}
 N 280 -170 280 -110 {lab=out}
 N 280 -110 280 -50 {lab=out}
@@ -140,7 +141,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 120 -200 0 1 {name=MX model=sg13_hv_pmos spicepre
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -200 0 0 {name=M2 model=sg13_hv_pmos spiceprefix=X w=4u l=0.45u ng=1 m=5}
 C {lab_wire.sym} 100 -60 3 0 {name=l8 lab=x}
 C {sg13g2_pr/sg13_hv_nmos.sym} 80 40 0 0 {name=NC model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 120 40 0 1 {name=l9 lab=vss}
+C {lab_pin.sym} 120 70 0 1 {name=l9 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -20 0 0 {name=M1 model=sg13_hv_pmos spiceprefix=X w=20u l=0.45u ng=1 m=1}
 C {lab_wire.sym} 160 100 0 0 {name=l10 lab=d}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 220 0 0 {name=MTO model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
