@@ -11,8 +11,8 @@ T {pd inverter} -960 -300 0 0 0.2 0.2 {}
 T {filters vbp} -665 150 0 0 0.2 0.2 {}
 T {0.3 pF, 20 MHz with RB} -525 -10 0 0 0.2 0.2 {}
 T {pd: MR, MR2 off} -390 -150 0 0 0.2 0.2 {}
-T {0.9 uA} -230 -150 0 0 0.2 0.2 {}
-T {NA : NR1 = 31 : 1} -180 160 0 0 0.2 0.2 {}
+T {0.8 uA} -230 -150 0 0 0.2 0.2 {}
+T {NA : NR1 = 35 : 1} -180 160 0 0 0.2 0.2 {}
 T {cascode gate, 0.45 uA} -70 10 0 0 0.2 0.2 {}
 T {M2 : MX = 5 : 2} 150 -290 0 0 0.2 0.2 {}
 T {follower, own well} 300 40 0 0 0.2 0.2 {}
@@ -128,10 +128,10 @@ C {sg13g2_pr/cap_cmim.sym} -540 60 2 1 {name=CB model=cap_cmim spiceprefix=X w=1
 C {lab_wire.sym} -300 -20 3 0 {name=l2 lab=vbpf}
 C {sg13g2_pr/sg13_hv_pmos.sym} -420 -200 0 0 {name=MPV model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} -440 -200 0 0 {name=l3 lab=pdb}
-C {sg13g2_pr/sg13_hv_pmos.sym} -260 -200 0 0 {name=MR model=sg13_hv_pmos spiceprefix=X w=4u l=9u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} -260 -200 0 0 {name=MR model=sg13_hv_pmos spiceprefix=X w=4u l=10u ng=1 m=1}
 C {lab_wire.sym} -240 40 3 0 {name=l4 lab=nr1}
 C {sg13g2_pr/sg13_hv_nmos.sym} -220 220 0 1 {name=NR1 model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} -40 220 0 0 {name=NA model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=31}
+C {sg13g2_pr/sg13_hv_nmos.sym} -40 220 0 0 {name=NA model=sg13_hv_nmos spiceprefix=X w=1u l=1u ng=1 m=35}
 C {sg13g2_pr/sg13_hv_pmos.sym} -120 -200 0 0 {name=MR2 model=sg13_hv_pmos spiceprefix=X w=4u l=20u ng=1 m=1}
 C {lab_pin.sym} -140 -200 0 0 {name=l5 lab=vbpf}
 C {sg13g2_pr/sg13_hv_nmos.sym} -120 -60 0 0 {name=NRC model=sg13_hv_nmos spiceprefix=X w=1u l=14u ng=1 m=1}
