@@ -18,8 +18,10 @@ BiCMOS charge amplifier with current conveyor feedbacks", section 2).
 M7 copies the follower's current into the current-mode shaper. Node A integrates it against a
 diode-connected NMOS held in strong inversion, whose bias current carries the 3-bit trim: tau2 is
 the second pole and moves with the code. The shaper mirrors node A's current towards the diode
-node P, takes a copy of the code current off on the way, and mirrors P into R2 at `sh`. A PMOS
-source follower drives `out`. A PTAT bias core feeds every block, and the power-down pin holds
+node P, takes a copy of the code current off on the way, and mirrors P into R2 at `sh`. A flipped
+voltage follower drives `out`: a PMOS follower at a fixed current sets the level, and a local loop
+through a PMOS from vdd supplies the load, so that about 30 uA drive 1 pF with a pole near 1.7 ns.
+A PTAT bias core feeds every block, and the power-down pin holds
 every node low.
 
 ![Preamplifier](schematics/bamps_preamp.png)
@@ -86,18 +88,22 @@ ff_hot (ff with bcs passives, 1.6 V, 85 C). The trim code is chosen in each run 
 | bias_startup | <= 2 us | 0.22 us | 0.35 us | 0.20 us | schematic (bias core) |
 | model_agree | <= 5 % | 1.92 % | 0.52 % | 3.08 % | model against the extracted preamp |
 
-The power bench also reads the supply current of each block. At tt, from a `signoff sim` of
-power on the branch power (schematic leaves and the extracted preamplifier, code 1, bias core
-with its diode at one unit):
+The power bench also reads the supply current of each block. The figures below come from
+`signoff sim` of power at each corner on the branch outbuf (schematic leaves with the
+flipped-voltage-follower output stage, extracted preamplifier). The trim code is the one that the
+bench chose in the same run.
 
-| block | supply current |
-|---|---|
-| preamplifier | 147.6 uA |
-| shaper (code 1) | 54.7 uA |
-| output stage | 67.9 uA |
-| bias core | 30.6 uA |
-| prebias | 2.5 uA |
-| channel | 303.4 uA (455.2 uW) |
+| block | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| preamplifier | 147.6 uA | 114.4 uA | 192.7 uA |
+| shaper | 46.7 uA (code 0) | 48.1 uA (code 2) | 61.4 uA (code 0) |
+| output stage | 29.6 uA | 21.5 uA | 41.0 uA |
+| bias core | 30.6 uA | 22.9 uA | 40.8 uA |
+| prebias | 0.6 uA | 0.4 uA | 0.8 uA |
+| channel | 255.2 uA (382.8 uW) | 207.2 uA (290.1 uW) | 336.7 uA (538.7 uW) |
+
+The output stage's current follows the bias core's PTAT unit. In the four-channel array the
+channel draws 348.3 uW at tt, core included (array_power at tt, same branch).
 
 The shaper's current grows with the trim code, by about 7.3 uA a unit of its code current.
 

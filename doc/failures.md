@@ -432,3 +432,47 @@ said; "scratch" runs were single-block decks outside the project.
     pole, so above a few MHz `y` follows the loop and not vdd. Not mended in this step; the
     next step is to take M7's and M6's gate drive from a node referenced to vdd at those
     frequencies, in the drawn preamplifier.
+
+## Output stage
+
+100. **A super source follower rang into 1 pF.** M1 (PMOS, gate at `sh`) at a fixed 8 uA into
+    node x, with an NMOS shunt M2 at x pulling `out` down and MS sourcing 28 uA, gives a local
+    loop whose two poles (x and `out`) sit close together: the response peaked by 3.4 dB. An
+    RC from x to vss (20.8k, 0.6 pF) brought the peaking to 0.5 dB, but the peaking fell in the
+    pulse band, so the 4 fC pulse at `out` came out 5 % above the one at `sh`, 2.9 ns after
+    it, and the trim at tt moved from code 1 to code 3 (channel 419.0 uW; `signoff sim` of func
+    and power at tt, scratch netlist). Not kept.
+101. **The same follower with a diode at x expanded large pulses.** A diode MX at x, with M2 a
+    1 : 12 mirror of it, damps the loop and is flat for small signals (gain 0.99), but the
+    channel's own 4 fC pulse at `sh` came out 5 % larger at `out` (scratch deck of the stage,
+    fed with `sh` of a channel run). Cause: the rising edge needs about 16 uA into 1 pF, and
+    the class-A shunt can give it only by nearly cutting M2 off; x then falls by 80 mV and
+    overshoots as it recovers. In the channel the peak no longer moved with the code (t_p
+    18.3 ns at codes 3 to 7), the trim chose code 7 and the channel read 582.4 uW (power at
+    tt, scratch netlist). Coupling x to MS's gate through 0.15 to 0.7 pF, to make MS push on
+    the rising edge, raised the gain at `out` to 1.09 to 1.19. Not kept.
+102. **A flipped voltage follower with a loop gain of 4 ran the trim out of codes.** M2 became
+    a PMOS from vdd, which sources the rising edge with a small change at x, and the loop
+    closes through an NMOS cascode NC from node d to x, with a diode MX at x (M2 : MX = 4 : 1).
+    The stage is flat and linear (4 fC at `out` 1.001 of `sh`, 1.002 for a tenth of it; pole
+    at `out` 1.0 ns), but t_p fell by 2 ns: tt trimmed to code 0 at 17.9 ns, and the pulse
+    fell to 114.0 mV (func at tt, scratch netlist; 382.7 uW from power at tt). Fix: the loop
+    gain set to 2.5 (M2 : MX = 5 : 2), which holds the pole at `out` near 1.7 ns (kept, 103).
+103. **Kept: the flipped voltage follower at 29.6 uA.** M1 (20/0.45 um, own well) runs at the
+    current of NA (35 units of 1/1 um, 28.2 uA) and holds `out` at `sh` plus its V_SG. NC, with
+    its gate at the 0.45 uA reference vc, carries the part of NA's current that M1 does not
+    take, and M2 (five 4/0.45 um units) mirrors it from MX (two units). The bias branch is
+    1.4 uA (MR at 0.8 uA into NR1, MR2 at 0.45 uA into NRC). In power-down MPV turns MR and MR2
+    off, MX pulls x to vdd and MTO holds `out` low. The stage alone at tt (ideal current into
+    R2 and MSC at `sh`, scratch deck) has its pole at 1.56 ns into 1 pF and 1.72 ns into
+    1.1 pF (1.90 and 2.07 ns for the 60 uA source follower), no peaking, and a gain of 0.99;
+    the pole at `sh` falls from 1.84 to 1.29 ns, since M1 loads `sh` less than MF did. The
+    trim at tt moves from code 1 to code 0, the end of the range: t_p at code 0 is 19.23 ns at
+    tt and 17.33 ns at ff_hot (18.68 ns before), 0.33 ns above the row. With code 0 the 4 fC
+    pulse at tt is 114.1 mV against 127.6 mV at code 1, under the 120 mV aim. The other runs on
+    this netlist, all `signoff sim` with the extracted preamp: power 382.8 uW at tt, 290.1 uW
+    at ss_cold (code 2), 538.7 uW at ff_hot; array_power 348.3 uW a channel at tt; linearity
+    1.12 % at tt; return 0.020 %; wake-up 1.30 us and 0.53 uA in power-down; core start
+    0.33 us; preamp_pm 92.9 deg; the sign rows 0.77 % and 0.107 us for 4 fC, 0.366 us for
+    40 fC. An electron charge of 40 fC (scratch deck at tt, code 1) tops out 560.4 mV above
+    the baseline (560.1 mV before) and is back within 0.003 mV after 1 us.
