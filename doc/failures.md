@@ -437,8 +437,9 @@ said; "scratch" runs were single-block decks outside the project.
 
 100. **A super source follower rang into 1 pF.** M1 (PMOS, gate at `sh`) at a fixed 8 uA into
     node x, with an NMOS shunt M2 at x pulling `out` down and MS sourcing 28 uA, gives a local
-    loop whose two poles (x and `out`) sit close together: the response peaked by 3.4 dB. An
-    RC from x to vss (20.8k, 0.6 pF) brought the peaking to 0.5 dB, but the peaking fell in the
+    loop whose two poles (x and `out`) sit close together. With an RC of 10.4k and 0.15 pF
+    from x to vss the response peaked by 3.4 dB, and 20.8k with 0.6 pF brought the peaking to
+    0.5 dB (scratch deck of the stage at tt), but the peaking fell in the
     pulse band, so the 4 fC pulse at `out` came out 5 % above the one at `sh`, 2.9 ns after
     it, and the trim at tt moved from code 1 to code 3 (channel 419.0 uW; `signoff sim` of func
     and power at tt, scratch netlist). Not kept.
