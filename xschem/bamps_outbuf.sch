@@ -106,6 +106,7 @@ N 280 -20 300 -20 {lab=out}
 N 300 -20 300 -80 {lab=out}
 N 300 -80 280 -80 {lab=out}
 N 180 -20 240 -20 {lab=sh}
+N 200 -20 200 0 {lab=sh}
 N 280 10 280 100 {lab=d}
 N -20 100 100 100 {lab=d}
 N 100 100 280 100 {lab=d}
@@ -117,6 +118,10 @@ N 480 270 460 270 {lab=vss}
 C {iopin.sym} -1000 -340 0 1 {name=p0 lab=vdd}
 C {iopin.sym} -1000 320 0 1 {name=p1 lab=vss}
 C {iopin.sym} 180 -20 0 1 {name=p2 lab=sh}
+C {sg13g2_pr/cap_cmim.sym} 200 30 0 0 {name=CSH model=cap_cmim spiceprefix=X w=3.8u l=3.8u m=1}
+C {lab_pin.sym} 200 60 0 0 {name=l12 lab=vss}
+T {22 fF: the load on sh that MF was,} 10 80 0 0 0.2 0.2 {}
+T {so the shaper keeps its poles} 10 100 0 0 0.2 0.2 {}
 C {iopin.sym} 560 -110 0 0 {name=p3 lab=out}
 C {iopin.sym} -740 20 0 1 {name=p4 lab=vbp}
 C {iopin.sym} -1000 -160 0 1 {name=p5 lab=pd}

@@ -12,16 +12,16 @@ peaking-time trim. It is for electron-collecting sensors: the signal is charge d
 
 ```
               ┌────────────── bamps_preamp ───────────────┐   ┌─── bamps_shaper ───┐   ┌ bamps_outbuf ┐
- tp ─┤Ccal├─┐ │ Q1 (CE) + Q2 cascode (vcas), PMOS load     │   │ node A: C1, MD in  │   │ PMOS source  │
-            │ │   gain ─ Q3 follower ─ vo ═ fb ─ R ─ vss   │   │ strong inversion,  │   │ follower,    │── out ── 1 pF
- sensor ────┴─┤ in                       fb ─ Cf ─ in      │   │ code current x     │sh │ 60 uA from   │
- (5 pF, I_L,  │   Q3 collector: M5 diode + standing I_s    │   │ (2+b0+2b1)(1+3b2), ├───┤ filtered vbp │
+ tp ─┤Ccal├─┐ │ Q1 (CE) + Q2 cascode (vcas), PMOS load     │   │ node A: C1, MD in  │   │ flipped      │
+            │ │   gain ─ Q3 follower ─ vo ═ fb ─ R ─ vss   │   │ strong inversion,  │   │ voltage      │── out ── 1 pF
+ sensor ────┴─┤ in                       fb ─ Cf ─ in      │   │ code current x     │sh │ follower,    │
+ (5 pF, I_L,  │   Q3 collector: M5 diode + standing I_s    │   │ (2+b0+2b1)(1+3b2), ├───┤ 29.6 uA      │
   charge)     │   M6 = M5/gamma -> in   (DC feedback)      │   │ beta replica; copy │   └──────────────┘
               │   M7 = M5/5 -> iout ────────────────────────┼──►│ off at mm; MP, MSH │
               │   pd: keeper on in, nodes low, clamp on y  │   │ -> R2 -> sh        │
               └───────────────── drawn (Magic) ────────────┘   └────────────────────┘
  bamps_bias: delta-Vbe npn13G2 core, start-up held by a replica current sense, pd ──► vbp, vcas
- bamps_prebias: the preamp's vbp and vcas filters and the clamp reference vk (one per slice)
+ bamps_prebias: the preamp's vbp and vcas filters and the clamp reference vk from a replica of M5 and MC (one per slice)
 ```
 
 The leaves are xschem schematics in `xschem/`, netlisted to `build/spice/` by `make`, with
