@@ -548,3 +548,11 @@ said; "scratch" runs were single-block decks outside the project.
     0.33 us; preamp_pm 92.9 deg; the sign rows 0.77 % and 0.107 us for 4 fC, 0.366 us for
     40 fC. An electron charge of 40 fC (scratch deck at tt, code 1) tops out 560.4 mV above
     the baseline (560.1 mV before) and is back within 0.003 mV after 1 us.
+67. **The faster output stage ran tt to the end of the trim (mended).** With the flipped
+    voltage follower (66) the pole at `sh` fell from 1.84 to 1.29 ns, since M1 loads `sh` less
+    than MF did, and the pole at `out` from 1.90 to 1.56 ns; t_p at code 0 fell from 20.43 to
+    19.23 ns at tt, tt trimmed to code 0 and the 4 fC pulse fell to 114.1 mV. Fix: CSH, a
+    22 fF cmim from `sh` to vss in the output stage, which gives `sh` back the load it had.
+    tt trims to code 1 again (19.98 ns, pulse 121.9 mV), ff_hot to code 0 (18.53 ns, pulse
+    124.6 mV), and the channel draws 394.8 uW at tt (signoff sim of tpeak, func and power at
+    tt and ff_hot on the schematic with the extracted preamp).
