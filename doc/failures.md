@@ -432,3 +432,73 @@ said; "scratch" runs were single-block decks outside the project.
     pole, so above a few MHz `y` follows the loop and not vdd. Not mended in this step; the
     next step is to take M7's and M6's gate drive from a node referenced to vdd at those
     frequencies, in the drawn preamplifier.
+
+## Supply rejection, second round
+
+100. **The prebias filter carries the supply below 10 MHz.** On this branch (main 5c290c6,
+    bias core at 30.6 uA) the psrr bench reads -18.0, -3.5 and -3.8 dB at 1, 10 and 30 MHz
+    at tt (largest -3.2 dB at 14.1 MHz, step 5.66 mV or 4.44 %) and -17.1, -2.7 and -3.3 dB
+    at ss_cold (largest -2.4 dB at 13.3 MHz, step 4.55 %) and -19.4, -4.0 and -3.3 dB at
+    ff_hot (largest -3.0 dB at 21.1 MHz, step 4.25 %) (`signoff sim` of psrr, extracted
+    preamp). Scratch AC decks of the tt run, held at code 1, make one block's vbp filter
+    ideal at a time with 1 nF to vdd. The prebias filter alone then gives -28.2 dB at 1 MHz
+    and -18.9 dB at 10 MHz. The shaper's moves the channel by 3.4 dB at 1 MHz and the output
+    stage's by 7.6 dB, and neither by more than 1.3 dB at 10 MHz. Of the prebias loads, MPL
+    is the path: its gates alone on an ideal filter give -25.6 and -20.0 dB, while MPS's
+    alone make it worse (-17.7 and -2.2 dB), since its share partly cancels MPL's. An error
+    at MPL's gate is a current at Q1's collector, which the charge loop returns at `vo`
+    multiplied by about gm(MPL)/gm(Q1) times (C_det + Cf)/Cf, near 4.7.
+101. **CB at 3 pF (not kept).** CB grown from 26 to 45 um square (1 to 3 pF, 1 MHz with RB)
+    gives -20.7, -9.1 and -5.8 dB at tt (largest -5.8 dB at 29.9 MHz, step 3.27 %), -20.0,
+    -8.9 and -4.6 dB at ss_cold (step 3.33 %) and -21.6, -9.3 and -5.9 dB at ff_hot (step
+    3.12 %). ENC at tt falls from 574.9 to 570.0 e (the bias share from 3.5 to 1.1 %), the
+    pulse from 127.6 to 126.1 mV; t_p (19.8 ns, code 1), the phase margin (92.6 against 92.9
+    deg) and the sign rows at ss_cold (0.10 %, 0.07 and 0.41 us) hold. But the wake-up at tt
+    goes from 1.47 to 1.95 us (budget 1.6 us). The added 2 pF must take 1.06 V through the
+    core's vbp line, which sinks only QB's current once the start-up has released, with the
+    little excess gain of the core loop near its operating point; the array puts four slices
+    on one line. (`signoff sim` of psrr at the three corners, and of func, tpeak, enc, stab
+    and wake at tt and sign at ss_cold, against the same benches on the unchanged
+    schematic.)
+102. **A capacitor on the core's vbp (not kept).** The core's vbp follows vdd to -30 dB at 1
+    MHz and -19.6 dB at 10 MHz. It has about 140 fF to vss (50 fF of it the estimated wire
+    loads of the slice and channel, the rest QB's collector, MSW and the filter resistors'
+    bodies) against about 27 uS in MB. 2, 4 and 8 pF from vbp to vdd give -19.9, -21.6 and
+    -24.1 dB at 1 MHz but only -9.0, -9.8 and -9.9 dB at 10 MHz (scratch AC at tt). 4 pF
+    with CB at 3 pF reads -23.2, -14.3 and -5.6 dB and a 2.87 % step at tt, and the wake-up
+    at ss_cold 2.95 us against 1.27 us with CB alone (`signoff sim` of psrr and wake). MSW
+    at a quarter of its width changes nothing. The vbp wire loads referenced to vdd (vbp run
+    between vdd lines) give -21.0 dB at 1 MHz, and -23.4 dB with CB at 3 pF.
+103. **RB changed (not kept).** RB three times as long with CB at 1 pF reads -17.4, -4.8 and
+    -2.9 dB, worse at 1 and 30 MHz. RB at a half and a quarter of its length with CB at 3 pF
+    reads -7.0 and -5.4 dB at 10 MHz, against -9.1 dB. vbpf is coupled to its own neighbours
+    (MPL's overlap and 6.5 fF of wiring to gn, RB's body to vss), and only capacitance to
+    vdd at vbpf holds it.
+104. **The hump at 30 MHz follows `vo` (not mended).** Once the prebias path is taken out,
+    the largest gain sits at 28-30 MHz. AC currents at 30 MHz (CB at 3 pF, tt) show `vo`
+    moving 52 mV/V, so Q3's current moves 52.7 uA/V through R. M5 takes it at an effective
+    77 uS, `y` - vdd is 0.72 V/V, and M7 passes it to node A. M7's gates held to vdd in AC
+    (a diagnostic that also removes the pulse) read -13.6 dB at 30 MHz and a 1.2 mV step,
+    which the shaper and output stage make alone. `vo` follows gn, whose wiring to vdd and
+    vbpf (7.7 and 6.5 fF) and MPL's drain junctions tie it to the supply. With that wiring
+    moved to vss the largest gain falls from -3.2 to -4.1 dB and the step from 5.66 to 4.72
+    mV (tran of the tt run at code 1), and nil junctions change it by 0.2 dB more. MPL in
+    2/1 um units (CB at 3 pF) reads -6.4 against -6.1 dB. 0.1, 0.3 and 1 pF from `y` to vdd
+    read -5.7, -6.2 and -4.8 dB, since they slow the conveyor loop. With the core capacitor
+    of 102 and CB at 3 pF, holding the shaper's vcf ideal takes the largest gain from -5.9
+    to -4.1 dB, so the shaper's share partly cancels the preamp's. The next steps are gn
+    drawn away from vdd and vbpf inside MPL's array, the shaper's own path into node A, and
+    a filter charge at wake-up that does not pass through QB.
+105. **RB at half length and CB at 4 pF (kept).** RB at 48 um (24.8 kOhm) and CB at 52 um
+    square (4 pF) give the prebias filter 100 ns, against 50 ns before and 150 ns in 101.
+    The psrr bench reads -21.7, -8.7 and -6.0 dB at tt (largest -6.1 dB at 29.9 MHz, step
+    4.05 mV or 3.22 %), -21.0, -8.3 and -4.9 dB at ss_cold (largest -4.9 dB, step 3.30 %)
+    and -22.6, -9.1 and -6.3 dB at ff_hot (largest -6.3 dB, step 3.05 %). With RB at half
+    length and CB at 3 pF the step at tt is 4.36 mV (tran of the tt run at code 1). The
+    wake-up reads 1.15, 1.68 and 1.02 us at tt, ss_cold and ff_hot (1.47, 1.59 and 1.06 us
+    before) and 1.52 us at ff_hot with -20 C (1.45 us before). ss_cold now misses the 1.6 us
+    budget by 0.08 us, and the row's 2 us holds. At tt the pulse is 125.8 mV (127.6 before),
+    t_p 19.8 ns at code 1 as before, ENC 570.7 e (574.9 e, the bias share from 3.5 to 1.1
+    %), the phase margin 92.5 deg (92.9), the power 452.3 uW as before, and the sign rows at
+    ss_cold 0.10 %, 0.07 and 0.41 us. (`signoff sim` of each bench, extracted preamp,
+    against the same benches on the unchanged schematic.)
