@@ -255,3 +255,25 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
      - mended: the same draw reaches its operating point in tpeak and leak (20.48 ns,
        6.92 %; a copy of the run folder with that sample's seed, on 6de9658) and in samp
        (all ten samples, worst linearity 2.89 %, signoff sim of samp at ss_cold with seed 9011)
+   * - T7
+     - the trim is at its end at the fast corner: ff_hot trims to code 0
+     - medium
+     - none that holds: the spread of t_p between ff and ss at one code (about 2.1 ns at code 0)
+       is near the whole range of the codes, so no shift of the range takes ff_hot off code 0
+       and keeps ss_cold off code 7 (``doc/failures.md`` 61; three earlier rounds in 31, 32)
+     - tpeak at every corner prints the code
+     - open (``trim_range`` in ``signoff/pending``)
+   * - T9
+     - the power margin is thin: 467 uW at tt, the output stage at 68 uA for a 13 uA need
+     - medium
+     - the output stage as a flipped voltage follower at 29.6 uA with a 1.4 uA branch (pole
+       1.56 ns into 1 pF), CSH at ``sh`` so that the trim holds; the bias core's diode at one
+       unit, 30.6 uA (``doc/failures.md`` 50, 63 to 67)
+     - power at every corner, by block (rows power_budget, array_power_budget)
+     - mended: 394.8 uW at tt (signoff sim of power at tt)
+   * - P3
+     - the output stage's pole and power lines contradicted each other
+     - medium
+     - a follower whose pole a local loop sets, not the current alone
+     - power; the stage alone in a scratch deck
+     - followed
