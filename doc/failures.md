@@ -609,12 +609,12 @@ said; "scratch" runs were single-block decks outside the project.
     mV (tran of the tt run at code 1), and nil junctions change it by 0.2 dB more. MPL in
     2/1 um units (CB at 3 pF) reads -6.4 against -6.1 dB. 0.1, 0.3 and 1 pF from `y` to vdd
     read -5.7, -6.2 and -4.8 dB, since they slow the conveyor loop. With the core capacitor
-    of 102 and CB at 3 pF, holding the shaper's vcf ideal takes the largest gain from -5.9
+    of 70 and CB at 3 pF, holding the shaper's vcf ideal takes the largest gain from -5.9
     to -4.1 dB, so the shaper's share partly cancels the preamp's. The next steps are gn
     drawn away from vdd and vbpf inside MPL's array, the shaper's own path into node A, and
     a filter charge at wake-up that does not pass through QB.
 73. **RB at half length and CB at 4 pF (kept).** RB at 48 um (24.8 kOhm) and CB at 52 um
-    square (4 pF) give the prebias filter 100 ns, against 50 ns before and 150 ns in 101.
+    square (4 pF) give the prebias filter 100 ns, against 50 ns before and 150 ns in 69.
     The psrr bench reads -21.7, -8.7 and -6.0 dB at tt (largest -6.1 dB at 29.9 MHz, step
     4.05 mV or 3.22 %), -21.0, -8.3 and -4.9 dB at ss_cold (largest -4.9 dB, step 3.30 %)
     and -22.6, -9.1 and -6.3 dB at ff_hot (largest -6.3 dB, step 3.05 %). With RB at half
