@@ -270,10 +270,28 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
        1.56 ns into 1 pF), CSH at ``sh`` so that the trim holds; the bias core's diode at one
        unit, 30.6 uA (``doc/failures.md`` 50, 63 to 67)
      - power at every corner, by block (rows power_budget, array_power_budget)
-     - mended: 394.8 uW at tt (signoff sim of power at tt)
+     - mended for the channel: 394.8 uW at tt (signoff sim of power at tt on bd2129e); the
+       array reads 360.3 uW a channel against 360 uW (``array_power_budget`` in
+       ``signoff/pending``)
    * - P3
      - the output stage's pole and power lines contradicted each other
      - medium
      - a follower whose pole a local loop sets, not the current alone
      - power; the stage alone in a scratch deck
+     - followed
+   * - T3
+     - the supply reaches ``out`` in the shaping band: -1 to -2 dB at 10 to 14 MHz, a 10 mV
+       step 5 % of the 4 fC pulse
+     - medium
+     - the path found block by block (``doc/failures.md`` 52 to 54, 68 to 73): the prebias's
+       vbp filter, which holds MPL's gate to vdd, now 24.8 kOhm and 4 pF to vdd; the rest is
+       ``vo`` following gn's coupling to vdd and vbpf at 30 MHz, and the shaper's own path
+     - psrr at every corner
+     - open (``psrr`` in ``signoff/pending``): -8.3 to -9.1 dB at 10 MHz, -4.9 to -6.3 dB at
+       the worst, a step of 3.05 to 3.30 % (signoff sim of psrr at each corner)
+   * - P5
+     - a filter in the preamp's supply does not fit
+     - medium
+     - struck; gates and wells filtered instead (the vbp filter of T3)
+     - psrr
      - followed

@@ -626,3 +626,19 @@ said; "scratch" runs were single-block decks outside the project.
     %), the phase margin 92.5 deg (92.9), the power 452.3 uW as before, and the sign rows at
     ss_cold 0.10 %, 0.07 and 0.41 us. (`signoff sim` of each bench, extracted preamp,
     against the same benches on the unchanged schematic.)
+
+## Power of the array
+
+74. **The output stage's reference branches could not give the last 0.3 uW (not kept).**
+    With the output stage of 66 and 67 the channel draws 394.8 uW at tt, but the array reads
+    360.3 uW a channel against its 360 uW budget (signoff sim of power and array_power at tt,
+    extracted preamp). The stage's own branches (MR 0.8 uA into NR1, MR2 0.45 uA into NRC)
+    were the lever that would not touch the follower. Three variants, each with power,
+    array_power and func at tt: MR and MR2 twice as long with NRC at half length lowered vc,
+    NA fell into its linear region (20.8 uA, then 25.7 uA with NA at 86 units) and the trim
+    moved to codes 6 and 5 (487.5 uW); MR at 4/20 and 4/40 um with NR1 at 2.4 and 4.8 um and
+    NRC longer (NA at 35 and 28 units) gave 36.5 and 29.9 uA in the stage (array 370.7 and
+    360.8 uW); MR and MR2 at half width with NR1 at 2 um or NA at 70 units gave 31.1 and
+    29.7 uA (array 362.5 and 360.5 uW). NA's drain sits at 0.2 V and NR1's at 0.7 V, so a
+    change of the reference's current density moves the mirror's ratio by as much as the
+    branch saves. The stage stays as in 66 and 67.
