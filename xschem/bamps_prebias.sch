@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Preamplifier bias filters and clamp reference} -400 -360 0 0 0.4 0.4 {}
-N -400 -240 520 -240 {lab=vdd}
-N -400 360 520 360 {lab=vss}
+N -400 -240 640 -240 {lab=vdd}
+N -400 360 640 360 {lab=vss}
 N -400 -100 -300 -100 {lab=vbp}
 N -300 -100 -300 -70 {lab=vbp}
 N -300 -10 -300 20 {lab=vbpf}
@@ -34,13 +34,13 @@ N 270 -10 240 -10 {lab=yc}
 N 240 20 240 80 {lab=vk}
 N 200 -10 200 40 {lab=vk}
 N 200 40 240 40 {lab=vk}
-N 240 60 360 60 {lab=vk}
-N 360 60 440 60 {lab=vk}
-N 440 60 480 60 {lab=vk}
+N 240 60 440 60 {lab=vk}
+N 440 60 600 60 {lab=vk}
+N 600 60 680 60 {lab=vk}
 N 440 60 440 80 {lab=vk}
 N 440 140 440 360 {lab=vss}
-N 360 20 360 60 {lab=vk}
-N 360 -40 360 -240 {lab=vdd}
+N 600 20 600 60 {lab=vk}
+N 600 -40 600 -240 {lab=vdd}
 N 240 140 240 360 {lab=vss}
 N -400 140 -300 140 {lab=vcas}
 N -300 140 -300 170 {lab=vcas}
@@ -55,7 +55,7 @@ C {ipin.sym} -400 -100 0 0 {name=p3 lab=vbp}
 C {ipin.sym} -400 140 0 0 {name=p4 lab=vcas}
 C {opin.sym} 100 20 0 0 {name=p5 lab=vbpf}
 C {opin.sym} 100 250 0 0 {name=p6 lab=vcasf}
-C {opin.sym} 480 60 0 0 {name=p7 lab=vk}
+C {opin.sym} 680 60 0 0 {name=p7 lab=vk}
 C {sg13g2_pr/rppd.sym} -300 -40 0 0 {name=RB model=rppd spiceprefix=X body=vss w=0.5u l=48u b=0 m=1 value=24.8k}
 T {vbp filter in each slice} -285 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 -40 2 0 {name=CB model=cap_cmim spiceprefix=X w=52u l=52u m=1}
@@ -71,21 +71,21 @@ T {1:1 sink} 150 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 -190 0 0 {name=MSK model=sg13_hv_pmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 200 -190 0 0 {name=l4 lab=vbpf}
 C {lab_pin.sym} 240 -190 0 1 {name=l5 lab=vdd}
-T {as M5's pd switch; off in pd} 260 -215 0 0 0.2 0.2 {}
+T {as M5's pd switch; off in pd} 350 -205 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 -110 0 0 {name=M5R model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=21}
 C {lab_pin.sym} 240 -110 0 1 {name=l6 lab=vdd}
-T {M5's unit at 1/50 of its density:} 290 -135 0 0 0.2 0.2 {}
-T {yc 0.2 V above y at rest} 290 -115 0 0 0.2 0.2 {}
+T {M5's unit at 1/50 of its density:} 330 -125 0 0 0.2 0.2 {}
+T {yc 0.2 V above y at rest} 330 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 -10 0 0 {name=MCR model=sg13_hv_pmos spiceprefix=X w=1u l=0.5u ng=1 m=1}
-T {MC over 40: with all of MPS's 40 uA} 290 -25 0 0 0.2 0.2 {}
-T {in MC, y stays 0.11 V over yc} 290 -5 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 -10 0 0 {name=CK model=cap_cmim spiceprefix=X w=18u l=18u m=1}
-T {0.5 pF to vdd, as y} 375 -60 0 0 0.2 0.2 {}
+T {MC over 40: with all of MPS's 40 uA} 330 -25 0 0 0.2 0.2 {}
+T {in MC, y stays 0.11 V over yc} 330 -5 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -10 0 0 {name=CK model=cap_cmim spiceprefix=X w=18u l=18u m=1}
+T {0.5 pF to vdd, as y} 615 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 110 0 0 {name=MTK model=sg13_hv_nmos spiceprefix=X w=0.45u l=20u ng=1 m=1}
 C {lab_pin.sym} 400 110 0 0 {name=l10 lab=vbpf}
 C {lab_pin.sym} 440 110 0 1 {name=l11 lab=vss}
-T {holds vk low in pd, when vbpf is at vdd,} 460 125 0 0 0.2 0.2 {}
-T {so that MC clamps y on release; 10 nA at ff_hot} 460 145 0 0 0.2 0.2 {}
+T {holds vk low in pd, when vbpf is at vdd,} 470 150 0 0 0.2 0.2 {}
+T {so that MC clamps y on release; 10 nA at ff_hot} 470 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 200 0 0 {name=RC model=rppd spiceprefix=X body=vss w=0.5u l=96u b=0 m=1 value=49.5k}
 T {vcas filter in each slice} -285 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=CC model=cap_cmim spiceprefix=X w=26u l=26u m=1}
