@@ -2,7 +2,7 @@
 
 BAMPS is one readout channel for silicon strip and pixel sensors, a hard macro on IHP SG13G2. It
 takes the charge of a 5 pF sensor and gives a semi-Gaussian pulse of about 20 ns peaking time into
-1 pF, with 550 to 600 electrons rms of noise and 467 uW at 1.5 V. It is for sensors that collect
+1 pF, with 560 to 600 electrons rms of noise and 395 uW at 1.5 V. It is for sensors that collect
 electrons: the signal is charge drawn out of `in`.
 
 ## How it works
@@ -89,21 +89,22 @@ ff_hot (ff with bcs passives, 1.6 V, 85 C). The trim code is chosen in each run 
 | model_agree | <= 5 % | 1.92 % | 0.52 % | 3.08 % | model against the extracted preamp |
 
 The power bench also reads the supply current of each block. The figures below come from
-`signoff sim` of power at each corner on the branch outbuf (schematic leaves with the
-flipped-voltage-follower output stage, extracted preamplifier). The trim code is the one that the
-bench chose in the same run.
+`signoff sim` of power at tt on commit bd2129e and at ss_cold and ff_hot on commit ce2bb58
+(schematic leaves, extracted preamplifier; the blocks' circuits are the same in both). The trim
+code is the one that the bench chose in the same run.
 
 | block | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | preamplifier | 147.6 uA | 114.4 uA | 192.7 uA |
-| shaper | 46.7 uA (code 0) | 48.1 uA (code 2) | 61.4 uA (code 0) |
+| shaper | 54.7 uA (code 1) | 69.2 uA (code 4) | 61.4 uA (code 0) |
 | output stage | 29.6 uA | 21.5 uA | 41.0 uA |
 | bias core | 30.6 uA | 22.9 uA | 40.8 uA |
 | prebias | 0.6 uA | 0.4 uA | 0.8 uA |
-| channel | 255.2 uA (382.8 uW) | 207.2 uA (290.1 uW) | 336.7 uA (538.7 uW) |
+| channel | 263.2 uA (394.8 uW) | 228.3 uA (319.6 uW) | 336.7 uA (538.7 uW) |
 
 The output stage's current follows the bias core's PTAT unit. In the four-channel array the
-channel draws 348.3 uW at tt, core included (array_power at tt, same branch).
+channel draws 360.3 uW at tt, core included (array_power at tt on commit bd2129e), against the
+project's budget of 360 uW (`signoff/pending`).
 
 The shaper's current grows with the trim code, by about 7.3 uA a unit of its code current.
 
