@@ -118,11 +118,11 @@ T {2 MDR: sinks 10 I_b} -1060 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -860 0 0 0 {name=MTA model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} -880 0 0 0 {name=l2 lab=pd}
 T {pd: A low} -830 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -720 0 0 0 {name=C1 model=cap_cmim spiceprefix=X w=17u l=17u m=1}
-T {0.45 pF: sets tau2 with MD} -705 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -460 -300 0 0 {name=MBA model=sg13_hv_pmos spiceprefix=X w=14u l=3.5u ng=1 m=4}
+C {sg13g2_pr/cap_cmim.sym} -720 0 0 0 {name=C1 model=cap_cmim spiceprefix=X w=12u l=12u m=1}
+T {0.22 pF: sets tau2 with MD} -705 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -460 -300 0 0 {name=MBA model=sg13_hv_pmos spiceprefix=X w=14u l=3.5u ng=1 m=2}
 C {lab_pin.sym} -480 -300 0 0 {name=l3 lab=vcf}
-T {size of PC:} -620 -250 0 0 0.2 0.2 {}
+T {half of PC:} -620 -250 0 0 0.2 0.2 {}
 T {code current into A} -620 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -300 0 0 {name=PED model=sg13_hv_pmos spiceprefix=X w=1u l=9u ng=1 m=8}
 C {lab_pin.sym} -320 -300 0 0 {name=l4 lab=vbpf}
@@ -143,7 +143,7 @@ T {V_ov 0.25 V at code 3} -390 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -640 220 0 0 {name=MTD model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
 C {lab_pin.sym} -660 220 0 0 {name=l11 lab=pd}
 T {pd: dd low} -610 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -40 -300 0 0 {name=MBP model=sg13_hv_pmos spiceprefix=X w=14u l=3.5u ng=1 m=4}
+C {sg13g2_pr/sg13_hv_pmos.sym} -40 -300 0 0 {name=MBP model=sg13_hv_pmos spiceprefix=X w=14u l=3.5u ng=1 m=2}
 C {lab_pin.sym} -60 -300 0 0 {name=l12 lab=vcf}
 T {size of MBA: the code} -200 -250 0 0 0.2 0.2 {}
 T {copy, taken off at mm} -200 -230 0 0 0.2 0.2 {}
