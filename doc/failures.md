@@ -503,3 +503,34 @@ said; "scratch" runs were single-block decks outside the project.
     but ENC at tt reads 608 e with the shaper's share at 32.0 % (`signoff sim` of each at tt on
     e40fcad), against 575 e and 23.9 % for the same bench on the former replica. The replica's
     own noise passes its filter more, which was not traced further. M6R stays one 1/2 um device.
+
+## Shaper gain flatness, cause and third attempt
+
+100. **The compression comes from the shape of the preamplifier's output current.** Scratch
+    copies of the lin runs of df35405 (extracted preamp, code 0 at ff_hot and code 1 at tt)
+    with a 0 V probe between `iout` and node A and one on MD's drain show it. The charge
+    into A over 300 ns is the same for 0.25 and 4 fC (10.08 and 10.12 fC per fC at ff_hot),
+    but the small charge delivers more of it early: 10.62 against 10.08 fC per fC in the
+    first 20 ns at ff_hot (9.59 against 9.23 at tt), and then undershoots, while the large
+    charge peaks sooner and higher (1012 against 949 nA per fC, at 4.6 against 6.3 ns). Each
+    recorded `iout` pulse, scaled to 0.25 fC and pushed into A with the preamplifier at rest,
+    gives 6.2 % more at `out` for the small charge's shape at ff_hot (5.3 % at tt). The
+    shaper itself expands: the 4 fC shape at its full size gives 3.8 % more per fC than
+    scaled down (3.2 % at tt), since gm(MD) rises with the signal (the pole of MD's current
+    moves from 11.1 to 12.3 MHz with 1.66 uA added at A, AC of the same deck at ff_hot, and
+    the DC gain to `sh` by 0.4 %). The row reads the difference. More pedestal at A, a
+    resistor in place of gm(MD) or degeneration would each take away the shaper's
+    expansion and so make the error larger. The source, the conveyor's damping changing
+    with the signal current in M5, is in the preamplifier and was not changed here.
+101. **The gain error at ss_cold stayed over the row on df35405.** lin reads +3.49 % at
+    ss_cold (code 4) against +2.01 % at tt and +2.27 % at ff_hot (`signoff sim` of lin at
+    each corner on df35405, extracted preamp). At code 4 the code current in MD is largest,
+    so the shaper's expansion offsets least of the preamplifier's compression (as in 61).
+102. **Half the code current into A, with C1 at 12 um (kept).** MBA and MBP are now half of
+    PC (two 14/3.5 um fingers each), so MD carries half the code current and the signal
+    moves gm(MD) twice as much, and C1 goes from 17 to 12 um so that tau2 stays near its old
+    value at each code. The pedestal at P is unchanged. lin then reads +0.73, +2.42 and
+    +0.75 % at tt, ss_cold and ff_hot, with linearity 0.18, 1.38 and 0.38 % at the same codes
+    (1, 4 and 0; `signoff sim` of lin at each corner on c785ea7, extracted preamp). This mends the row by a larger opposing non-linearity in
+    the shaper and not at its source, so it holds only while the preamplifier's current keeps
+    its present shape.

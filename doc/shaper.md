@@ -9,7 +9,7 @@ wire loads. Other figures name their run; hand calculations say so.
 
 The preamplifier's output current flows into node A (`iin`). It carries the signal and a DC
 of gamma (I_b + I_L)/5, about 1.6 uA at tt, since M7 is a fifth of M5. At A the current is
-integrated on C_A (C1 of 0.45 pF and the gates of MD and MM) against the diode MD, so the
+integrated on C_A (C1 of 0.22 pF and the gates of MD and MM) against the diode MD, so the
 second shaping pole is tau2 = C_A/gm(MD). MD and its copy MM are 24/5 um in strong
 inversion, with an overdrive near 0.25 V at the middle codes: a strong-inversion diode has
 twice the linear range of a weak-inversion one at the same gm, and its gate area keeps the
@@ -48,7 +48,7 @@ supply at ss and 85 C (`doc/failures.md` 39 and 40). The reference costs 10 uA.
 The code current is made in a small chain, so that the bits multiply it. Units of 0.55 uA from
 the filtered vbp (RF, two units always on; R0 on b0; R1, two units, on b1) feed the diode NR.
 NM copies it four times, and NM2 twelve times more when t2 is high, into the PMOS diode PC, whose
-gate is filtered (RC, CC) and drives MBA and MBP, each the size of PC. The code current is
+gate is filtered (RC, CC) and drives MBA and MBP, each half of PC. The code current in PC is
 (2 + b0 + 2 b1)(1 + 3 b2) units: 2, 3, 4, 5, 8, 12, 16 and 20 from code 0 to code 7. Only the
 gate `vcf` is shared by A and P, so an error in the chain moves both alike.
 
@@ -121,8 +121,9 @@ shaper's noise share, which is already over its budget.
 In power-down the code-current gate `vcf` sits at vdd and the replica's nodes `x` and `y` sit
 low. On release, PC must pull `vcf` down across the gates of MBA and MBP (about 2 pF), and the
 replica's 0.66 uA must charge CR. With PC at a quarter of MBA this took 1.8 us at ss_cold, and
-`sh` settled at 2.26 us. PC is now the size of MBA and the chain copies four times more, so
-`vcf` slews and settles four times faster for the same code current. A weak source (PX2, 0.5/20 um,
+`sh` settled at 2.26 us. PC was then made the size of MBA and the chain copies four times more, so
+`vcf` slews and settles four times faster for the same code current. MBA and MBP are now half
+of PC (see the gain at small charges), which halves the gate load on `vcf` again. A weak source (PX2, 0.5/20 um,
 switched by PX1 in power-down) holds `x` and `y` near the gate voltage of MDR instead of at vss.
 The shaper then settles in 0.86 us at ss_cold, and the channel wakes in 0.89 us there (`signoff
 sim` of wake at ss_cold, schematic), 0.82 us at ss, 1.6 V, -20 C and 1.70 us at ff, 1.6 V, -20 C
@@ -265,8 +266,50 @@ The error is compressive at every corner: the gain falls steadily from 0.25 to 4
 scratch copy of the tt run with the stage peaks measured (C1 at 21 um and the stacked
 base feed of `doc/failures.md` 62, code 2), `vo` gives 4.49 mV/fC at both
 charges, `sh` loses 2.95 % between them and `out` 3.62 %. The output stage adds about
-0.7 %, and the rest sits between the current `iout` and `sh`. The row is not met
-(`signoff/pending`, gain_flatness).
+0.7 %, and the rest sits between the current `iout` and `sh`.
+
+The cause is the shape of `iout`, not its charge. A 0 V probe between `iout` and node A
+(scratch copies of the lin runs of df35405 at ff_hot, code 0, and tt, code 1) shows the same
+charge per fC for 0.25 and 4 fC over 300 ns, within 0.4 %, but the small charge delivers 5 %
+more of it in the first 20 ns and then undershoots, as the conveyor loop is less damped at
+small signals. Pushed into A at the same small size with the preamplifier at rest, the small
+charge's pulse gives 6.2 % more at `out` than the large one's at ff_hot (5.3 % at tt). The
+shaper works against this. With the signal in MD, gm(MD) rises and tau2 shortens (the pole of
+MD's current moves from 11.1 to 12.3 MHz with 1.66 uA added at A at ff_hot), and the 4 fC
+pulse at its full size gains 3.8 % more than scaled down (3.2 % at tt). The row sees the
+difference of the two (`doc/failures.md` 100).
+
+MBA and MBP are therefore half of PC, so that MD carries half the code current and the signal
+moves gm(MD) about twice as much, and C1 is 12 um instead of 17 um, which keeps tau2 and the
+trimmed codes. The table compares the two shapers (`signoff sim` of lin at each corner,
+extracted preamp, schematic shaper; on df35405 for the former shaper and on c785ea7 for the
+new one).
+
+| corner | df35405: code, linearity, gain at 0.25 fC | half code current, C1 12 um |
+|---|---|---|
+| tt | 1, 1.02 %, +2.01 % | 1, 0.18 %, +0.73 % |
+| ss_cold | 4, 2.11 %, +3.49 % | 4, 1.38 %, +2.42 % |
+| ff_hot | 0, 1.35 %, +2.27 % | 0, 0.38 %, +0.75 % |
+| tt, 1.4 V, 85 C | 1, 1.14 %, +1.77 % | 1, 0.35 %, +0.58 % |
+| ss, 1.4 V, 85 C | 4, 2.56 %, +3.17 % | 4, 1.43 %, +1.47 % |
+| ff, 1.4 V, 85 C | 0, 1.77 %, +2.98 % | 0, 0.91 %, +1.59 % |
+
+The row now holds at every corner. It holds by a non-linearity of the opposite sign, so a
+change to the damping of the preamplifier's conveyor moves it again; mend the source there
+first, and then give the code current back to MD.
+
+The other figures at tt on c785ea7 (`signoff sim` of func, tpeak, ret and enc at tt, extracted
+preamp) are listed below. ENC and the shaper's noise share were not run at ss_cold and ff_hot,
+and power and wake-up were not run on this shaper.
+
+| figure at tt | value |
+|---|---|
+| 4 fC at `out` (func) | 126.6 mV |
+| t_p trimmed, code 1 (tpeak) | 20.13 ns |
+| t_p at code 4, untrimmed (tpeak) | 18.68 ns |
+| return 200 ns after the peak (ret) | 0.019 % |
+| ENC (enc) | 562.6 e |
+| the shaper's share of the noise power at `sh` (enc) | 20.15 % |
 
 ## Pedestal at the lowest code
 
@@ -296,7 +339,28 @@ together), so that line is entered by hand. The largest line is in the preamplif
 no replica in the shaper can follow it.
 
 A stacked base feed lowers the M6R line to about 18 nA but raised the noise
-(`doc/failures.md` 62), and is not used. Mismatch samples were not run for this note.
+(`doc/failures.md` 62), and is not used.
+
+The table is for MBA and MBP at the size of PC. At half that size their pair carries half
+the current with half the area, and its line falls to about 18 nA; MD and MM carry less
+current, and their line falls to about 61 nA. The sum is then about 210 nA (hand estimate).
+
+### Beta of the replica
+
+A run with QR's beta offset shows the hand line. A current-controlled source beside M6R
+feeds 3 % of M6R's current into QR's base, or draws it out, so that QR needs 3 % less or
+more base current from M6R for the same collector current, which is a beta 3 % above or
+below Q1's. The table is the lin deck of `signoff sim` at ff_hot on df35405 (the former
+shaper, extracted preamp, code 0), run again with that source in a scratch copy.
+
+| QR's beta against Q1 | `sh` at rest | linearity | gain at 0.25 fC against 4 fC |
+|---|---|---|---|
+| 3 % lower | 214.6 mV | 1.33 % | +2.24 % |
+| equal | 217.5 mV | 1.35 % | +2.27 % |
+| 3 % higher | 220.3 mV | 1.37 % | +2.29 % |
+
+`sh` moves 2.8 mV for 3 %, which is 38 nA at P through the 73 kOhm from A to `sh`, as
+counted in the budget. Neither figure moves by more than 0.05 %.
 
 ## Trim ends
 
