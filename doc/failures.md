@@ -534,3 +534,14 @@ said; "scratch" runs were single-block decks outside the project.
     (1, 4 and 0; `signoff sim` of lin at each corner on c785ea7, extracted preamp). This mends the row by a larger opposing non-linearity in
     the shaper and not at its source, so it holds only while the preamplifier's current keeps
     its present shape.
+103. **Two ss_cold mismatch samples find no operating point with the half code current.** In
+    `signoff sim` of samp at ss_cold, seed 9012, ten samples on c785ea7, samples 3 and 10
+    stop with "timestep too small" in the transient operating point after gmin and source
+    stepping fail (sample 3 at its first `op` and again in the trim search), so the draw's
+    four rows have no value. The same two decks with the former sizes (MBA and MBP at the
+    size of PC, C1 at 17 um) converge (2.43 and 1.86 %). The operating-point hints of node A,
+    `dd` and `sbp` in `bench/nodeset.inc` still follow the former code current. With the
+    hints of `dd` and `sbp` scaled to half of it, a scratch copy of sample 3 passed its first
+    `op` and failed later in the trim search; with node A's hint scaled too, it converged at
+    every step (some by gmin stepping), trimmed to code 5 and read 2.31 %. The hint file is
+    not changed on this branch, so the draw stays without a value.

@@ -362,6 +362,25 @@ shaper, extracted preamp, code 0), run again with that source in a scratch copy.
 `sh` moves 2.8 mV for 3 %, which is 38 nA at P through the 73 kOhm from A to `sh`, as
 counted in the budget. Neither figure moves by more than 0.05 %.
 
+### Linearity on mismatch samples
+
+The samp bench measures the linearity of each mismatch sample on its own trim. The table is
+`signoff sim` of samp with ten samples a draw on c785ea7 (extracted preamp, schematic
+shaper); the draw at seed 9011 is from main's shaper at 6de9658.
+
+| corner, seed | samples with a value | linearity, worst | t_p | other rows |
+|---|---|---|---|---|
+| ff_hot, 9012 | 10 | 0.90 % (0.12 to 0.90 %) | 17.9 to 19.4 ns | return 0.022 %, baseline shift 5.85 % at most |
+| ff_hot, 9013 | 10 | 0.68 % (0.06 to 0.68 %) | 18.0 to 19.5 ns | return 0.021 %, baseline shift 5.81 % at most |
+| ss_cold, 9012 | 8 of 10 | 2.83 % (1.08 to 2.83 %) | | |
+| ss_cold, 9011 (6de9658) | 10 | 2.89 % | | |
+
+At ss_cold, samples 3 and 10 of seed 9012 found no operating point (`doc/failures.md` 103), so
+signoff gives the draw no value for any of its four rows; the eight others trim to codes 3 to
+5. The same two decks with the former shaper converge and read 2.43 and 1.86 %. With the
+operating-point hints of node A, `dd` and `sbp` scaled to half the code current, sample 3
+converges on the new shaper and reads 2.31 % at code 5 (scratch copy).
+
 ## Trim ends
 
 At 27 C the fast process peaks at 18.5 ns at code 0 and the slow one at 20.7 and 19.8 ns
