@@ -642,3 +642,48 @@ said; "scratch" runs were single-block decks outside the project.
     29.7 uA (array 362.5 and 360.5 uW). NA's drain sits at 0.2 V and NR1's at 0.7 V, so a
     change of the reference's current density moves the mirror's ratio by as much as the
     branch saves. The stage stays as in 66 and 67.
+
+## Shaper gain flatness, cause and third attempt
+
+75. **The compression comes from the shape of the preamplifier's output current.** Scratch
+    copies of the lin runs of df35405 (extracted preamp, code 0 at ff_hot and code 1 at tt)
+    with a 0 V probe between `iout` and node A and one on MD's drain show it. The charge
+    into A over 300 ns is the same for 0.25 and 4 fC (10.08 and 10.12 fC per fC at ff_hot),
+    but the small charge delivers more of it early: 10.62 against 10.08 fC per fC in the
+    first 20 ns at ff_hot (9.59 against 9.23 at tt), and then undershoots, while the large
+    charge peaks sooner and higher (1012 against 949 nA per fC, at 4.6 against 6.3 ns). Each
+    recorded `iout` pulse, scaled to 0.25 fC and pushed into A with the preamplifier at rest,
+    gives 6.2 % more at `out` for the small charge's shape at ff_hot (5.3 % at tt). The
+    shaper itself expands: the 4 fC shape at its full size gives 3.8 % more per fC than
+    scaled down (3.2 % at tt), since gm(MD) rises with the signal (the pole of MD's current
+    moves from 11.1 to 12.3 MHz with 1.66 uA added at A, AC of the same deck at ff_hot, and
+    the DC gain to `sh` by 0.4 %). The row reads the difference. More pedestal at A, a
+    resistor in place of gm(MD) or degeneration would each take away the shaper's
+    expansion and so make the error larger. The source, the conveyor's damping changing
+    with the signal current in M5, is in the preamplifier and was not changed here.
+76. **The gain error at ss_cold stayed over the row on df35405.** lin reads +3.49 % at
+    ss_cold (code 4) against +2.01 % at tt and +2.27 % at ff_hot (`signoff sim` of lin at
+    each corner on df35405, extracted preamp). At code 4 the code current in MD is largest,
+    so the shaper's expansion offsets least of the preamplifier's compression (as in 61).
+77. **Half the code current into A, with C1 at 12 um (not kept in this step).** MBA and MBP at half of
+    PC (two 14/3.5 um fingers each), so MD carries half the code current and the signal
+    moves gm(MD) twice as much, and C1 goes from 17 to 12 um so that tau2 stays near its old
+    value at each code. The pedestal at P is unchanged. lin then reads +0.73, +2.42 and
+    +0.75 % at tt, ss_cold and ff_hot, with linearity 0.18, 1.38 and 0.38 % at the same codes
+    (1, 4 and 0; `signoff sim` of lin at each corner on c785ea7, extracted preamp). This mends the row by a larger opposing non-linearity in
+    the shaper and not at its source, so it holds only while the preamplifier's current keeps
+    its present shape. It was not merged: it leaves two ss_cold samples without an operating
+    point (78), and the hints, the model bench and the runs at every corner would have had to
+    be redone on the output stage of 66 and 67 within this step. The shaper stays with MBA
+    and MBP at the size of PC and C1 at 17 um.
+78. **Two ss_cold mismatch samples find no operating point with the half code current.** In
+    `signoff sim` of samp at ss_cold, seed 9012, ten samples on c785ea7, samples 3 and 10
+    stop with "timestep too small" in the transient operating point after gmin and source
+    stepping fail (sample 3 at its first `op` and again in the trim search), so the draw's
+    four rows have no value. The same two decks with the former sizes (MBA and MBP at the
+    size of PC, C1 at 17 um) converge (2.43 and 1.86 %). The operating-point hints of node A,
+    `dd` and `sbp` in `bench/nodeset.inc` still follow the former code current. With the
+    hints of `dd` and `sbp` scaled to half of it, a scratch copy of sample 3 passed its first
+    `op` and failed later in the trim search; with node A's hint scaled too, it converged at
+    every step (some by gmin stepping), trimmed to code 5 and read 2.31 %. The hints were
+    not changed, since the half code current was not kept.

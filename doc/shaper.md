@@ -265,8 +265,54 @@ The error is compressive at every corner: the gain falls steadily from 0.25 to 4
 scratch copy of the tt run with the stage peaks measured (C1 at 21 um and the stacked
 base feed of `doc/failures.md` 62, code 2), `vo` gives 4.49 mV/fC at both
 charges, `sh` loses 2.95 % between them and `out` 3.62 %. The output stage adds about
-0.7 %, and the rest sits between the current `iout` and `sh`. The row is not met
-(`signoff/pending`, gain_flatness).
+0.7 %, and the rest sits between the current `iout` and `sh`.
+
+The cause is the shape of `iout`, not its charge. A 0 V probe between `iout` and node A
+(scratch copies of the lin runs of df35405 at ff_hot, code 0, and tt, code 1) shows the same
+charge per fC for 0.25 and 4 fC over 300 ns, within 0.4 %, but the small charge delivers 5 %
+more of it in the first 20 ns and then undershoots, as the conveyor loop is less damped at
+small signals. Pushed into A at the same small size with the preamplifier at rest, the small
+charge's pulse gives 6.2 % more at `out` than the large one's at ff_hot (5.3 % at tt). The
+shaper works against this. With the signal in MD, gm(MD) rises and tau2 shortens (the pole of
+MD's current moves from 11.1 to 12.3 MHz with 1.66 uA added at A at ff_hot), and the 4 fC
+pulse at its full size gains 3.8 % more than scaled down (3.2 % at tt). The row sees the
+difference of the two (`doc/failures.md` 75).
+
+A variant with MBA and MBP at half of PC, so that MD carries half the code current and the
+signal moves gm(MD) about twice as much, and C1 at 12 um instead of 17 um, which keeps tau2
+and the trimmed codes, meets the row at every corner. The table compares the two shapers (`signoff sim` of lin at each corner,
+extracted preamp, schematic shaper; on df35405 for the former shaper and on c785ea7 for the
+new one).
+
+| corner | df35405: code, linearity, gain at 0.25 fC | half code current, C1 12 um |
+|---|---|---|
+| tt | 1, 1.02 %, +2.01 % | 1, 0.18 %, +0.73 % |
+| ss_cold | 4, 2.11 %, +3.49 % | 4, 1.38 %, +2.42 % |
+| ff_hot | 0, 1.35 %, +2.27 % | 0, 0.38 %, +0.75 % |
+| tt, 1.4 V, 85 C | 1, 1.14 %, +1.77 % | 1, 0.35 %, +0.58 % |
+| ss, 1.4 V, 85 C | 4, 2.56 %, +3.17 % | 4, 1.43 %, +1.47 % |
+| ff, 1.4 V, 85 C | 0, 1.77 %, +2.98 % | 0, 0.91 %, +1.59 % |
+
+The variant holds the row by a non-linearity of the opposite sign, so a change to the damping
+of the preamplifier's conveyor moves it again, and with it two ss_cold samples of one draw
+found no operating point (below). It is not in the shaper as built (`doc/failures.md` 77,
+78): the shaper keeps MBA and MBP at the size of PC and C1 at 17 um, and with the output
+stage of `doc/failures.md` 66 and 67 the row reads +2.03 % at tt, +3.65 % at ss_cold and
++1.61 % at ff_hot (the CI run of ce2bb58), so it is pending at ss_cold. The mend belongs at
+the source, in the conveyor's damping.
+
+The variant's other figures at tt on c785ea7 (`signoff sim` of func, tpeak, ret and enc at tt, extracted
+preamp) are listed below. ENC and the shaper's noise share were not run at ss_cold and ff_hot,
+and power and wake-up were not run on this shaper.
+
+| figure at tt | value |
+|---|---|
+| 4 fC at `out` (func) | 126.6 mV |
+| t_p trimmed, code 1 (tpeak) | 20.13 ns |
+| t_p at code 4, untrimmed (tpeak) | 18.68 ns |
+| return 200 ns after the peak (ret) | 0.019 % |
+| ENC (enc) | 562.6 e |
+| the shaper's share of the noise power at `sh` (enc) | 20.15 % |
 
 ## Pedestal at the lowest code
 
@@ -296,7 +342,49 @@ together), so that line is entered by hand. The largest line is in the preamplif
 no replica in the shaper can follow it.
 
 A stacked base feed lowers the M6R line to about 18 nA but raised the noise
-(`doc/failures.md` 62), and is not used. Mismatch samples were not run for this note.
+(`doc/failures.md` 62), and is not used.
+
+The table is for MBA and MBP at the size of PC. At half that size their pair carries half
+the current with half the area, and its line falls to about 18 nA; MD and MM carry less
+current, and their line falls to about 61 nA. The sum is then about 210 nA (hand estimate).
+
+### Beta of the replica
+
+A run with QR's beta offset shows the hand line. A current-controlled source beside M6R
+feeds 3 % of M6R's current into QR's base, or draws it out, so that QR needs 3 % less or
+more base current from M6R for the same collector current, which is a beta 3 % above or
+below Q1's. The table is the lin deck of `signoff sim` at ff_hot on df35405 (the former
+shaper, extracted preamp, code 0), run again with that source in a scratch copy.
+
+| QR's beta against Q1 | `sh` at rest | linearity | gain at 0.25 fC against 4 fC |
+|---|---|---|---|
+| 3 % lower | 214.6 mV | 1.33 % | +2.24 % |
+| equal | 217.5 mV | 1.35 % | +2.27 % |
+| 3 % higher | 220.3 mV | 1.37 % | +2.29 % |
+
+`sh` moves 2.8 mV for 3 %, which is 38 nA at P through the 73 kOhm from A to `sh`, as
+counted in the budget. Neither figure moves by more than 0.05 %.
+
+### Linearity on mismatch samples
+
+The samp bench measures the linearity of each mismatch sample on its own trim. The table is
+`signoff sim` of samp with ten samples a draw on c785ea7, the variant with half the code
+current (extracted preamp, schematic shaper); the draw at seed 9011 is from the shaper as built,
+at 6de9658. The rows' own draws on the shaper as built are judged in CI (linearity_mc at tt,
+linearity_mc_corners at ss_cold and ff_hot).
+
+| corner, seed | samples with a value | linearity, worst | t_p | other rows |
+|---|---|---|---|---|
+| ff_hot, 9012 | 10 | 0.90 % (0.12 to 0.90 %) | 17.9 to 19.4 ns | return 0.022 %, baseline shift 5.85 % at most |
+| ff_hot, 9013 | 10 | 0.68 % (0.06 to 0.68 %) | 18.0 to 19.5 ns | return 0.021 %, baseline shift 5.81 % at most |
+| ss_cold, 9012 | 8 of 10 | 2.83 % (1.08 to 2.83 %) | | |
+| ss_cold, 9011 (6de9658) | 10 | 2.89 % | | |
+
+At ss_cold, samples 3 and 10 of seed 9012 found no operating point (`doc/failures.md` 78), so
+signoff gives the draw no value for any of its four rows; the eight others trim to codes 3 to
+5. The same two decks with the shaper as built converge and read 2.43 and 1.86 %. With the
+operating-point hints of node A, `dd` and `sbp` scaled to half the code current, sample 3
+converges on the variant and reads 2.31 % at code 5 (scratch copy).
 
 ## Trim ends
 
