@@ -234,7 +234,9 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
        AC transimpedance (0.6 % apart, ``doc/benches.md``); lin prints the gain at 0.25 fC
        against 4 fC
      - enc at every corner (row enc_budget, 650 e); lin (row gain_flatness)
-     - ENC 601 e at ff_hot (signoff sim of enc on 5c290c6)
+     - ENC 601 e at ff_hot (signoff sim of enc on 5c290c6); the gain at 0.25 fC is within
+       3 % of that at 4 fC at tt and ff_hot, not at ss_cold (3.65 %, ``gain_flatness`` in
+       ``signoff/pending``; the cause is in the preamp, ``doc/failures.md`` 75)
    * - P2
      - the standing current for the other sign was sized too small, and the right size cost
        ENC
@@ -295,3 +297,21 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
      - struck; gates and wells filtered instead (the vbp filter of T3)
      - psrr
      - followed
+   * - T12
+     - linearity fails on mismatch samples at the slow and fast corners, with the pedestal at
+       the lowest code partly eaten
+     - high
+     - the pedestal at the lowest code budgeted against every source's sigma by hand
+       (``doc/shaper.md``): about 215 nA of sigma against 2.9 uA, above 4 sigma at ff_hot; the
+       largest line is the preamp's M7 against M6, which no replica in the shaper follows
+     - linearity_mc at tt and linearity_mc_corners at ss_cold and ff_hot (samp); more draws
+       outside CI in ``doc/shaper.md``
+     - on the rows' draws in CI; another draw at ss_cold (seed 9011, ten samples) reads
+       2.89 % at worst
+   * - T13
+     - the replica QR's beta is never mismatched in simulation
+     - medium
+     - 3 % of beta counted by hand in the pedestal (39 nA), and one lin run with QR's beta
+       offset by +3 and -3 % through a current beside M6R
+     - the lin run with the offset, recorded in ``doc/shaper.md``
+     - followed: ``sh`` moves 2.8 mV, linearity and the gain at 0.25 fC by at most 0.05 %
