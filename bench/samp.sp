@@ -21,12 +21,14 @@ cl out 0 1p
 
 * sensor without leakage, the leakage beside it, and the charges of lin
 * The 10 nA source stands in for the sensor's own, as in the leak bench, so that one
-* trim serves the pulse, the linearity and the leakage sweep.
+* trim serves the pulse, the linearity and the leakage sweep. It is a plain source, stepped
+* with alter: each operating point then starts from the last one, where a reset and a
+* fresh solve from the hints failed on a sample at ff_hot.
 .param tq=400n spacing=400n ilk=10n
 .csparam trim_tq={tq}
 .csparam lin_spacing={spacing}
 xs in 0 bamps_sensor il=0
-bleak in 0 i={ilk}*tanh(v(in)/0.05)
+ileak in 0 dc {ilk}
 xq in 0 bamps_charge qe=4 tq={tq}
 xq1 in 0 bamps_charge qe=0.5 tq={tq+spacing}
 xq2 in 0 bamps_charge qe=1 tq={tq+2*spacing}
@@ -110,8 +112,7 @@ let nonlin_pct = vecmax(abs(pk - fit)/fit)*100
 let j = 0
 while j lt 5
   let v = il[j]
-  alterparam ilk = $&v
-  reset
+  alter ileak dc = $&v
   op
   destroy $curplot
   tran 0.1n $&w_p1

@@ -74,6 +74,6 @@ def test_shift_of_either_sign():
 
 def test_missing_output_fails(tmp_path):
     broken = tmp_path / "samp_standin.cir"
-    broken.write_text(CASE.read_text().replace("vout out 0", "vout outx 0").replace("rout out 0", "rout outx 0"))
+    broken.write_text(CASE.read_text().replace("bout out 0", "bout outx 0").replace("rout out 0", "rout outx 0"))
     with pytest.raises(RuntimeError):
         measure(broken)

@@ -613,7 +613,7 @@ said; "scratch" runs were single-block decks outside the project.
     to -4.1 dB, so the shaper's share partly cancels the preamp's. The next steps are gn
     drawn away from vdd and vbpf inside MPL's array, the shaper's own path into node A, and
     a filter charge at wake-up that does not pass through QB.
-73. **RB at half length and CB at 4 pF (kept).** RB at 48 um (24.8 kOhm) and CB at 52 um
+73. **RB at half length and CB at 4 pF (kept on its branch, then taken out, 79).** RB at 48 um (24.8 kOhm) and CB at 52 um
     square (4 pF) give the prebias filter 100 ns, against 50 ns before and 150 ns in 69.
     The psrr bench reads -21.7, -8.7 and -6.0 dB at tt (largest -6.1 dB at 29.9 MHz, step
     4.05 mV or 3.22 %), -21.0, -8.3 and -4.9 dB at ss_cold (largest -4.9 dB, step 3.30 %)
@@ -687,3 +687,17 @@ said; "scratch" runs were single-block decks outside the project.
     `op` and failed later in the trim search; with node A's hint scaled too, it converged at
     every step (some by gmin stepping), trimmed to code 5 and read 2.31 %. The hints were
     not changed, since the half code current was not kept.
+
+## Wake-up of the array
+
+79. **The prebias filter at 4 pF slowed the array's wake-up past its row (taken out).** With
+    RB at 24.8 kOhm and CB at 4 pF in every slice (73), the four-channel array woke in
+    4.03 us at ss_cold against 2 us (array_wakeup in the CI run of ce2bb58), and one channel
+    alone in 1.95 us at ss_cold (wake in the same run). On release, each slice's CB must be
+    charged from vdd down to vbpf through RB, about 4 pC, and the core's diode MB, at one
+    unit since 50, sinks only a few uA for all four slices. With CB at 2 pF (RB unchanged)
+    one channel wakes in 1.35 us at ss_cold, but the supply gain improves only to -4.2 dB at
+    10 MHz and -3.1 dB at the worst at tt (signoff sim of wake and psrr at the three corners,
+    scratch copy). The filter is back at 49.5 kOhm and 1 pF (1.13 us at ss_cold, same
+    scratch runs). A charge path for the filters at wake-up that does not pass through MB is
+    the next step before CB can grow.
