@@ -701,3 +701,15 @@ said; "scratch" runs were single-block decks outside the project.
     scratch copy). The filter is back at 49.5 kOhm and 1 pF (1.13 us at ss_cold, same
     scratch runs). A charge path for the filters at wake-up that does not pass through MB is
     the next step before CB can grow.
+80. **The bias core's cut slowed the array's wake-up past its row (open).** With MB at one
+    unit (50) the array woke in 2.69 us at tt and 2.73 us at ff_hot against 2 us, while one
+    channel alone woke in 1.35 us at tt (signoff sim of array_wake and wake at the three
+    corners on 2a1f143, prebias filter at 1 pF). The shared vbp line must charge the filters
+    of four slices, and MB, now a third of its former size at the same current density, has
+    a third of its gm to do it with: vbp was still 4 mV under its final value 1.9 us after
+    the release (a copy of the tt run with vbp, vbpf, vk and y saved). With the former core
+    (MB at three units, QB and QB2 at 12 emitters, R at 3.71k) the same bench reads 1.46 us
+    at tt and 1.36 us at ff_hot (scratch copy), but the core then draws 9.7 uA more, which
+    puts the channel at about 409 uW against the 400 uW budget. The core stays cut and the
+    row is pending for the array's step: the vbp line needs a faster settling at wake-up
+    that costs no standing current.
