@@ -287,12 +287,12 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
        step 5 % of the 4 fC pulse
      - medium
      - the path found block by block (``doc/failures.md`` 52 to 54, 68 to 73): the prebias's
-       vbp filter, which holds MPL's gate to vdd, is the main path below 10 MHz; at 4 pF it
-       gave -8.7 dB at 10 MHz but slowed the array's wake-up to 4 us, so it is back at 1 pF
-       (79); above 10 MHz ``vo`` follows gn's coupling to vdd and vbpf
+       vbp filter, which holds MPL's gate to vdd, is the main path below 10 MHz, and is now
+       24.8 kOhm and 4 pF to vdd; above 10 MHz ``vo`` follows gn's coupling to vdd and vbpf.
+       The larger filter slows the array's wake-up (79)
      - psrr at every corner
-     - open (``psrr`` in ``signoff/pending``): -1.4 to -2.3 dB at 10 MHz, a step of 5.3 to
-       6.0 % (signoff sim of psrr at each corner on 2a1f143)
+     - open (``psrr`` in ``signoff/pending``): -8.3 to -9.1 dB at 10 MHz, -4.9 to -6.3 dB at
+       the worst, a step of 3.05 to 3.30 % (signoff sim of psrr at each corner on its branch)
    * - P5
      - a filter in the preamp's supply does not fit
      - medium

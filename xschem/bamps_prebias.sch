@@ -56,10 +56,10 @@ C {ipin.sym} -400 140 0 0 {name=p4 lab=vcas}
 C {opin.sym} 100 20 0 0 {name=p5 lab=vbpf}
 C {opin.sym} 100 250 0 0 {name=p6 lab=vcasf}
 C {opin.sym} 680 60 0 0 {name=p7 lab=vk}
-C {sg13g2_pr/rppd.sym} -300 -40 0 0 {name=RB model=rppd spiceprefix=X body=vss w=0.5u l=96u b=0 m=1 value=49.5k}
+C {sg13g2_pr/rppd.sym} -300 -40 0 0 {name=RB model=rppd spiceprefix=X body=vss w=0.5u l=48u b=0 m=1 value=24.8k}
 T {vbp filter in each slice} -285 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -100 -40 2 0 {name=CB model=cap_cmim spiceprefix=X w=26u l=26u m=1}
-T {1 pF to vdd, 3.2 MHz with RB} -85 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -40 2 0 {name=CB model=cap_cmim spiceprefix=X w=52u l=52u m=1}
+T {4 pF to vdd, 1.6 MHz with RB} -85 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 120 -60 0 0 {name=MK model=sg13_hv_pmos spiceprefix=X w=1u l=8u ng=1 m=1}
 C {lab_pin.sym} 140 -60 0 1 {name=l1 lab=vdd}
 T {0.3 uA off the PTAT line} 0 -120 0 0 0.2 0.2 {}

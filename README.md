@@ -113,7 +113,9 @@ The project's own measurement code has short tests in `tests/` (pytest): the sea
 npn13G2 and the largest Vce, the noise shares by block, the latch-up tie distance and
 wide-line spacing measured on a GDS, the trim search against a brute-force sweep of a
 stand-in, the stab bench's loop-gain arithmetic, the sensor's shot noise against 2qI, the
-array benches' measures, and the model bench's fits, large-signal curve and peak finding.
+array benches' measures, the model bench's fits, large-signal curve and peak finding, and the
+measures of the benches for charges of the other sign, supply rejection, power by block, the
+gain at 0.25 fC and the short sampled bench, each on a stand-in whose output is known.
 Three planted faults are patches that signoff applies to a copy:
 `tests/faults/gamma_mirror.patch` (a slip in the gamma mirror, carried into the layout) must
 fail the row pulse_tt, `tests/faults/model_code_order.patch` (the trim bits in the wrong

@@ -15,6 +15,12 @@ gamma squared, and with Cf it makes the first shaping pole (tau1 = gamma·R·Cf,
 same loop supplies Q1's base current and the sensor's leakage (after Bertuccio et al., "Low power
 BiCMOS charge amplifier with current conveyor feedbacks", section 2).
 
+A charge of the other sign asks the follower to carry less than the current that M5 returns at
+rest, and M5 would turn off. The clamp MC on M5's node `y` then takes the standing current, so
+that M5 stays on and the conveyor does not overshoot when it takes over again. MC's gate reference
+vk comes from a replica of M5 and MC in the prebias, which follows `y` over process, supply and
+temperature; at rest MC carries only a few nA, so it adds no noise.
+
 M7 copies the follower's current into the current-mode shaper. Node A integrates it against a
 diode-connected NMOS held in strong inversion, whose bias current carries the 3-bit trim: tau2 is
 the second pole and moves with the code. The shaper mirrors node A's current towards the diode

@@ -613,7 +613,7 @@ said; "scratch" runs were single-block decks outside the project.
     to -4.1 dB, so the shaper's share partly cancels the preamp's. The next steps are gn
     drawn away from vdd and vbpf inside MPL's array, the shaper's own path into node A, and
     a filter charge at wake-up that does not pass through QB.
-73. **RB at half length and CB at 4 pF (kept on its branch, then taken out, 79).** RB at 48 um (24.8 kOhm) and CB at 52 um
+73. **RB at half length and CB at 4 pF (kept).** RB at 48 um (24.8 kOhm) and CB at 52 um
     square (4 pF) give the prebias filter 100 ns, against 50 ns before and 150 ns in 69.
     The psrr bench reads -21.7, -8.7 and -6.0 dB at tt (largest -6.1 dB at 29.9 MHz, step
     4.05 mV or 3.22 %), -21.0, -8.3 and -4.9 dB at ss_cold (largest -4.9 dB, step 3.30 %)
@@ -690,21 +690,26 @@ said; "scratch" runs were single-block decks outside the project.
 
 ## Wake-up of the array
 
-79. **The prebias filter at 4 pF slowed the array's wake-up past its row (taken out).** With
-    RB at 24.8 kOhm and CB at 4 pF in every slice (73), the four-channel array woke in
-    4.03 us at ss_cold against 2 us (array_wakeup in the CI run of ce2bb58), and one channel
-    alone in 1.95 us at ss_cold (wake in the same run). On release, each slice's CB must be
-    charged from vdd down to vbpf through RB, about 4 pC, and the core's diode MB, at one
-    unit since 50, sinks only a few uA for all four slices. With CB at 2 pF (RB unchanged)
-    one channel wakes in 1.35 us at ss_cold, but the supply gain improves only to -4.2 dB at
-    10 MHz and -3.1 dB at the worst at tt (signoff sim of wake and psrr at the three corners,
-    scratch copy). The filter is back at 49.5 kOhm and 1 pF (1.13 us at ss_cold, same
-    scratch runs). A charge path for the filters at wake-up that does not pass through MB is
-    the next step before CB can grow.
+79. **The prebias filter at 4 pF slows the array's wake-up (kept, open).** With RB at
+    24.8 kOhm and CB at 4 pF in every slice (73), the four-channel array wakes in 2.91, 4.03
+    and 1.34 us at tt, ss_cold and ff_hot against 2 us, and one channel alone in 1.37, 1.95
+    and 1.19 us (array_wake and wake in the CI run of ce2bb58). On release, each slice's CB
+    must be charged from vdd down to vbpf through RB, and the core's diode MB, at one unit
+    since 50, sinks only a few uA for all four slices. Two ways back were run. CB at 2 pF (RB
+    unchanged) wakes one channel in 1.35 us at ss_cold, but the supply gain improves only to
+    -4.2 dB at 10 MHz at tt (signoff sim of wake and psrr, scratch copy). The filter at its
+    former 49.5 kOhm and 1 pF wakes one channel in 1.13 us at ss_cold, but in the CI run of
+    4ffe504 linearity at ss_cold fell from 2.12 to 2.45 %, the gain at 0.25 fC rose from 3.65
+    to 4.39 % over that at 4 fC, one mismatch sample at ss_cold read 4.17 % against the 3 %
+    row, and the model bench lost its operating point at ss_cold, code 3: the larger filter
+    also holds MPL's gate against the pulse, which couples into vbpf through gn. The filter
+    stays at 4 pF; a charge path for the filters at wake-up that does not pass through MB is
+    the next step.
 80. **The bias core's cut slowed the array's wake-up past its row (open).** With MB at one
     unit (50) the array woke in 2.69 us at tt and 2.73 us at ff_hot against 2 us, while one
     channel alone woke in 1.35 us at tt (signoff sim of array_wake and wake at the three
-    corners on 2a1f143, prebias filter at 1 pF). The shared vbp line must charge the filters
+    corners on 2a1f143, with the prebias filter at 1 pF; 2.91 us at tt and 4.03 us at ss_cold
+    with it at 4 pF, 79). The shared vbp line must charge the filters
     of four slices, and MB, now a third of its former size at the same current density, has
     a third of its gm to do it with: vbp was still 4 mV under its final value 1.9 us after
     the release (a copy of the tt run with vbp, vbpf, vk and y saved). With the former core
