@@ -274,7 +274,8 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
      - power at every corner, by block (rows power_budget, array_power_budget)
      - mended for the channel: 394.8 uW at tt (signoff sim of power at tt on bd2129e); the
        array reads 360.3 uW a channel against 360 uW, and with the core's diode at one
-       unit the array wakes in 2.7 us against 2 us (``array_power_budget`` and
+       unit and the prebias filter at 4 pF the array wakes in up to 4.0 us against 2 us
+       (``array_power_budget`` and
        ``array_wakeup`` in ``signoff/pending``, ``doc/failures.md`` 80)
    * - P3
      - the output stage's pole and power lines contradicted each other
