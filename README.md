@@ -39,61 +39,73 @@ the main curves and the limits of use.
 
 ## Results
 
-The rows at the locked corners come from the CI run of 2026-12-24 on commit b764321
-(`.ci/run`, that is `make test`; 1516 s, 10,149 CPU-seconds), with the drawn preamplifier
+The rows at the locked corners come from the CI run of 2026-12-25 on commit 7e8d45a
+(`.ci/run`, that is `make test`; 1934 s, 14,054 CPU-seconds), with the drawn preamplifier
 extracted (selft=0) and the other leaves from their schematics; signoff's own tables say "on
 the schematic" for every row, since the bench decks, not a layout of theirs, hold the
-channel. The trim code is chosen in each run.
+channel. The trim code (in brackets) is chosen in each run. Rows marked project are the
+project's own budgets.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| pulse_tt, pulse (4 fC at out into 1 pF) | >= 100 mV | 127.5 mV | 138.6 mV | 124.7 mV |
-| tpeak (trimmed code) | 17-23 ns | 19.83 ns (1) | 20.33 ns (4) | 18.68 ns (0) |
-| tpeak_untrimmed (code 4) | reported | 18.28 ns | 20.33 ns | 16.78 ns |
-| enc (5 pF, 10 nA) | <= 900 e | 594 e | 578 e | 551 e |
-| enc_stretch | <= 700 e | met | met | met |
-| linearity (0.5-4 fC) | <= 3 % | 1.35 % | 2.16 % | 2.57 % |
-| return (200 ns after the peak) | <= 1 % | 0.021 % | 0.015 % | 0.031 % |
-| baseline_shift (0-10 nA) | <= 25 % | 6.23 % | 6.08 % | 5.93 % |
-| wakeup | <= 2 us | 0.93 us | 1.26 us | 0.98 us |
+| pulse_tt, pulse (4 fC, out into 1 pF) | >= 100 mV | 120.2 mV | 131.2 mV | 122.0 mV |
+| tpeak (trimmed code) | 17 to 23 ns | 20.02 ns (1) | 20.62 ns (4) | 18.52 ns (0) |
+| tpeak_untrimmed (code 4) | reported | 18.18 ns | 20.62 ns | 16.43 ns |
+| enc (5 pF, 10 nA, gain of 0.1 fC) | <= 900 e | 569 e | 552 e | 594 e |
+| enc_stretch, enc_budget | <= 700 e, <= 650 e | met | met | met |
+| linearity (0.5 to 4 fC) | <= 3 % | 1.02 % | 2.12 % | 1.03 % |
+| gain_flatness (0.25 fC against 4 fC) | <= 3 % (project) | 2.03 % | 3.64 % | 1.61 % |
+| return (200 ns after the peak) | <= 1 % | 0.011 % | 0.006 % | 0.012 % |
+| baseline_shift (0 to 10 nA) | <= 25 % | 6.61 % | 6.41 % | 6.00 % |
+| wakeup | <= 2 us | 1.37 us | 1.95 us | 1.19 us |
 | pd_current | <= 2 uA | 0.53 uA | 0.37 uA | 0.68 uA |
-| power | <= 500 uW at tt | 467.4 uW | | |
-| vce_max (every npn13G2, every state) | <= 1.4 V | 1.280 V | 1.271 V | 1.289 V |
-| preamp_pm | >= 45 deg | 93.0 deg | 92.1 deg | 92.4 deg |
-| bias_startup | <= 2 us | 0.22 us | 0.35 us | 0.20 us |
-| model_agree (4 fC peak, model against transistors) | <= 5 % | 1.92 % | 0.52 % | 3.08 % |
+| power, power_budget | <= 500 uW, <= 400 uW at tt | 394.8 uW |  |  |
+| vce_max | <= 1.4 V | 1.320 V | 1.216 V | 1.365 V |
+| preamp_pm | >= 45 deg | 92.4 deg | 91.6 deg | 93.5 deg |
+| bias_startup | <= 2 us | 0.33 us | 0.42 us | 0.33 us |
+| model_agree | <= 5 % | 0.54 % | 2.48 % | 0.36 % |
+| sign_4fc_excursion (after -4 fC) | <= 5 % (project) | 0.40 % | 0.10 % | 0.55 % |
+| sign_4fc_recovery | <= 1 us (project) | 0.097 us | 0.076 us | 0.100 us |
+| sign_40fc_recovery | <= 2 us (project) | 0.38 us | 0.42 us | 0.35 us |
 
-Ten fixed-seed mismatch samples at tt: tpeak_mc 19.68 to 20.33 ns, return_mc at most
-0.027 %, baseline_shift_mc at most 6.92 %, linearity_mc 0.60 to 1.93 %, tau_fb_spread 5.6 %
-(sigma/mean) and baseline_spread 19.7 mV (sigma); at ff_hot, pulse_mc_ff_hot 106.4 to
-136.0 mV. The crossing rows: linearity at ff, 1.4 V, 85 C 2.33 % and at ss, 1.4 V, 85 C
-2.53 %; wake-up at ff, 1.6 V, -20 C 1.68 us and at ss, 1.6 V, -20 C 1.24 us.
+Ten fixed-seed mismatch samples at tt: tpeak_mc 19.63 to 20.23 ns, return_mc at most
+0.014 %, baseline_shift_mc at most 7.26 %, linearity_mc 0.44 to 1.85 %, tau_fb_spread 4.5 %
+(sigma/mean) and baseline_spread 23.9 mV (sigma); at ff_hot, pulse_mc_ff_hot 113.5 to
+126.2 mV. Ten samples each at ss_cold and ff_hot (the short bench samp): t_p 17.6 to 20.6 ns,
+return at most 0.013 %, baseline shift at most 6.91 %, linearity 0.31 to 2.19 % but 3.80 % on
+one sample at ss_cold (pending). The crossing rows: linearity at ff, 1.4 V, 85 C 1.35 % and at
+ss, 1.4 V, 85 C 2.12 %; wake-up at ff, 1.6 V, -20 C 1.59 us and at ss, 1.6 V, -20 C 1.82 us.
 
-The four-channel array, same run: crosstalk 0.022 to 0.039 % of the 4 fC pulse for 4 fC,
-2.2 to 2.6 % for +40 fC and 2.6 to 3.2 % for +100 fC on a neighbour (rows at most 1 % and
-5 %); 422.0 uW per channel at tt; the four channels awake in 1.30 to 1.69 us
-(`doc/array.md`).
+The four-channel array, same run: crosstalk 0.010 to 0.022 % of the 4 fC pulse for 4 fC,
+1.6 to 3.2 % for +40 fC and 2.1 to 3.6 % for +100 fC on a neighbour (rows at most 1 % and
+5 %); 360.2 uW per channel at tt against the project's 360 uW; the four channels awake in
+2.91, 4.03 and 1.34 us at tt, ss_cold and ff_hot against 2 us (pending, `doc/failures.md` 79
+and 80).
 
-The datasheet (`doc/datasheet.md`) has every row at every corner and at the crossings (`make
-crossings` on commit f597f43, `doc/crossings.md`: every row of the specification met, the
-stretch ENC missed at ss, 1.4 V, 85 C with 739 e), the records on the model (`doc/records.md`) and the main curves. The design review of every
-step is `doc/design_review.rst`; the shaper's design note is `doc/shaper.md`; the model is
-described in `doc/model.md`; the design failures met while building are in
-`doc/failures.md`.
+The datasheet (`doc/datasheet.md`) has every row at every corner, the power by block, the
+records on the model (`doc/records.md`) and the main curves; the crossings in
+`doc/crossings.md` are from `make crossings` on commit f597f43, before this step's changes. The
+design review of every step is `doc/design_review.rst`; the shaper's design note is
+`doc/shaper.md`; the model is described in `doc/model.md`; the design failures met while
+building are in `doc/failures.md`.
 
 ## Verdict
 
-`signoff run signoff/preamp.toml` ends in SIGNOFF PASS: the drawn preamplifier has no DRC
-violation in the kit's deck, LVS matches 24 devices and 10 ports, and its planted layout
-fault is caught. `signoff run signoff/bamps.toml` ends in SIGNOFF PASS: every locked row is
-met at every corner, and both planted circuit faults are caught.
+In the CI run of 7e8d45a, `signoff run signoff/bamps.toml` met every locked row at every
+corner, on the mismatch samples and at the crossings, and caught both planted circuit faults;
+four project rows failed: linearity_mc_corners (one sample at ss_cold), gain_flatness
+(ss_cold), array_power_budget (0.25 uW over) and array_wakeup. All four are now on the
+pending list, with which the run ends in SIGNOFF OPEN. `signoff/preamp.toml` holds the drawn
+preamplifier, whose circuit did not change in this step; it ended in SIGNOFF PASS in the CI
+run of b764321 (no DRC violation in the kit's deck, LVS matches 24 devices and 10 ports, its
+planted layout fault caught).
 
 The channel is not yet released. `signoff/pending`, which CI prints, holds the project's own
 budgets and aims that are not met, each with its best figure and its recorded attempts: the
-trim range (three rounds), the shaper's share of the noise (three attempts), the spread of
-gamma, the vcas line's budget for +100 fC in the array (three variants), the margins aimed at
-for linearity and wake-up (three attempts each), and one part of the plan not built, the
-tie-down during a supply ramp (its largest Vce on the ramp, 1.21 V, is under the 1.4 V row).
+trim range, the shaper's share of the noise, the spread of gamma, the vcas line's budget for
++100 fC in the array, the margins aimed at for linearity and wake-up, supply rejection, the
+gain at 0.25 fC, linearity on one sample at ss_cold, the array's power and wake-up, and one
+part of the plan not built, the tie-down during a supply ramp.
 
 ## Commands
 
