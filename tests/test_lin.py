@@ -1,40 +1,21 @@
 """The lin bench's linearity and small-charge gain on a stand-in whose peaks are known."""
-import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ngspice_run import control_block, run
+from ngspice_run import bench_on_stand_in
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests/cases/lin_standin.cir"
 BENCH = ROOT / "bench/lin.sp"
 CHARGES = {"s4": 4, "s05": 0.5, "s1": 1, "s2": 2, "s3": 3}
 
-# The trim search is tested on its own (test_trim.py); here it stands as a chosen code.
-TRIMMED = "let trim_vc = 1.5\nlet trim_code = 3\n"
-
-
-def timing():
-    """The bench's own charge times, as it declares them."""
-    lines = re.findall(r"(?m)^\.(?:param tq=|csparam (?:trim_tq|lin_spacing)).*$", BENCH.read_text())
-    if len(lines) != 3:
-        raise ValueError("the bench's timing lines are not where the test expects them")
-    return "\n".join(lines)
+TIMING = r"(?m)^\.(?:param tq=|csparam (?:trim_tq|lin_spacing)).*$"
 
 
 def measure(case=CASE, **scales):
-    block = control_block(BENCH)
-    for include, text in ((".include trim.inc", TRIMMED),
-                          (".include levels.inc", f".include {ROOT / 'bench/levels.inc'}")):
-        if include not in block:
-            raise ValueError(f"the bench no longer has '{include}' where the test expects it")
-        block = block.replace(include, text)
-    params = ".param " + " ".join(f"{k}={v}" for k, v in scales.items()) if scales else ""
-    deck = "lin test\n" + timing() + "\n" + case.read_text() + "\n" + params + "\n" + block + "\n.end\n"
-    figures, _ = run(deck)
-    return figures
+    return bench_on_stand_in(BENCH, case, TIMING, 3, title="lin test", **scales)
 
 
 def expected_nonlin(scales):

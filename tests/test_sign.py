@@ -1,39 +1,20 @@
 """The sign bench's excursion and recovery on a stand-in whose output is known."""
-import re
 from pathlib import Path
 
 import pytest
 
-from ngspice_run import control_block, run
+from ngspice_run import bench_on_stand_in
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests/cases/sign_standin.cir"
 BENCH = ROOT / "bench/sign.sp"
 
-# The trim search is tested on its own (test_trim.py); here it stands as a chosen code.
-TRIMMED = "let trim_vc = 1.5\nlet trim_code = 5\n"
-
-
-def timing():
-    """The bench's own charge times, as it declares them."""
-    lines = re.findall(r"(?m)^\.(?:param tq=|csparam (?:trim_tq|sg_)).*$", BENCH.read_text())
-    if len(lines) != 6:
-        raise ValueError("the bench's timing lines are not where the test expects them")
-    return "\n".join(lines)
+TIMING = r"(?m)^\.(?:param tq=|csparam (?:trim_tq|sg_)).*$"
 
 
 def measure(case=CASE, **moves):
-    block = control_block(BENCH)
-    for include, text in ((".include trim.inc", TRIMMED),
-                          (".include recover.inc", f".include {ROOT / 'bench/recover.inc'}"),
-                          (".include levels.inc", f".include {ROOT / 'bench/levels.inc'}")):
-        if include not in block:
-            raise ValueError(f"the bench no longer has '{include}' where the test expects it")
-        block = block.replace(include, text)
-    params = ".param " + " ".join(f"{k}={v}" for k, v in moves.items()) if moves else ""
-    deck = "sign test\n" + timing() + "\n" + case.read_text() + "\n" + params + "\n" + block + "\n.end\n"
-    figures, _ = run(deck)
-    return figures
+    return bench_on_stand_in(BENCH, case, TIMING, 6, includes=("recover.inc", "levels.inc"),
+                             trim_code=5, title="sign test", **moves)
 
 
 def test_quiet_return():

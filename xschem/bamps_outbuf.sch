@@ -9,7 +9,7 @@ T {A flipped voltage follower. M1 holds out at sh plus its V_SG at a fixed curre
 T {MX damps the loop. The loop gain is the M2 : MX ratio of 2.5, which holds the pole at out near 1.7 ns. A ratio of 4 is faster, rings into 1 pF and runs the trim out of codes.} -1000 -400 0 0 0.2 0.2 {}
 T {pd inverter} -960 -300 0 0 0.2 0.2 {}
 T {filters vbp} -665 150 0 0 0.2 0.2 {}
-T {0.3 pF, 20 MHz with RB} -525 -10 0 0 0.2 0.2 {}
+T {0.3 pF, 27 MHz with RB} -525 -10 0 0 0.2 0.2 {}
 T {pd: MR, MR2 off} -390 -150 0 0 0.2 0.2 {}
 T {0.8 uA} -230 -150 0 0 0.2 0.2 {}
 T {NA : NR1 = 35 : 1} -180 160 0 0 0.2 0.2 {}
@@ -120,8 +120,8 @@ C {iopin.sym} -1000 320 0 1 {name=p1 lab=vss}
 C {iopin.sym} 180 -20 0 1 {name=p2 lab=sh}
 C {sg13g2_pr/cap_cmim.sym} 200 30 0 0 {name=CSH model=cap_cmim spiceprefix=X w=3.8u l=3.8u m=1}
 C {lab_pin.sym} 200 60 0 0 {name=l12 lab=vss}
-T {22 fF: the load on sh that MF was,} 10 80 0 0 0.2 0.2 {}
-T {so the shaper keeps its poles} 10 100 0 0 0.2 0.2 {}
+T {22 fF at sh: t_p at each code as with} 10 80 0 0 0.2 0.2 {}
+T {the former source follower} 10 100 0 0 0.2 0.2 {}
 C {iopin.sym} 560 -110 0 0 {name=p3 lab=out}
 C {iopin.sym} -740 20 0 1 {name=p4 lab=vbp}
 C {iopin.sym} -1000 -160 0 1 {name=p5 lab=pd}

@@ -85,7 +85,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 420 110 0 0 {name=MTK model=sg13_hv_nmos spicepre
 C {lab_pin.sym} 400 110 0 0 {name=l10 lab=vbpf}
 C {lab_pin.sym} 440 110 0 1 {name=l11 lab=vss}
 T {holds vk low in pd, when vbpf is at vdd,} 470 150 0 0 0.2 0.2 {}
-T {so that MC clamps y on release; 10 nA at ff_hot} 470 170 0 0 0.2 0.2 {}
+T {so that MC clamps y on release; about 10 nA at ff_hot} 470 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 200 0 0 {name=RC model=rppd spiceprefix=X body=vss w=0.5u l=96u b=0 m=1 value=49.5k}
 T {vcas filter in each slice} -285 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 300 0 0 {name=CC model=cap_cmim spiceprefix=X w=26u l=26u m=1}

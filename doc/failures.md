@@ -476,7 +476,8 @@ said; "scratch" runs were single-block decks outside the project.
     against the 1.4 V row); at -40 fC the clamp held `y` at vk + 0.66 V, since MC then takes
     all of MPS's 40 uA (1.453 V). Fix: MTK (0.45/20 um, gate on vbpf, which sits at vdd in
     power-down) ties vk to vss in power-down and lets go as vbpf falls; it draws about 10 nA
-    from the 0.4 uA sink at ff_hot. MCR at 1 um in place of 8 um lowers vk by about 0.12 V,
+    beside the 0.4 uA sink at ff_hot (hand estimate from a DC sweep of a 0.45/8 um device at
+    ff and 85 C, 25 nA at vbpf's 0.55 V, scaled to 20 um). MCR at 1 um in place of 8 um lowers vk by about 0.12 V,
     so that MC, at forty times MCR's width, holds `y` 0.11 V over yc with MPS's current in it.
     vce at ff_hot then reads 1.365 V at -40 fC (signoff sim of vce and sign at ff_hot on the
     schematic with the extracted preamp); the sign figures at ff_hot barely move (0.47 %,
