@@ -200,10 +200,11 @@ T {pd: bb low} -610 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -300 0 0 {name=MPU model=sg13_hv_pmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} -420 -300 0 0 {name=l12 lab=pdb}
 T {pd: vbp high} -370 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -260 -100 0 0 {name=MD model=sg13_hv_nmos spiceprefix=X w=1u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} -260 -100 0 0 {name=MD model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
 C {lab_pin.sym} -280 -100 0 0 {name=l13 lab=g}
 T {start-up pull-down,} -230 -40 0 0 0.2 0.2 {}
-T {about 50 uA} -230 -20 0 0 0.2 0.2 {}
+T {about 40 uA at tt} -230 -20 0 0 0.2 0.2 {}
+T {2 um: 0.35 us start, ss 85 C} -230 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -360 40 0 0 {name=MTC model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} -380 40 0 0 {name=l14 lab=pd}
 T {pd: cb low} -330 100 0 0 0.2 0.2 {}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Preamplifier bias filters and clamp reference} -400 -360 0 0 0.4 0.4 {}
-N -400 -240 640 -240 {lab=vdd}
-N -400 360 640 360 {lab=vss}
+N -400 -240 1180 -240 {lab=vdd}
+N -400 360 1180 360 {lab=vss}
 N -400 -100 -300 -100 {lab=vbp}
 N -300 -100 -300 -70 {lab=vbp}
 N -300 -10 -300 20 {lab=vbpf}
@@ -57,6 +57,16 @@ C {opin.sym} 100 20 0 0 {name=p5 lab=vbpf}
 C {opin.sym} 100 250 0 0 {name=p6 lab=vcasf}
 C {opin.sym} 680 60 0 0 {name=p7 lab=vk}
 C {sg13g2_pr/rppd.sym} -300 -40 0 0 {name=RB model=rppd spiceprefix=X body=vss w=0.5u l=48u b=0 m=1 value=24.8k}
+N 840 -90 840 -240 {lab=vdd}
+N 840 -30 840 80 {lab=ast}
+N 840 50 1020 50 {lab=ast}
+N 980 50 980 80 {lab=ast}
+N 1020 50 1020 110 {lab=ast}
+N 1020 110 1100 110 {lab=ast}
+N 840 140 840 360 {lab=vss}
+N 980 140 980 360 {lab=vss}
+N 1140 140 1140 360 {lab=vss}
+N 1140 40 1140 80 {lab=vbpf}
 T {vbp filter in each slice} -285 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -100 -40 2 0 {name=CB model=cap_cmim spiceprefix=X w=52u l=52u m=1}
 T {4 pF to vdd, 1.6 MHz with RB} -85 -110 0 0 0.2 0.2 {}
@@ -93,3 +103,24 @@ T {1 pF to vss} 0 290 0 0 0.2 0.2 {}
 C {lab_wire.sym} 140 0 0 0 {name=l7 lab=kn}
 C {lab_wire.sym} 240 -150 0 0 {name=l8 lab=ys}
 C {lab_wire.sym} 240 -50 0 0 {name=l9 lab=yc}
+T {wake-up assist: takes each filter's charge to vss} 760 -360 0 0 0.3 0.3 {}
+T {while vbpf lags vbp, so that the core's MB need not} 760 -330 0 0 0.2 0.2 {}
+T {sink it; off at rest and in pd} 760 -310 0 0 0.2 0.2 {}
+T {copy of vbp's unit, 0.3 uA as MK} 860 -125 0 0 0.2 0.2 {}
+T {4x MN1: holds ast low until vbpf's copy} 700 230 0 0 0.2 0.2 {}
+T {reaches a quarter of vbp's} 700 250 0 0 0.2 0.2 {}
+T {30x MND: up to 30x the excess of MSA} 1040 250 0 0 0.2 0.2 {}
+T {over MNF; at 60x vbpf undershoots} 1040 270 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 -60 0 0 {name=MSA model=sg13_hv_pmos spiceprefix=X w=1u l=8u ng=1 m=1}
+C {lab_pin.sym} 800 -60 0 0 {name=l12 lab=vbp}
+C {lab_pin.sym} 840 -60 0 1 {name=l13 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 110 0 0 {name=MNF model=sg13_hv_nmos spiceprefix=X w=1u l=4u ng=1 m=4}
+C {lab_pin.sym} 800 110 0 0 {name=l14 lab=kn}
+C {lab_pin.sym} 840 110 0 1 {name=l15 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 110 0 1 {name=MND model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 980 110 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 110 0 0 {name=MPD model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1 m=30}
+C {lab_pin.sym} 1140 110 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 1140 40 0 1 {name=l18 lab=vbpf}
+C {lab_wire.sym} 900 50 0 0 {name=l19 lab=ast}
