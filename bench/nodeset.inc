@@ -18,7 +18,7 @@
 .nodeset v(xch.xslice.xsh.dd)={0.588-0.0441*sqrt(((2+tb0+2*tb1)*(1+3*tb2))+4)+0.73e-3*(hint_t-27)+0.13*(vdd-1.5)} v(xch.xslice.xsh.mm)={0.452+0.74e-3*(hint_t-27)+0.16*(vdd-1.5)} v(xch.xslice.xsh.shc)={0.947-0.53e-3*(hint_t-27)+0.27*(vdd-1.5)}
 .nodeset v(xch.xslice.xsh.br)={0.745-1.05e-3*(hint_t-27)} v(xch.xslice.xsh.cr)={0.676+0.10e-3*(hint_t-27)} v(xch.xslice.xsh.m5)={0.855+0.76e-3*(hint_t-27)+1.00*(vdd-1.5)}
 .nodeset v(xch.xslice.xsh.x)={0.620-0.32e-3*(hint_t-27)} v(xch.xslice.xsh.y)={0.620-0.32e-3*(hint_t-27)}
-.nodeset v(xch.xslice.xpb.yc)={0.985+2.5e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xch.xslice.xpb.kn)={0.734-1.05e-3*(hint_t-27)} v(xch.xslice.xpb.ys)={vdd-0.003}
+.nodeset v(xch.xslice.xpb.yc)={0.985+2.5e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xch.xslice.xpb.kn)={0.734-1.05e-3*(hint_t-27)} v(xch.xslice.xpb.ys)={vdd-0.003} v(xch.xslice.xpb.ast)=0.02
 
 * output, code switches, and the pd switches' and M6's sources near vdd
 .nodeset v(out)={0.7525+0.1825+0.0523*(((2+tb0+2*tb1)*(1+3*tb2)-2)/18)**4+0.19e-3*(hint_t-27)}

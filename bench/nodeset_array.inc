@@ -15,7 +15,7 @@
 .nodeset v(in1)={0.726-1.11e-3*(hint_t-27)} v(xarr.xslice1.vcasf)={1.132-1.00e-3*(hint_t-27)} v(xarr.xslice1.vo)={0.046+0.20e-3*(hint_t-27)}
 .nodeset v(xarr.xslice1.xpre.c1)={0.405+0.11e-3*(hint_t-27)} v(xarr.xslice1.xpre.gn)={0.796-0.81e-3*(hint_t-27)} v(xarr.xslice1.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)}
 .nodeset v(xarr.xslice1.vk)={0.324+4.0e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice1.xpre.y)={0.765+0.10e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice1.iout)={0.3925+0.1446*sqrt(((2+tb0+2*tb1)*(1+3*tb2))+4)+0.07e-3*(hint_t-27)}
-.nodeset v(xarr.xslice1.xpb.yc)={0.985+2.5e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice1.xpb.kn)={0.734-1.05e-3*(hint_t-27)} v(xarr.xslice1.xpb.ys)={vdd-0.003}
+.nodeset v(xarr.xslice1.xpb.yc)={0.985+2.5e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice1.xpb.kn)={0.734-1.05e-3*(hint_t-27)} v(xarr.xslice1.xpb.ys)={vdd-0.003} v(xarr.xslice1.xpb.ast)=0.02
 .nodeset v(xarr.xslice1.sh)={0.1825+0.0523*(((2+tb0+2*tb1)*(1+3*tb2)-2)/18)**4+0.19e-3*(hint_t-27)} v(xarr.xslice1.xob.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice1.xsh.p)={0.686+0.81e-3*(hint_t-27)+0.99*(vdd-1.5)}
 .nodeset v(xarr.xslice1.xsh.sbp)={0.830+0.0764*sqrt(((2+tb0+2*tb1)*(1+3*tb2)))-0.16e-3*(hint_t-27)+0.31*(vdd-1.5)} v(xarr.xslice1.xsh.vc)={0.885-0.117*sqrt(((2+tb0+2*tb1)*(1+3*tb2)))+0.12e-3*(hint_t-27)+0.98*(vdd-1.5)} v(xarr.xslice1.xsh.vcf)={0.885-0.117*sqrt(((2+tb0+2*tb1)*(1+3*tb2)))+0.12e-3*(hint_t-27)+0.98*(vdd-1.5)}
 .nodeset v(xarr.xslice1.xsh.nr)={0.535+0.1017*sqrt(2+tb0+2*tb1)-0.53e-3*(hint_t-27)} v(xarr.xslice1.xsh.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice1.xsh.vcn)={1.220+0.59e-3*(hint_t-27)+0.17*(vdd-1.5)}
@@ -34,7 +34,7 @@
 .nodeset v(in2)={0.726-1.11e-3*(hint_t-27)} v(xarr.xslice2.vcasf)={1.132-1.00e-3*(hint_t-27)} v(xarr.xslice2.vo)={0.046+0.20e-3*(hint_t-27)}
 .nodeset v(xarr.xslice2.xpre.c1)={0.405+0.11e-3*(hint_t-27)} v(xarr.xslice2.xpre.gn)={0.796-0.81e-3*(hint_t-27)} v(xarr.xslice2.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)}
 .nodeset v(xarr.xslice2.vk)={0.324+4.0e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice2.xpre.y)={0.765+0.10e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice2.iout)={0.3925+0.1446*sqrt(((2+tb0+2*tb1)*(1+3*tb2))+4)+0.07e-3*(hint_t-27)}
-.nodeset v(xarr.xslice2.xpb.yc)={0.985+2.5e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice2.xpb.kn)={0.734-1.05e-3*(hint_t-27)} v(xarr.xslice2.xpb.ys)={vdd-0.003}
+.nodeset v(xarr.xslice2.xpb.yc)={0.985+2.5e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice2.xpb.kn)={0.734-1.05e-3*(hint_t-27)} v(xarr.xslice2.xpb.ys)={vdd-0.003} v(xarr.xslice2.xpb.ast)=0.02
 .nodeset v(xarr.xslice2.sh)={0.1825+0.0523*(((2+tb0+2*tb1)*(1+3*tb2)-2)/18)**4+0.19e-3*(hint_t-27)} v(xarr.xslice2.xob.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice2.xsh.p)={0.686+0.81e-3*(hint_t-27)+0.99*(vdd-1.5)}
 .nodeset v(xarr.xslice2.xsh.sbp)={0.830+0.0764*sqrt(((2+tb0+2*tb1)*(1+3*tb2)))-0.16e-3*(hint_t-27)+0.31*(vdd-1.5)} v(xarr.xslice2.xsh.vc)={0.885-0.117*sqrt(((2+tb0+2*tb1)*(1+3*tb2)))+0.12e-3*(hint_t-27)+0.98*(vdd-1.5)} v(xarr.xslice2.xsh.vcf)={0.885-0.117*sqrt(((2+tb0+2*tb1)*(1+3*tb2)))+0.12e-3*(hint_t-27)+0.98*(vdd-1.5)}
 .nodeset v(xarr.xslice2.xsh.nr)={0.535+0.1017*sqrt(2+tb0+2*tb1)-0.53e-3*(hint_t-27)} v(xarr.xslice2.xsh.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice2.xsh.vcn)={1.220+0.59e-3*(hint_t-27)+0.17*(vdd-1.5)}
@@ -53,7 +53,7 @@
 .nodeset v(in3)={0.726-1.11e-3*(hint_t-27)} v(xarr.xslice3.vcasf)={1.132-1.00e-3*(hint_t-27)} v(xarr.xslice3.vo)={0.046+0.20e-3*(hint_t-27)}
 .nodeset v(xarr.xslice3.xpre.c1)={0.405+0.11e-3*(hint_t-27)} v(xarr.xslice3.xpre.gn)={0.796-0.81e-3*(hint_t-27)} v(xarr.xslice3.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)}
 .nodeset v(xarr.xslice3.vk)={0.324+4.0e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice3.xpre.y)={0.765+0.10e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice3.iout)={0.3925+0.1446*sqrt(((2+tb0+2*tb1)*(1+3*tb2))+4)+0.07e-3*(hint_t-27)}
-.nodeset v(xarr.xslice3.xpb.yc)={0.985+2.5e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice3.xpb.kn)={0.734-1.05e-3*(hint_t-27)} v(xarr.xslice3.xpb.ys)={vdd-0.003}
+.nodeset v(xarr.xslice3.xpb.yc)={0.985+2.5e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice3.xpb.kn)={0.734-1.05e-3*(hint_t-27)} v(xarr.xslice3.xpb.ys)={vdd-0.003} v(xarr.xslice3.xpb.ast)=0.02
 .nodeset v(xarr.xslice3.sh)={0.1825+0.0523*(((2+tb0+2*tb1)*(1+3*tb2)-2)/18)**4+0.19e-3*(hint_t-27)} v(xarr.xslice3.xob.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice3.xsh.p)={0.686+0.81e-3*(hint_t-27)+0.99*(vdd-1.5)}
 .nodeset v(xarr.xslice3.xsh.sbp)={0.830+0.0764*sqrt(((2+tb0+2*tb1)*(1+3*tb2)))-0.16e-3*(hint_t-27)+0.31*(vdd-1.5)} v(xarr.xslice3.xsh.vc)={0.885-0.117*sqrt(((2+tb0+2*tb1)*(1+3*tb2)))+0.12e-3*(hint_t-27)+0.98*(vdd-1.5)} v(xarr.xslice3.xsh.vcf)={0.885-0.117*sqrt(((2+tb0+2*tb1)*(1+3*tb2)))+0.12e-3*(hint_t-27)+0.98*(vdd-1.5)}
 .nodeset v(xarr.xslice3.xsh.nr)={0.535+0.1017*sqrt(2+tb0+2*tb1)-0.53e-3*(hint_t-27)} v(xarr.xslice3.xsh.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice3.xsh.vcn)={1.220+0.59e-3*(hint_t-27)+0.17*(vdd-1.5)}
@@ -72,7 +72,7 @@
 .nodeset v(in4)={0.726-1.11e-3*(hint_t-27)} v(xarr.xslice4.vcasf)={1.132-1.00e-3*(hint_t-27)} v(xarr.xslice4.vo)={0.046+0.20e-3*(hint_t-27)}
 .nodeset v(xarr.xslice4.xpre.c1)={0.405+0.11e-3*(hint_t-27)} v(xarr.xslice4.xpre.gn)={0.796-0.81e-3*(hint_t-27)} v(xarr.xslice4.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)}
 .nodeset v(xarr.xslice4.vk)={0.324+4.0e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice4.xpre.y)={0.765+0.10e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice4.iout)={0.3925+0.1446*sqrt(((2+tb0+2*tb1)*(1+3*tb2))+4)+0.07e-3*(hint_t-27)}
-.nodeset v(xarr.xslice4.xpb.yc)={0.985+2.5e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice4.xpb.kn)={0.734-1.05e-3*(hint_t-27)} v(xarr.xslice4.xpb.ys)={vdd-0.003}
+.nodeset v(xarr.xslice4.xpb.yc)={0.985+2.5e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice4.xpb.kn)={0.734-1.05e-3*(hint_t-27)} v(xarr.xslice4.xpb.ys)={vdd-0.003} v(xarr.xslice4.xpb.ast)=0.02
 .nodeset v(xarr.xslice4.sh)={0.1825+0.0523*(((2+tb0+2*tb1)*(1+3*tb2)-2)/18)**4+0.19e-3*(hint_t-27)} v(xarr.xslice4.xob.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice4.xsh.p)={0.686+0.81e-3*(hint_t-27)+0.99*(vdd-1.5)}
 .nodeset v(xarr.xslice4.xsh.sbp)={0.830+0.0764*sqrt(((2+tb0+2*tb1)*(1+3*tb2)))-0.16e-3*(hint_t-27)+0.31*(vdd-1.5)} v(xarr.xslice4.xsh.vc)={0.885-0.117*sqrt(((2+tb0+2*tb1)*(1+3*tb2)))+0.12e-3*(hint_t-27)+0.98*(vdd-1.5)} v(xarr.xslice4.xsh.vcf)={0.885-0.117*sqrt(((2+tb0+2*tb1)*(1+3*tb2)))+0.12e-3*(hint_t-27)+0.98*(vdd-1.5)}
 .nodeset v(xarr.xslice4.xsh.nr)={0.535+0.1017*sqrt(2+tb0+2*tb1)-0.53e-3*(hint_t-27)} v(xarr.xslice4.xsh.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xarr.xslice4.xsh.vcn)={1.220+0.59e-3*(hint_t-27)+0.17*(vdd-1.5)}

@@ -21,14 +21,15 @@ cl out 0 1p
 
 * sensor without leakage, the leakage beside it, and the charges of lin
 * The 10 nA source stands in for the sensor's own, as in the leak bench, so that one
-* trim serves the pulse, the linearity and the leakage sweep. It is a plain source, stepped
-* with alter: each operating point then starts from the last one, where a reset and a
-* fresh solve from the hints failed on a sample at ff_hot.
+* trim serves the pulse, the linearity and the leakage sweep. The sweep steps it in one
+* transient from the operating point at 0 nA, as a sensor's leakage moves: a fresh
+* operating point at each leakage fell into the preamplifier's false solution (`in` near
+* -1.5 V) on a sample at ss_cold, and a reset and fresh solve failed on one at ff_hot.
 .param tq=400n spacing=400n ilk=10n
 .csparam trim_tq={tq}
 .csparam lin_spacing={spacing}
 xs in 0 bamps_sensor il=0
-ileak in 0 dc {ilk}
+ileak in 0 dc {ilk} pwl(0 {ilk} 1 {ilk})
 xq in 0 bamps_charge qe=4 tq={tq}
 xq1 in 0 bamps_charge qe=0.5 tq={tq+spacing}
 xq2 in 0 bamps_charge qe=1 tq={tq+2*spacing}
@@ -108,23 +109,36 @@ let a = (sy - b*sx)/5
 let fit = a + b*q
 let nonlin_pct = vecmax(abs(pk - fit)/fit)*100
 
-* baseline at each leakage
+* baseline at each leakage: 0 nA through the pulses, then a step of 2.5 nA (in 100 ns) at
+* ts and every 1.5 us after it; each baseline is the last 45 ns of its plateau, and the peak
+* is that of 4 fC at 0 nA
+let ts = w_end + 500n
+let ta = ts + 100n
+let tb = ts + 1.5u
+let tc = tb + 100n
+let td = ts + 3u
+let te = td + 100n
+let tf = ts + 4.5u
+let tg = tf + 100n
+let w_k1 = ts + 6u
+let i1 = il[1]
+let i2 = il[2]
+let i3 = il[3]
+let i4 = il[4]
+alter ileak pwl = [ 0 0 $&ts 0 $&ta $&i1 $&tb $&i1 $&tc $&i2 $&td $&i2 $&te $&i3 $&tf $&i3 $&tg $&i4 ]
+tran 1n $&w_k1 0 1n
+meas tran k_top max $n_out from=$&trim_tq to=$&w_p1
+meas tran k_b0 avg $n_out from=$&w_b0 to=$&w_b1
+let amp0 = k_top - k_b0
 let j = 0
 while j lt 5
-  let v = il[j]
-  alter ileak dc = $&v
-  op
-  destroy $curplot
-  tran 0.1n $&w_p1
-  meas tran k_base avg $n_out from=$&w_b0 to=$&w_b1
-  meas tran k_top max $n_out from=$&trim_tq to=$&w_p1
+  let w0 = ts + j*1.5u - 50n
+  let w1 = ts + j*1.5u - 5n
+  meas tran k_base avg $n_out from=$&w0 to=$&w1
   let bl[j] = k_base
-  if j eq 0
-    let amp0 = k_top - k_base
-  end
-  destroy $curplot
   let j = j + 1
 end
+destroy $curplot
 let shift_pct = vecmax(abs(bl - bl[0]))/amp0*100
 
 let code = trim_code

@@ -35,7 +35,7 @@ Iinj 0 fb DC 0 AC {ai}
 .nodeset v(xbias.er)={0.061+0.21e-3*(hint_t-27)} v(vo)={0.046+0.20e-3*(hint_t-27)} v(fb)={0.046+0.20e-3*(hint_t-27)}
 .nodeset v(xpre.c1)={0.405+0.11e-3*(hint_t-27)} v(xpre.gn)={0.796-0.81e-3*(hint_t-27)} v(vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)}
 .nodeset v(vk)={0.324+4.0e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xpre.y)={0.770+0.10e-3*(hint_t-27)+1.00*(vdd-1.5)} v(iout)={0.885+0.07e-3*(hint_t-27)}
-.nodeset v(xpb.yc)={0.985+2.5e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xpb.kn)={0.734-1.05e-3*(hint_t-27)} v(xpb.ys)={vdd-0.003}
+.nodeset v(xpb.yc)={0.985+2.5e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xpb.kn)={0.734-1.05e-3*(hint_t-27)} v(xpb.ys)={vdd-0.003} v(xpb.ast)=0.02
 .nodeset v(sh)={0.086+0.19e-3*(hint_t-27)} v(xsh.p)={0.754+0.81e-3*(hint_t-27)+0.99*(vdd-1.5)} v(xsh.sbp)={0.990-0.16e-3*(hint_t-27)+0.31*(vdd-1.5)}
 .nodeset v(xsh.vc)={0.554+0.12e-3*(hint_t-27)+0.98*(vdd-1.5)} v(xsh.vcf)={0.554+0.12e-3*(hint_t-27)+0.98*(vdd-1.5)} v(xsh.nr)={0.682-0.53e-3*(hint_t-27)}
 .nodeset v(xsh.vbpf)={0.437-0.36e-3*(hint_t-27)+1.00*(vdd-1.5)} v(xsh.vcn)={1.220+0.59e-3*(hint_t-27)+0.17*(vdd-1.5)} v(xsh.sped)={1.036+0.22*(vdd-1.5)}

@@ -318,3 +318,9 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
        offset by +3 and -3 % through a current beside M6R
      - the lin run with the offset, recorded in ``doc/shaper.md``
      - followed: ``sh`` moves 2.8 mV, linearity and the gain at 0.25 fC by at most 0.05 %
+   * - W1
+     - wake-up 2.36 us at ss, 1.4 V, 85 C
+     - high
+     - a pull-down on each prebias filter while vbpf lags vbp; the start-up's MD at 2/2 um
+     - wakeup_ss_hot_low; ``make crossings``
+     - met, 1.32 us; the array's wake-up is later (pending, ``doc/failures.md`` 81-83)

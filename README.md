@@ -39,71 +39,79 @@ the main curves and the limits of use.
 
 ## Results
 
-The rows at the locked corners come from the CI run of 2026-12-25 on commit 7e8d45a
-(`.ci/run`, that is `make test`; 1934 s, 14,054 CPU-seconds), with the drawn preamplifier
+The rows at the locked corners come from the CI run of 2026-12-25 on commit 83d3d1b
+(`.ci/run`, that is `make test`; 2300 s, 16,429 CPU-seconds), with the drawn preamplifier
 extracted (selft=0) and the other leaves from their schematics; signoff's own tables say "on
 the schematic" for every row, since the bench decks, not a layout of theirs, hold the
 channel. The trim code (in brackets) is chosen in each run. Rows marked project are the
-project's own budgets.
+project's own budgets. model_agree at ss_cold had no operating point in that run and is from
+`signoff sim` of model at ss_cold with the hint that mends it (`doc/failures.md` 84).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | pulse_tt, pulse (4 fC, out into 1 pF) | >= 100 mV | 120.2 mV | 131.2 mV | 122.0 mV |
-| tpeak (trimmed code) | 17 to 23 ns | 20.02 ns (1) | 20.62 ns (4) | 18.52 ns (0) |
-| tpeak_untrimmed (code 4) | reported | 18.18 ns | 20.62 ns | 16.43 ns |
+| tpeak (trimmed code) | 17 to 23 ns | 20.02 ns (1) | 20.57 ns (4) | 18.52 ns (0) |
+| tpeak_untrimmed (code 4) | reported | 18.18 ns | 20.57 ns | 16.43 ns |
 | enc (5 pF, 10 nA, gain of 0.1 fC) | <= 900 e | 569 e | 552 e | 594 e |
 | enc_stretch, enc_budget | <= 700 e, <= 650 e | met | met | met |
 | linearity (0.5 to 4 fC) | <= 3 % | 1.02 % | 2.12 % | 1.03 % |
 | gain_flatness (0.25 fC against 4 fC) | <= 3 % (project) | 2.03 % | 3.64 % | 1.61 % |
 | return (200 ns after the peak) | <= 1 % | 0.011 % | 0.006 % | 0.012 % |
 | baseline_shift (0 to 10 nA) | <= 25 % | 6.61 % | 6.41 % | 6.00 % |
-| wakeup | <= 2 us | 1.37 us | 1.95 us | 1.19 us |
+| wakeup | <= 2 us | 1.06 us | 1.31 us | 0.94 us |
 | pd_current | <= 2 uA | 0.53 uA | 0.37 uA | 0.68 uA |
-| power, power_budget | <= 500 uW, <= 400 uW at tt | 394.8 uW |  |  |
-| vce_max | <= 1.4 V | 1.320 V | 1.216 V | 1.365 V |
+| power, power_budget | <= 500 uW, <= 400 uW at tt | 395.2 uW |  |  |
+| vce_max | <= 1.4 V | 1.205 V | 1.237 V | 1.365 V |
 | preamp_pm | >= 45 deg | 92.4 deg | 91.6 deg | 93.5 deg |
-| bias_startup | <= 2 us | 0.33 us | 0.42 us | 0.33 us |
+| bias_startup | <= 2 us | 0.30 us | 0.33 us | 0.30 us |
 | model_agree | <= 5 % | 0.54 % | 2.48 % | 0.36 % |
 | sign_4fc_excursion (after -4 fC) | <= 5 % (project) | 0.40 % | 0.10 % | 0.55 % |
 | sign_4fc_recovery | <= 1 us (project) | 0.097 us | 0.076 us | 0.100 us |
 | sign_40fc_recovery | <= 2 us (project) | 0.38 us | 0.42 us | 0.35 us |
 
-Ten fixed-seed mismatch samples at tt: tpeak_mc 19.63 to 20.23 ns, return_mc at most
-0.014 %, baseline_shift_mc at most 7.26 %, linearity_mc 0.44 to 1.85 %, tau_fb_spread 4.5 %
-(sigma/mean) and baseline_spread 23.9 mV (sigma); at ff_hot, pulse_mc_ff_hot 113.5 to
-126.2 mV. Ten samples each at ss_cold and ff_hot (the short bench samp): t_p 17.6 to 20.6 ns,
-return at most 0.013 %, baseline shift at most 6.91 %, linearity 0.31 to 2.19 % but 3.80 % on
-one sample at ss_cold (pending). The crossing rows: linearity at ff, 1.4 V, 85 C 1.35 % and at
-ss, 1.4 V, 85 C 2.12 %; wake-up at ff, 1.6 V, -20 C 1.59 us and at ss, 1.6 V, -20 C 1.82 us.
+Ten fixed-seed mismatch samples at tt: tpeak_mc 19.68 to 20.32 ns, return_mc at most
+0.014 %, baseline_shift_mc at most 7.20 %, linearity_mc 0.52 to 1.66 %, tau_fb_spread 7.2 %
+(sigma/mean) and baseline_spread 34.6 mV (sigma); at ff_hot, pulse_mc_ff_hot 117.4 to
+127.2 mV. Ten samples each at ss_cold and ff_hot (the short bench samp, `signoff sim` with this
+step's bench and hints on the circuits of 83d3d1b): t_p 17.8 to 21.0 ns, return at most
+0.013 %, baseline shift at most 7.02 %, linearity 0.52 to 2.94 % but 4.64 % on one sample at
+ss_cold (pending). The crossing rows: linearity at ff, 1.4 V, 85 C 1.35 % and at
+ss, 1.4 V, 85 C 2.12 %; wake-up at ff, 1.6 V, -20 C 1.56 us, at ss, 1.6 V, -20 C 1.28 us and
+at ss, 1.4 V, 85 C 1.32 us.
 
 The four-channel array, same run: crosstalk 0.010 to 0.022 % of the 4 fC pulse for 4 fC,
 1.6 to 3.2 % for +40 fC and 2.1 to 3.6 % for +100 fC on a neighbour (rows at most 1 % and
-5 %); 360.2 uW per channel at tt against the project's 360 uW; the four channels awake in
-2.91, 4.03 and 1.34 us at tt, ss_cold and ff_hot against 2 us (pending, `doc/failures.md` 79
-and 80).
+5 %); 361.8 uW per channel at tt against the project's 360 uW; the four channels awake in
+4.50, 4.48 and 4.43 us at tt, ss_cold and ff_hot against 2 us (pending, `doc/failures.md`
+79, 80 and 83; 2.91, 4.03 and 1.34 us before the prebias filters' pull-down that the
+channel's own wake-up at ss, 1.4 V, 85 C needs).
 
 The datasheet (`doc/datasheet.md`) has every row at every corner, the power by block, the
 records on the model (`doc/records.md`) and the main curves; the crossings in
-`doc/crossings.md` are from `make crossings` on commit f597f43, before this step's changes. The
+`doc/crossings.md` are from `make crossings` on the circuits of commit 83d3d1b. The
 design review of every step is `doc/design_review.rst`; the shaper's design note is
 `doc/shaper.md`; the model is described in `doc/model.md`; the design failures met while
 building are in `doc/failures.md`.
 
 ## Verdict
 
-In the CI run of 7e8d45a, `signoff run signoff/bamps.toml` met every locked row at every
-corner, on the mismatch samples and at the crossings, and caught both planted circuit faults;
-four project rows failed: linearity_mc_corners (one sample at ss_cold), gain_flatness
-(ss_cold), array_power_budget (0.25 uW over) and array_wakeup. All four are now on the
-pending list, with which the run ends in SIGNOFF OPEN. `signoff/preamp.toml` holds the drawn
-preamplifier, whose circuit did not change in this step; it ended in SIGNOFF PASS in the CI
-run of b764321 (no DRC violation in the kit's deck, LVS matches 24 devices and 10 ports, its
-planted layout fault caught).
+In the CI run of 83d3d1b, `signoff run signoff/bamps.toml` met every locked row it could judge
+at every corner, on the samples at tt and at the crossings, the new wakeup_ss_hot_low among
+them, and ended in SIGNOFF FAIL: two ss_cold samples of the samp bench and the model bench's AC
+deck at ss_cold found no operating point, so four sampled rows and model_agree had no value
+there, and the fault model_code_order could not be judged. The hint for the pull-down's node
+and the samp bench's leakage sweep in one transient mend them (`doc/failures.md` 84; `signoff
+sim` of samp at ss_cold and ff_hot and of model at ss_cold). The project rows that fail are
+on the pending list: gain_flatness (ss_cold), linearity_mc_corners (one sample at ss_cold),
+array_power_budget and array_wakeup. `signoff/preamp.toml` holds the drawn preamplifier,
+whose circuit did not change in this step; it ended in SIGNOFF PASS in the CI run of b764321
+(no DRC violation in the kit's deck, LVS matches 24 devices and 10 ports, its planted layout
+fault caught).
 
 The channel is not yet released. `signoff/pending`, which CI prints, holds the project's own
 budgets and aims that are not met, each with its best figure and its recorded attempts: the
 trim range, the shaper's share of the noise, the spread of gamma, the vcas line's budget for
-+100 fC in the array, the margins aimed at for linearity and wake-up, supply rejection, the
++100 fC in the array, the margin aimed at for linearity on samples, supply rejection, the
 gain at 0.25 fC, linearity on one sample at ss_cold, the array's power and wake-up, and one
 part of the plan not built, the tie-down during a supply ramp.
 

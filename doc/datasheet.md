@@ -28,7 +28,9 @@ node P, takes a copy of the code current off on the way, and mirrors P into R2 a
 voltage follower drives `out`: a PMOS follower at a fixed current sets the level, and a local loop
 through a PMOS from vdd supplies the load, so that about 30 uA drive 1 pF with a pole near 1.7 ns.
 A PTAT bias core feeds every block, and the power-down pin holds
-every node low.
+every node low. On release, each slice's filter of the preamplifier's vbp has a pull-down of
+its own that takes the filter's charge to vss while the filtered line lags the core's, so that
+the core's diode does not have to sink it.
 
 ![Preamplifier](schematics/bamps_preamp.png)
 ![Shaper](schematics/bamps_shaper.png)
@@ -70,8 +72,10 @@ temperature.
 ## Results
 
 Every row of the specification at the locked corners, and the project's rows that hold at every
-corner, from the CI run of commit 7e8d45a (`.ci/run`). The preamplifier is its extracted
-layout and the other blocks are schematics; model_agree compares the model with that channel.
+corner, from the CI run of commit 83d3d1b (`.ci/run`), except model_agree at ss_cold, which
+had no operating point there (`doc/failures.md` 84) and is from `signoff sim` of model at
+ss_cold with the operating-point hint that mends it. The preamplifier is its extracted layout
+and the other blocks are schematics; model_agree compares the model with that channel.
 The corners are tt (1.5 V, 27 C), ss_cold (ss transistors with wcs passives, 1.4 V, -20 C)
 and ff_hot (ff with bcs passives, 1.6 V, 85 C). The trim code (in brackets) is chosen in
 each run at 27 C and 1.5 V. ENC is divided by the gain of a 0.1 fC charge.
@@ -79,29 +83,28 @@ each run at 27 C and 1.5 V. ENC is divided by the gain of a 0.1 fC charge.
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | pulse_tt, pulse (4 fC, out into 1 pF) | >= 100 mV | 120.2 mV | 131.2 mV | 122.0 mV |
-| tpeak (trimmed code) | 17 to 23 ns | 20.02 ns (1) | 20.62 ns (4) | 18.52 ns (0) |
-| tpeak_untrimmed (code 4) | reported | 18.18 ns | 20.62 ns | 16.43 ns |
+| tpeak (trimmed code) | 17 to 23 ns | 20.02 ns (1) | 20.57 ns (4) | 18.52 ns (0) |
+| tpeak_untrimmed (code 4) | reported | 18.18 ns | 20.57 ns | 16.43 ns |
 | enc (5 pF, 10 nA, gain of 0.1 fC) | <= 900 e | 569 e | 552 e | 594 e |
 | enc_stretch, enc_budget | <= 700 e, <= 650 e | met | met | met |
 | linearity (0.5 to 4 fC) | <= 3 % | 1.02 % | 2.12 % | 1.03 % |
 | gain_flatness (0.25 fC against 4 fC) | <= 3 % (project) | 2.03 % | 3.64 % | 1.61 % |
 | return (200 ns after the peak) | <= 1 % | 0.011 % | 0.006 % | 0.012 % |
 | baseline_shift (0 to 10 nA) | <= 25 % | 6.61 % | 6.41 % | 6.00 % |
-| wakeup | <= 2 us | 1.37 us | 1.95 us | 1.19 us |
+| wakeup | <= 2 us | 1.06 us | 1.31 us | 0.94 us |
 | pd_current | <= 2 uA | 0.53 uA | 0.37 uA | 0.68 uA |
-| power, power_budget | <= 500 uW, <= 400 uW at tt | 394.8 uW |  |  |
-| vce_max | <= 1.4 V | 1.320 V | 1.216 V | 1.365 V |
+| power, power_budget | <= 500 uW, <= 400 uW at tt | 395.2 uW |  |  |
+| vce_max | <= 1.4 V | 1.205 V | 1.237 V | 1.365 V |
 | preamp_pm | >= 45 deg | 92.4 deg | 91.6 deg | 93.5 deg |
-| bias_startup | <= 2 us | 0.33 us | 0.42 us | 0.33 us |
+| bias_startup | <= 2 us | 0.30 us | 0.33 us | 0.30 us |
 | model_agree | <= 5 % | 0.54 % | 2.48 % | 0.36 % |
 | sign_4fc_excursion (after -4 fC) | <= 5 % (project) | 0.40 % | 0.10 % | 0.55 % |
 | sign_4fc_recovery | <= 1 us (project) | 0.097 us | 0.076 us | 0.100 us |
 | sign_40fc_recovery | <= 2 us (project) | 0.38 us | 0.42 us | 0.35 us |
 
 The power bench also reads the supply current of each block. The figures below come from
-`signoff sim` of power at tt on commit bd2129e and at ss_cold and ff_hot on commit ce2bb58
-(schematic leaves, extracted preamplifier; the blocks' circuits are the same in both). The trim
-code is the one that the bench chose in the same run.
+`signoff sim` of power at the three corners on the circuits of commit 83d3d1b (schematic
+leaves, extracted preamplifier). The trim code is the one that the bench chose in the same run.
 
 | block | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -109,40 +112,44 @@ code is the one that the bench chose in the same run.
 | shaper | 54.7 uA (code 1) | 69.2 uA (code 4) | 61.4 uA (code 0) |
 | output stage | 29.6 uA | 21.5 uA | 41.0 uA |
 | bias core | 30.6 uA | 22.9 uA | 40.8 uA |
-| prebias | 0.6 uA | 0.4 uA | 0.8 uA |
-| channel | 263.2 uA (394.8 uW) | 228.3 uA (319.6 uW) | 336.7 uA (538.7 uW) |
+| prebias | 0.9 uA | 0.6 uA | 1.2 uA |
+| channel | 263.5 uA (395.2 uW) | 228.5 uA (320.0 uW) | 337.1 uA (539.4 uW) |
 
 The output stage's current follows the bias core's PTAT unit. In the four-channel array the
-channel draws 360.3 uW at tt, core included (array_power at tt on commit bd2129e), against the
+channel draws 361.8 uW at tt, core included (array_power in the CI run of 83d3d1b), against the
 project's budget of 360 uW (`signoff/pending`).
 
 The shaper's current grows with the trim code, by about 7.3 uA a unit of its code current.
 
-Mismatch, ten fixed-seed samples at tt in the same run (extracted preamp): tpeak_mc 19.68 to
-20.33 ns, return_mc at most 0.027 %, baseline_shift_mc at most 6.92 %, linearity_mc 0.60 to
-1.93 %, tau_fb_spread 5.6 % (sigma/mean), baseline_spread 19.7 mV (sigma); pulse_mc_ff_hot
-106.4 to 136.0 mV at ff_hot.
+Mismatch, ten fixed-seed samples at tt in the CI run of 83d3d1b (extracted preamp): tpeak_mc
+19.68 to 20.32 ns, return_mc at most 0.014 %, baseline_shift_mc at most 7.20 %, linearity_mc
+0.52 to 1.66 %, tau_fb_spread 7.2 % (sigma/mean), baseline_spread 34.6 mV (sigma);
+pulse_mc_ff_hot 117.4 to 127.2 mV at ff_hot. The prebias, which the slice places before the
+preamplifier, has four more devices, so each sample's draws for the preamplifier and the blocks
+after it differ from those of the CI run of 7e8d45a (4.5 % and 23.9 mV there).
 
-The project's rows at crossings, same run: linearity at ff, 1.4 V, 85 C 2.33 % and at ss,
-1.4 V, 85 C 2.53 % (at most 3 %); wake-up at ff, 1.6 V, −20 C 1.68 us and at ss, 1.6 V,
-−20 C 1.24 us (at most 2 us).
+The project's rows at crossings, CI run of 83d3d1b: linearity at ff, 1.4 V, 85 C 1.35 % and
+at ss, 1.4 V, 85 C 2.12 % (at most 3 %); wake-up at ff, 1.6 V, −20 C 1.56 us, at ss, 1.6 V,
+−20 C 1.28 us and at ss, 1.4 V, 85 C 1.32 us (at most 2 us).
 
 At the crossings that the ranges also allow, each block's shortest bench ran once
-(`make crossings` on commit f597f43, extracted preamp; `doc/crossings.md`):
+(`make crossings` on the circuits of commit 83d3d1b, extracted preamp; `doc/crossings.md`):
 
 | crossing | pulse | t_p (code) | ENC | linearity | wake-up | pd current | phase margin | core start |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.4 V, 85 C | 126.4 mV | 20.48 ns | 739 e | 2.53 % | 1.59 us | 0.33 uA | 90.9 deg | 0.32 us |
-| ff, 1.4 V, 85 C | 127.7 mV | 18.93 ns | 634 e | 2.33 % | 0.96 us | 0.45 uA | 94.9 deg | 0.23 us |
-| ff, 1.6 V, −20 C | 124.1 mV | 18.68 ns | 402 e | 0.97 % | 1.68 us | 0.85 uA | 93.6 deg | 0.17 us |
-| ss, 1.6 V, −20 C | 142.8 mV | 19.98 ns | 577 e | 1.74 % | 1.24 us | 0.62 uA | 91.5 deg | 0.24 us |
-| ss transistors, bcs passives, 1.5 V, 27 C | 125.6 mV | 18.93 ns | 583 e | 2.95 % | 1.12 us | 0.45 uA | 96.0 deg | 0.25 us |
-| ff transistors, wcs passives, 1.5 V, 27 C | 132.5 mV | 20.38 ns | 633 e | 0.33 % | 1.34 us | 0.62 uA | 90.1 deg | 0.26 us |
+| ss, 1.4 V, 85 C | 120.4 mV | 20.83 ns (4) | 719 e | 2.12 % | 1.32 us | 0.33 uA | 90.6 deg | 0.38 us |
+| ff, 1.4 V, 85 C | 119.2 mV | 18.93 ns (0) | 592 e | 1.35 % | 0.97 us | 0.45 uA | 94.4 deg | 0.29 us |
+| ff, 1.6 V, −20 C | 120.9 mV | 18.53 ns (0) | 469 e | 1.71 % | 1.56 us | 0.85 uA | 94.5 deg | 0.28 us |
+| ss, 1.6 V, −20 C | 134.8 mV | 20.18 ns (4) | 554 e | 1.59 % | 1.28 us | 0.62 uA | 91.0 deg | 0.32 us |
+| ss transistors, bcs passives, 1.5 V, 27 C | 117.2 mV | 19.08 ns (0) | 523 e | 1.73 % | 0.98 us | 0.45 uA | 94.7 deg | 0.30 us |
+| ff transistors, wcs passives, 1.5 V, 27 C | 137.9 mV | 19.53 ns (4) | 633 e | 0.84 % | 1.13 us | 0.62 uA | 89.8 deg | 0.31 us |
 
-Every row of the specification is met at every crossing; the stretch ENC (700 e) is missed
-at ss, 1.4 V, 85 C. The project's linearity rows that carry a supply and temperature run at
-each crossing too, and read 3.66 % with ss transistors and bcs passives at 1.4 V and 85 C, a
-combination that the specification's crossings do not list.
+Every row of the specification is met at every crossing in that run, wake-up included; the
+stretch ENC (700 e) and the project's enc_budget (650 e) are missed at ss, 1.4 V, 85 C
+(719 e). ENC here is divided by the 0.1 fC gain, as in the results above. The project's
+rows that carry a supply and temperature ran with each crossing's process and passives too:
+linearity 0.73 to 2.12 % and wake-up 0.94 to 1.56 us, 1.51 us with ss transistors and bcs
+passives at 1.4 V and 85 C, a combination that the specification's crossings do not list.
 
 ## Curves
 
@@ -173,7 +180,7 @@ on commit f597f43 show how far it stretches:
 | electron charge above about 16 fC (tt) | `out` reaches its ceiling, 0.57 V above the baseline at 1.5 V (model) |
 
 A charge of the other sign first turns M5 off, and the clamp MC takes over. The sign bench (CI
-run of 7e8d45a) puts -4 fC and then -40 fC on `in`: the largest excursion of the signal's sign
+run of 83d3d1b) puts -4 fC and then -40 fC on `in`: the largest excursion of the signal's sign
 is 0.10 to 0.55 % of the 4 fC peak, and `out` is back within 1 % of that peak 0.08 to 0.10 us
 after -4 fC and 0.35 to 0.42 us after -40 fC. No npn13G2 sees more than 1.37 V in any state
 (row vce_max). The records above are from before the clamp reference and the output stage of
@@ -183,19 +190,23 @@ to 3.2 and 3.6 % of the 4 fC pulse.
 ## Four-channel array
 
 `spice/bamps_array4.spice` places four slices on one bias core, with the core's lines loaded as
-they run along the slices. The code and power-down pins are shared. In the CI run of 7e8d45a:
+they run along the slices. The code and power-down pins are shared. In the CI run of 83d3d1b:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| crosstalk, 4 fC on channel 2, neighbours in % of its pulse | <= 1 % | 0.014 % | 0.010 % | 0.022 % |
-| crosstalk_40fc, +40 fC | <= 5 % | 2.57 % | 3.16 % | 1.61 % |
-| crosstalk_100fc, +100 fC | <= 5 % | 2.99 % | 3.62 % | 2.05 % |
-| array_power, per channel, core included | <= 500 uW at tt, 360 uW (project) | 360.2 uW | | |
-| array_wakeup, all four channels | <= 2 us (project) | 2.91 us | 4.03 us | 1.34 us |
+| crosstalk, 4 fC on channel 2, neighbours in % of its pulse | <= 1 % | 0.013 % | 0.010 % | 0.022 % |
+| crosstalk_40fc, +40 fC | <= 5 % | 2.56 % | 3.15 % | 1.61 % |
+| crosstalk_100fc, +100 fC | <= 5 % | 2.98 % | 3.61 % | 2.05 % |
+| array_power, per channel, core included | <= 500 uW at tt, 360 uW (project) | 361.8 uW | | |
+| array_wakeup, all four channels | <= 2 us (project) | 4.50 us | 4.48 us | 4.43 us |
 
-The array's power and wake-up miss the project's budgets (`signoff/pending`): the bias core's
-diode at one unit and the prebias filter at 4 pF charge the shared vbp line slowly
-(`doc/failures.md` 79, 80).
+The array's power and wake-up miss the project's budgets (`signoff/pending`). The shared vbp
+line carries four slices' filters and mirror gates on the core's one-unit diode, a tail of
+about 1 us, and the start-up leaves the line 20 to 90 mV under its final value when it lets go.
+Before the filters' pull-down (CI run of 7e8d45a: 2.91, 4.03 and 1.34 us) the charge left in
+each filter offset that overshoot; the channel's own wake-up row needs the pull-down
+(`doc/failures.md` 79, 80, 83). The array's power figure still includes the end of that tail
+(its supply current moves 0.59 % between 6-8 and 8-10 us).
 
 The benches hold code 0 for crosstalk, the code with the largest ratios, and trim on channel 2
 for power and wake-up. `doc/array.md` describes them.

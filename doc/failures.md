@@ -719,3 +719,68 @@ said; "scratch" runs were single-block decks outside the project.
     puts the channel at about 409 uW against the 400 uW budget. The core stays cut and the
     row is pending for the array's step: the vbp line needs a faster settling at wake-up
     that costs no standing current.
+
+## Wake-up at slow transistors, 1.4 V and 85 C
+
+81. **The channel woke in 2.36 us at ss, 1.4 V, 85 C (mended in 82).** The crossing
+    ss_hot_low (ss transistors, wcs passives) read 2.358 us against the 2 us row (`signoff
+    sim bench/crossings.toml wake --corner ss_hot_low` on d8e6a1a), with ss_cold at 1.95 us;
+    `make crossings` had last run on f597f43, before the core's diode went to one unit and the
+    prebias filter to 4 pF, so no run showed it. On release the start-up's MD (1/2 um, about
+    21 uA at tt with its gate at vdd) pulled vbp down while vbp dragged the prebias filter's
+    4 pF through RB: vbpf lagged vbp by 0.25 to 0.4 V, and the start-up let go about 0.6 us
+    after the release with vbpf 0.17 to 0.23 V above its final value. The core then took that
+    charge through MB: the line has 70 kOhm at that corner (AC of the operating point with a
+    test current into vbp) and about 7.5 pF behind RB (CB and the preamp's mirror gates), a
+    tail of about 0.6 us that `out` follows at about 0.27 mV per mV of vbpf (a copy of the
+    run with the bias lines saved).
+82. **A pull-down on each prebias filter and a stronger start-up (kept).** Scratch copies of
+    the wake deck at ss, 1.4 V, 85 C with code 4 held: MD at 4/2 and 8/1 um alone, 2.49 and
+    2.50 us (vbp falls in 0.1 us, but the filter still holds its charge when the start-up
+    lets go); an NMOS on vbpf driven by the start-up's g (a new port; 2.5, 5 and 10 um at
+    2 um length), 2.32 to 2.44 us, since vbp and vbpf then overshoot 0.1 to 0.23 V below
+    their final values and the same tail follows; an ideal 1 mS from vbpf to vss above
+    vbp + 30 mV, 1.16 us, which confirms the path. Kept: in each prebias MSA (1/8 um, gate
+    vbp, 0.3 uA as MK) against MNF (four times MN1, gate kn) at node ast, whose excess MND
+    mirrors 30 times into MPD on vbpf, so that vbpf is taken to vss while its copy is under a
+    quarter of vbp's; and MD at 2/2 um. It reads 1.32 us; with the mirror at 20, 40 and 60
+    times 1.58, 1.23 and 2.18 us (at 60 vbpf undershoots by 0.1 V), with MD at 1, 1.5 and
+    3 um 1.51, 1.34 and 1.59 us, and with MNF at twice MN1 (a smaller dead zone) 1.39 us. At
+    rest MNF holds ast low and MPD is off; in power-down MSA is off; the channel draws
+    0.3 uA more (395.2 uW at tt, power bench). `signoff sim` of wake: 1.06, 1.31 and 0.94 us
+    at tt, ss_cold and ff_hot, and 1.32, 1.56 and 1.28 us at ss 1.4 V 85 C, ff 1.6 V -20 C and
+    ss 1.6 V -20 C; `make crossings` on the circuits of 83d3d1b meets every wake-up at every
+    crossing.
+83. **The array's wake-up is later with the pull-down (open).** array_wake reads 4.50, 4.48
+    and 4.43 us at tt, ss_cold and ff_hot (`signoff sim` on the circuits of 83d3d1b) against
+    2.91, 4.03 and 1.34 us before. The shared line has four slices' filters and mirror gates
+    on one core, a tail of about 1 us, and any error that the start-up leaves at its release
+    decays with it. Before, the start-up's overshoot below the final vbp (-59 mV at ff_hot)
+    was offset by the charge still in each filter (+19 mV), and the line landed within 7 mV
+    (a copy of the ff_hot run); with the pull-down the filters follow vbp down and the line
+    starts its tail 20 to 90 mV low. Scratch array decks with MD at 1 um: the pull-down at
+    15 or 30 times with MNF at two or four times MN1, or enabled only by the start-up's g or
+    only by the core's sense node s, 3.6 to 4.3 us at tt and ff_hot; at 15 times with MNF at
+    twice MN1, 3.08, 2.63 and 2.88 us at tt, ss_cold and ff_hot, with the channel at 1.84 us
+    at ss, 1.4 V, 85 C. MD at 2 um without the pull-down reads 3.92 us at tt, and an ideal
+    pull-down with a 100 mV dead zone and MD at 1 um 2.82 us at tt (the channel 1.52 us; with
+    a 200 mV zone 2.13 us). No variant kept ff_hot under 2 us. The channel's row is the
+    specification's, so the pull-down stays; the array needs a lower output resistance on
+    the shared line (a larger core diode at the same density, which the power budget does not
+    hold today) and stays pending.
+84. **Operating points on two ss_cold samples and in the model bench after 82 (mended).** In the
+    CI run of 83d3d1b the samp bench found no operating point on ss_cold samples 8 and 9, and
+    the model bench none for its AC deck at ss_cold, code 5 ("timestep too small" after gmin
+    and source stepping), so four sampled rows and model_agree had no value there. The
+    pull-down's node ast had no hint. With `ast` at 0.02 V in `bench/nodeset.inc`,
+    `bench/nodeset_array.inc` and `bench/stab.sp` the model deck and sample 8 converge
+    (model_agree 2.48 % at ss_cold; sample 8 t_p 20.6 ns, linearity 1.64 %, shift 7.09 %), but
+    sample 9's fresh operating point at 10 nA fell into the preamplifier's false solution
+    (`in` at -1.54 V, `out` at vdd; shift 769 %). The new devices also change the order of the
+    draws, so these are not the samples of earlier runs. Fix: samp now steps the leakage in one
+    transient from the operating point at 0 nA (2.5 nA every 1.5 us, each in 100 ns), as a
+    sensor's leakage moves, in place of an `alter` and a fresh operating point at each step.
+    All twenty samples at ss_cold and ff_hot then converge (`signoff sim` of samp). On the
+    ss_cold samples that converged both ways the stepped transient reads 0.04 to 0.07 points
+    under the fresh operating points (5.90 against 5.95 % on sample 1), the end of the settling
+    within a 1.5 us plateau.
