@@ -53,7 +53,7 @@ The preamplifier is drawn in Magic (`layout/bamps_preamp.tcl`):
 | tp | input | test pulse: a 100 mV falling step injects 4 fC through Ccal (40 fF) |
 | pd | input | power-down, active high at vdd level |
 | t0, t1, t2 | input | peaking-time trim, static CMOS levels; the code is t0 + 2·t1 + 4·t2 |
-| out | output | pulse above a baseline of 0.88 to 0.98 V, into up to 1 pF |
+| out | output | pulse above a baseline of 0.88 to 0.98 V, into 1 pF |
 
 ## Operating conditions
 
@@ -167,13 +167,14 @@ or the transistors. The tables behind them are in `doc/records.md`.
 ## Limits of use
 
 The channel is specified for 0 to 10 nA of leakage drawn from `in`, where the baseline moves by
-6 % of the 4 fC peak at most (row baseline_shift). The records at tt (`make records`, transistors)
-on commit f597f43 show how far it stretches:
+at most 7.2 % of the 4 fC peak in the project's runs: 6.61 % at the three corners (row
+baseline_shift) and 7.20 % on the ten mismatch samples at tt (baseline_shift_mc) in the CI run
+of 83d3d1b, and 7.02 % on ten samples each at ss_cold and ff_hot (samp, `signoff sim` on the
+circuits of 83d3d1b with the bench of faaeb5a). The records at tt (`make records`,
+transistors) on commit f597f43 show how far it stretches in charge:
 
 | condition | limit or figure |
 |---|---|
-| leakage drawn from `in` | the baseline moves by 25 % of the 4 fC peak at 42 nA |
-| leakage pushed into `in` (the other sign) | the baseline moves by 25 % of the 4 fC peak at 41 nA |
 | +4 fC (the other sign) | `out` falls by 98 mV and is back within 1 % of the 4 fC peak after 0.09 us |
 | +40 fC | falls by 114 mV (the shaper's floor), back after 0.36 us |
 | +100 fC | falls by 114 mV, back after 0.54 us |
