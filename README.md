@@ -101,12 +101,13 @@ them, and ended in SIGNOFF FAIL: two ss_cold samples of the samp bench and the m
 deck at ss_cold found no operating point, so four sampled rows and model_agree had no value
 there, and the fault model_code_order could not be judged. The hint for the pull-down's node
 and the samp bench's leakage sweep in one transient mend them (`doc/failures.md` 84; `signoff
-sim` of samp at ss_cold and ff_hot and of model at ss_cold). The project rows that fail are
-on the pending list: gain_flatness (ss_cold), linearity_mc_corners (one sample at ss_cold),
-array_power_budget and array_wakeup. `signoff/preamp.toml` holds the drawn preamplifier,
-whose circuit did not change in this step; it ended in SIGNOFF PASS in the CI run of b764321
-(no DRC violation in the kit's deck, LVS matches 24 devices and 10 ports, its planted layout
-fault caught).
+sim` of samp at ss_cold and ff_hot and of model at ss_cold). In the CI run of f36121b (2733 s,
+19,377 CPU-seconds), which has them, every row has its value, the figures are those above,
+both planted circuit faults are caught, and the only rows that fail are the project's on the
+pending list: gain_flatness (ss_cold), linearity_mc_corners (one sample at ss_cold),
+array_power_budget and array_wakeup; `signoff run signoff/bamps.toml` ends in SIGNOFF OPEN.
+`signoff/preamp.toml` holds the drawn preamplifier, whose circuit did not change in this step;
+it ended in SIGNOFF PASS in the same run.
 
 The channel is not yet released. `signoff/pending`, which CI prints, holds the project's own
 budgets and aims that are not met, each with its best figure and its recorded attempts: the
