@@ -728,8 +728,8 @@ said; "scratch" runs were single-block decks outside the project.
     `make crossings` had last run on f597f43, before the core's diode went to one unit and the
     prebias filter to 4 pF, so no run showed it. On release the start-up's MD (1/2 um, about
     21 uA at tt with its gate at vdd) pulled vbp down while vbp dragged the prebias filter's
-    4 pF through RB: vbpf lagged vbp by 0.25 to 0.4 V, and the start-up let go about 0.6 us
-    after the release with vbpf 0.17 to 0.23 V above its final value. The core then took that
+    4 pF through RB: vbpf lagged vbp by 0.2 to 0.26 V, and the start-up let go 0.5 to 0.7 us
+    after the release with vbpf 0.07 to 0.23 V above its final value. The core then took that
     charge through MB: the line has 70 kOhm at that corner (AC of the operating point with a
     test current into vbp) and about 7.5 pF behind RB (CB and the preamp's mirror gates), a
     tail of about 0.6 us that `out` follows at about 0.27 mV per mV of vbpf (a copy of the
@@ -738,7 +738,7 @@ said; "scratch" runs were single-block decks outside the project.
     the wake deck at ss, 1.4 V, 85 C with code 4 held: MD at 4/2 and 8/1 um alone, 2.49 and
     2.50 us (vbp falls in 0.1 us, but the filter still holds its charge when the start-up
     lets go); an NMOS on vbpf driven by the start-up's g (a new port; 2.5, 5 and 10 um at
-    2 um length), 2.32 to 2.44 us, since vbp and vbpf then overshoot 0.1 to 0.23 V below
+    2 um length), 2.32 to 2.44 us, since vbp and vbpf then overshoot 0.08 to 0.25 V below
     their final values and the same tail follows; an ideal 1 mS from vbpf to vss above
     vbp + 30 mV, 1.16 us, which confirms the path. Kept: in each prebias MSA (1/8 um, gate
     vbp, 0.3 uA as MK) against MNF (four times MN1, gate kn) at node ast, whose excess MND
