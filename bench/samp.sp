@@ -109,9 +109,17 @@ let a = (sy - b*sx)/5
 let fit = a + b*q
 let nonlin_pct = vecmax(abs(pk - fit)/fit)*100
 
+* the 4 fC peak at 0 nA, at the fine step of the other measures (a 1 ns step reads it 0.75 %
+* high)
+alter ileak pwl = [ 0 0 1 0 ]
+tran 0.1n $&w_p1
+meas tran k_top max $n_out from=$&trim_tq to=$&w_p1
+meas tran k_b0 avg $n_out from=$&w_b0 to=$&w_b1
+let amp0 = k_top - k_b0
+destroy $curplot
 * baseline at each leakage: 0 nA through the pulses, then a step of 2.5 nA (in 100 ns) at
-* ts and every 1.5 us after it; each baseline is the last 45 ns of its plateau, and the peak
-* is that of 4 fC at 0 nA
+* ts and every 1.5 us after it; each baseline is the last 45 ns of its plateau (3 us plateaus
+* read the same to 1 uV on a sample at ss_cold)
 let ts = w_end + 500n
 let ta = ts + 100n
 let tb = ts + 1.5u
@@ -127,9 +135,6 @@ let i3 = il[3]
 let i4 = il[4]
 alter ileak pwl = [ 0 0 $&ts 0 $&ta $&i1 $&tb $&i1 $&tc $&i2 $&td $&i2 $&te $&i3 $&tf $&i3 $&tg $&i4 ]
 tran 1n $&w_k1 0 1n
-meas tran k_top max $n_out from=$&trim_tq to=$&w_p1
-meas tran k_b0 avg $n_out from=$&w_b0 to=$&w_b1
-let amp0 = k_top - k_b0
 let j = 0
 while j lt 5
   let w0 = ts + j*1.5u - 50n

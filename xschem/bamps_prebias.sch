@@ -111,6 +111,8 @@ T {4x MN1: holds ast low until vbpf's copy} 700 230 0 0 0.2 0.2 {}
 T {reaches a quarter of vbp's} 700 250 0 0 0.2 0.2 {}
 T {30x MND: up to 30x the excess of MSA} 1040 250 0 0 0.2 0.2 {}
 T {over MNF; at 60x vbpf undershoots} 1040 270 0 0 0.2 0.2 {}
+T {MND at the smallest size: ast carries} 1040 300 0 0 0.2 0.2 {}
+T {little but MPD's gates} 1040 320 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 820 -60 0 0 {name=MSA model=sg13_hv_pmos spiceprefix=X w=1u l=8u ng=1 m=1}
 C {lab_pin.sym} 800 -60 0 0 {name=l12 lab=vbp}

@@ -80,7 +80,9 @@ at tt, 153 s in all, of which its final transient took 47 s (ngspice's `rusage`)
 
 ## Results
 
-The rows come from the CI run of commit b764321 (`.ci/run`), with the drawn preamplifier
+The present figures, after the prebias filters' pull-down, are in `doc/datasheet.md` (CI run of
+83d3d1b; the array wakes in 4.4 to 4.5 us, `doc/failures.md` 83). The rows below come from the
+CI run of commit b764321 (`.ci/run`), with the drawn preamplifier
 extracted (selft=0) and the other leaves from their schematics, after the core's vcas source
 was raised to four units (`doc/failures.md` 46). The figures before that change are from
 `signoff sim` of xtalk and array_wake on commit 910de21 and of array_power on d220e48.

@@ -781,6 +781,8 @@ said; "scratch" runs were single-block decks outside the project.
     transient from the operating point at 0 nA (2.5 nA every 1.5 us, each in 100 ns), as a
     sensor's leakage moves, in place of an `alter` and a fresh operating point at each step.
     All twenty samples at ss_cold and ff_hot then converge (`signoff sim` of samp). On the
-    ss_cold samples that converged both ways the stepped transient reads 0.04 to 0.07 points
-    under the fresh operating points (5.90 against 5.95 % on sample 1), the end of the settling
-    within a 1.5 us plateau.
+    ss_cold samples that converged both ways the stepped transient first read 0.04 to 0.07
+    points under the fresh operating points (5.90 against 5.95 % on sample 1). The baselines
+    agreed to 1 uV, and plateaus of 3 us read the same; the 4 fC peak, taken in the sweep at a
+    1 ns step, read 0.75 % high. The peak at 0 nA now comes from its own transient at the
+    0.1 ns step of the other measures, and sample 1 reads 5.95 % again.
