@@ -72,9 +72,8 @@ project's own budgets. model_agree at ss_cold had no operating point in that run
 Ten fixed-seed mismatch samples at tt: tpeak_mc 19.68 to 20.32 ns, return_mc at most
 0.014 %, baseline_shift_mc at most 7.20 %, linearity_mc 0.52 to 1.66 %, tau_fb_spread 7.2 %
 (sigma/mean) and baseline_spread 34.6 mV (sigma); at ff_hot, pulse_mc_ff_hot 117.4 to
-127.2 mV. Ten samples each at ss_cold and ff_hot (the short bench samp, `signoff sim` with this
-step's bench and hints on the circuits of 83d3d1b): t_p 17.8 to 21.0 ns, return at most
-0.013 %, baseline shift at most 7.02 %, linearity 0.52 to 2.94 % but 4.64 % on one sample at
+127.2 mV. Ten samples each at ss_cold and ff_hot (the short bench samp, CI run of 315444e, same
+circuits): t_p 17.8 to 21.0 ns, return at most 0.013 %, baseline shift at most 7.09 %, linearity 0.52 to 2.94 % but 4.64 % on one sample at
 ss_cold (pending). The crossing rows: linearity at ff, 1.4 V, 85 C 1.35 % and at
 ss, 1.4 V, 85 C 2.12 %; wake-up at ff, 1.6 V, -20 C 1.56 us, at ss, 1.6 V, -20 C 1.28 us and
 at ss, 1.4 V, 85 C 1.32 us.

@@ -169,8 +169,8 @@ or the transistors. The tables behind them are in `doc/records.md`.
 The channel is specified for 0 to 10 nA of leakage drawn from `in`, where the baseline moves by
 at most 7.2 % of the 4 fC peak in the project's runs: 6.61 % at the three corners (row
 baseline_shift) and 7.20 % on the ten mismatch samples at tt (baseline_shift_mc) in the CI run
-of 83d3d1b, and 7.02 % on ten samples each at ss_cold and ff_hot (samp, `signoff sim` on the
-circuits of 83d3d1b with the bench of faaeb5a). The records at tt (`make records`,
+of 83d3d1b, and 7.09 % on ten samples each at ss_cold and ff_hot (samp in the CI run of
+315444e, same circuits). The records at tt (`make records`,
 transistors) on commit f597f43 show how far it stretches in charge:
 
 | condition | limit or figure |
