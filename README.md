@@ -106,7 +106,9 @@ both planted circuit faults are caught, and the only rows that fail are the proj
 pending list: gain_flatness (ss_cold), linearity_mc_corners (one sample at ss_cold),
 array_power_budget and array_wakeup; `signoff run signoff/bamps.toml` ends in SIGNOFF OPEN.
 `signoff/preamp.toml` holds the drawn preamplifier, whose circuit did not change in this step;
-it ended in SIGNOFF PASS in the same run.
+it ended in SIGNOFF PASS in the same run. The CI run of 315444e (2935 s, 20,897 CPU-seconds),
+after the review mended the samp bench's peak, ends the same way: bamps SIGNOFF OPEN on those
+four rows, preamp SIGNOFF PASS.
 
 The channel is not yet released. `signoff/pending`, which CI prints, holds the project's own
 budgets and aims that are not met, each with its best figure and its recorded attempts: the
