@@ -108,7 +108,7 @@ test: unit rules signoff
 
 # Crossings of process, supply, temperature and passives, outside CI
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_cold_high ss_bcs ff_wcs
-CROSS_BENCHES := start stab func tpeak lin enc wake
+CROSS_BENCHES := start stab func tpeak lin enc wake vce vce_up
 JOBS ?= 6
 crossings: netlist layout
 	@mkdir -p build/crossings

@@ -1,9 +1,10 @@
 * BAMPS vce bench: npn13G2 collector-emitter stress
 .include ../spice/bamps_channel.spice
 .include sensor.inc
-.include nodeset.inc
 
-* code 4, the hints' code until t2 rises with the supply
+* No operating-point hints: with uic, ngspice would take the .nodeset values of nodeset.inc
+* as the starting state, every node biased with the supply at 0 V. The run starts from rest.
+* Code 4 without a trim search: t2 rises with the supply.
 .param tb0=0 tb1=0 tb2=1
 
 * supply, pins and load

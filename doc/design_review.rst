@@ -324,3 +324,9 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
      - a pull-down on each prebias filter while vbpf lags vbp; the start-up's MD at 2/2 um
      - wakeup_ss_hot_low; ``make crossings``
      - met, 1.32 us; the array's wake-up is later (pending, ``doc/failures.md`` 81-83)
+   * - W2
+     - QS at 1.46 V on a fast power-up at ss, 1.6 V, -20 C
+     - high
+     - CFF, 200 fF across R1: QS clamps vcas as it rises
+     - vce_power_up; vce and vce_up in ``make crossings``
+     - met, 1.194 V (``doc/failures.md`` 85)

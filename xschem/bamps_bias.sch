@@ -138,7 +138,9 @@ N 880 -320 900 -320 {lab=vdd}
 N 900 -320 900 -370 {lab=vdd}
 N 900 -370 880 -370 {lab=vdd}
 N 880 -290 880 -120 {lab=vcas}
-N 700 -120 800 -120 {lab=vcas}
+N 700 -120 740 -120 {lab=vcas}
+N 740 -120 800 -120 {lab=vcas}
+N 740 -120 740 -70 {lab=vcas}
 N 800 -120 880 -120 {lab=vcas}
 N 880 -120 1000 -120 {lab=vcas}
 N 1000 -120 1160 -120 {lab=vcas}
@@ -148,7 +150,9 @@ N 1000 -120 1000 -20 {lab=vcas}
 N 800 -10 800 10 {lab=nb}
 N 800 10 800 30 {lab=nb}
 N 800 10 960 10 {lab=nb}
-N 660 10 800 10 {lab=nb}
+N 660 10 740 10 {lab=nb}
+N 740 10 800 10 {lab=nb}
+N 740 -10 740 10 {lab=nb}
 N 660 10 660 90 {lab=nb}
 N 800 90 800 400 {lab=vss}
 N 1000 40 1000 400 {lab=vss}
@@ -204,7 +208,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -260 -100 0 0 {name=MD model=sg13_hv_nmos spicepr
 C {lab_pin.sym} -280 -100 0 0 {name=l13 lab=g}
 T {start-up pull-down,} -230 -40 0 0 0.2 0.2 {}
 T {about 40 uA at tt} -230 -20 0 0 0.2 0.2 {}
-T {2 um: 0.35 us start, ss 85 C} -230 0 0 0 0.2 0.2 {}
+T {2 um: core starts in 0.38 us} -230 0 0 0 0.2 0.2 {}
+T {at ss, 1.4 V, 85 C} -230 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -360 40 0 0 {name=MTC model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} -380 40 0 0 {name=l14 lab=pd}
 T {pd: cb low} -330 100 0 0 0.2 0.2 {}
@@ -253,6 +258,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 860 -320 0 0 {name=MC model=sg13_hv_pmos spicepre
 C {lab_pin.sym} 840 -320 0 0 {name=l32 lab=vbp}
 T {four units: QS keeps sinking while slices draw Q2 base current} 910 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 -40 0 0 {name=R1 model=rhigh spiceprefix=X body=vss w=0.5u l=107u b=0 m=1 value=317k}
+C {sg13g2_pr/cap_cmim.sym} 740 -40 0 1 {name=CFF model=cap_cmim spiceprefix=X w=11.5u l=11.5u m=1}
+T {CFF, 200 fF: nb follows a step of vcas,} 910 -210 0 0 0.2 0.2 {}
+T {so QS clamps the line at once} 910 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 60 0 0 {name=R2 model=rhigh spiceprefix=X body=vss w=0.5u l=420u b=0 m=1 value=1.24M}
 C {lab_wire.sym} 900 10 0 0 {name=l33 lab=nb}
 C {sg13g2_pr/npn13G2.sym} 980 10 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}

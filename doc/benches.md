@@ -44,6 +44,7 @@ the corner's supply and temperature with that code on the pins, and prints the c
 | wake | channel frame with pd high until 4 us, 4 fC at 10 us | `ipd_ua`, `wake_us`, `st_core_us`, `st_in_us`, `st_vo_us`, `st_sh_us`, `code` | wakeup, pd_current, wakeup_ff_cold_high, wakeup_ss_cold_high |
 | power | the channel wired from its leaves with one sensed supply a block, the supply ramped from zero, 10 us idle | `power_uw`, `i_preamp_ua`, `i_shaper_ua`, `i_outbuf_ua`, `i_bias_ua`, `i_prebias_ua`, `i_channel_ua`, `code` | power, power_budget |
 | vce | channel frame at code 4, a 30 us transient through every state | `vce_max_v`, `vce_max_at_us` and the worst device, from `tools/vce_max.py` | vce_max |
+| vce_up | channel frame at code 4, the supply ramped from 0 in 1 us from rest, a 6 us transient | `vce_max_v`, `vce_max_at_us` and the worst device, from `tools/vce_max.py` | vce_power_up |
 | mc | channel at code 4, 1 fC at 5.001 us | `tau_fb_ns`, `baseline_mv` | tau_fb_spread, baseline_spread |
 | stab | preamplifier with the bias core, its filters and the shaper, the loop broken between `vo` and `fb` | `pm_deg`, `fu_mhz`, `t0_db`, `step_undershoot_pct`, `step_rise_ns` | preamp_pm, in both configurations |
 | start | bias core alone | `start_us`, `ramp_us`, `release_us`, `iref_ua`, `ipd_ua` | bias_startup |
@@ -128,7 +129,9 @@ its own, in a copy of the channel's wiring that `tests/test_power.py` holds equa
 when the blocks' currents add up to the supply's within 0.1 %.
 
 **vce.** The bench runs at code 4 without a trim search, since its supply is a ramp (t2
-rises with the supply). 10 nA are drawn from the input throughout. The states are:
+rises with the supply). It starts from rest: every node at 0 V, with no operating-point hints,
+which `uic` would otherwise take as the starting state. 10 nA are drawn from the input
+throughout. The states are:
 
 | time | state |
 |---|---|
@@ -143,6 +146,12 @@ rises with the supply). 10 nA are drawn from the input throughout. The states ar
 
 The deck writes every node to `vce.raw`. `tools/vce_max.py` finds each npn13G2 in the
 simulated netlist and prints the largest collector-emitter voltage, the device and the time.
+
+**vce_up.** The power-up alone, faster: the supply, t2 and the other pins' drives ramp from 0
+in 1 us, every node at 0 V at the start (no hints), pd held low through 1 kOhm, tp at 0 V
+through 50 Ohm, 10 nA from the input, `out` into 1 pF; 6 us. Code 4 is the code that ss trims
+to at 27 C and 1.5 V, the process of its row. The deck writes every node to `vce_up.raw`, read
+by `tools/vce_max.py` as for vce.
 
 **mc.** The whole channel runs at code 4 with tp at 0.5 V, the sensor with 10 nA and the
 supply ramped in 0.2 us. `tau_fb_ns` is the decay constant of the follower's output `vo`
@@ -265,7 +274,9 @@ window inside the run, and a peak at the window's end (not reached) sets `trim_o
 has about 80 dB of gain around a base current of 0.15 uA, and without a first guess close to
 the answer ngspice's operating point stops or falls into a false solution
 (`doc/failures.md`). The hints steer the solver's first iterations only and do not change
-the circuit.
+the circuit. A transient with `uic` skips the operating point and starts from the hints
+instead: power and array_power start so, with their supply ramped from zero, and vce and
+vce_up, which start from rest, leave the hints out.
 
 The deck defines `tb0`, `tb1` and `tb2`. The parameter `hint_t` (27 by default) is the
 temperature that the hints are for, and a deck sets it with `alterparam` before a `reset`,

@@ -5,8 +5,10 @@ gives the channel at the crossings that the specification's ranges also allow: s
 transistors hot at low supply and cold at high supply, fast transistors the same way, and
 the passives at the opposite end of the transistors at 27 C. Each block's shortest bench
 runs once at each crossing: start (bias core), stab (preamplifier), func, tpeak, lin and
-enc (shaper and output stage) and wake (the whole channel). The trim code is chosen at
-27 C and 1.5 V at the crossing's process and passives, as at the locked corners.
+enc (shaper and output stage), wake (the whole channel), and vce and vce_up (every npn13G2's
+collector-emitter voltage, through the channel's states and on a 1 us supply ramp from rest).
+The trim code is chosen at 27 C and 1.5 V at the crossing's process and passives, as at the
+locked corners; vce and vce_up run at code 4 without a trim search, as their supply ramps.
 
 These runs are not part of CI. A crossing that misses a row is either kept as a project
 row of `signoff/bamps.toml` at a locked corner's process (its `at` sets supply and

@@ -5,8 +5,10 @@ gives the channel at the crossings that the specification's ranges also allow: s
 transistors hot at low supply and cold at high supply, fast transistors the same way, and
 the passives at the opposite end of the transistors at 27 C. Each block's shortest bench
 runs once at each crossing: start (bias core), stab (preamplifier), func, tpeak, lin and
-enc (shaper and output stage) and wake (the whole channel). The trim code is chosen at
-27 C and 1.5 V at the crossing's process and passives, as at the locked corners.
+enc (shaper and output stage), wake (the whole channel), and vce and vce_up (every npn13G2's
+collector-emitter voltage, through the channel's states and on a 1 us supply ramp from rest).
+The trim code is chosen at 27 C and 1.5 V at the crossing's process and passives, as at the
+locked corners; vce and vce_up run at code 4 without a trim search, as their supply ramps.
 
 These runs are not part of CI. A crossing that misses a row is either kept as a project
 row of `signoff/bamps.toml` at a locked corner's process (its `at` sets supply and
@@ -28,24 +30,26 @@ Corner: process "ss" vdd 1.4 temp 85 res "wcs"
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 718.53 | e | ss_hot_low | 718.53 | 718.53 | met on the schematic |
+| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 717.91 | e | ss_hot_low | 717.91 | 717.91 | met on the schematic |
 | Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 20.825 | ns | ss_hot_low | 20.825 | 20.825 | met on the schematic |
-| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 2.1203 | % | ss_hot_low | 2.1203 | 2.1203 | met on the schematic |
-| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.318 | us | ss_hot_low | 1.318 | 1.318 | met on the schematic |
+| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 2.1215 | % | ss_hot_low | 2.1215 | 2.1215 | met on the schematic |
+| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.3217 | us | ss_hot_low | 1.3217 | 1.3217 | met on the schematic |
 | Supply current in power-down | at most 2 | 0.32814 | uA | ss_hot_low | 0.32814 | 0.32814 | met on the schematic |
+| Largest collector-emitter voltage of any npn13G2, in every state, power-down included | at most 1.4 | 1.1237 | V | ss_hot_low | 1.1237 | 1.1237 | met on the schematic |
 | A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 120.35 | mV | ss_hot_low | 120.35 | 120.35 | met on the schematic |
 | A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 120.35 | mV | ss_hot_low | 120.35 | 120.35 | met on the schematic |
-| Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 90.583 | deg | ss_hot_low | 90.583 | 90.583 | met on the schematic |
-| Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.38075 | us | ss_hot_low | 0.38075 | 0.38075 | met on the schematic |
-| ENC stretch goal | at most 700 | 718.53 | e | ss_hot_low | 718.53 | 718.53 | missed on the schematic (stretch) |
+| Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 90.582 | deg | ss_hot_low | 90.582 | 90.582 | met on the schematic |
+| Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.37593 | us | ss_hot_low | 0.37593 | 0.37593 | met on the schematic |
+| ENC stretch goal | at most 700 | 717.91 | e | ss_hot_low | 717.91 | 717.91 | missed on the schematic (stretch) |
 | Peaking time at the middle trim code: the untrimmed spread | no limit | 20.825 | ns | ss_hot_low | 20.825 | 20.825 | measured on the schematic (stretch) |
-| Linearity at ff, 1.4 V, 85 C | at most 3 | 2.1203 | % | ss_hot_low temp=85 vdd=1.4 | 2.1203 | 2.1203 | met on the schematic |
-| Linearity at ss, 1.4 V, 85 C | at most 3 | 2.1203 | % | ss_hot_low temp=85 vdd=1.4 | 2.1203 | 2.1203 | met on the schematic |
-| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.3056 | us | ss_hot_low temp=-20 | 1.3056 | 1.3056 | met on the schematic |
-| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.3285 | us | ss_hot_low vdd=1.6 | 1.3285 | 1.3285 | met on the schematic |
-| Wake-up at ss, 1.4 V, 85 C | at most 2 | 1.318 | us | ss_hot_low temp=85 vdd=1.4 | 1.318 | 1.318 | met on the schematic |
-| ENC with the small-signal gain, 20 % under the row, so that a fix for the other sign has room | at most 650 | 718.53 | e | ss_hot_low | 718.53 | 718.53 | missed on the schematic |
-| The gain at 0.25 fC within 3 % of the gain at 4 fC, each peak over the same run's baseline | at most 3 | 2.8407 | % | ss_hot_low | 2.8407 | 2.8407 | met on the schematic |
+| Linearity at ff, 1.4 V, 85 C | at most 3 | 2.1215 | % | ss_hot_low temp=85 vdd=1.4 | 2.1215 | 2.1215 | met on the schematic |
+| Linearity at ss, 1.4 V, 85 C | at most 3 | 2.1215 | % | ss_hot_low temp=85 vdd=1.4 | 2.1215 | 2.1215 | met on the schematic |
+| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.3074 | us | ss_hot_low temp=-20 | 1.3074 | 1.3074 | met on the schematic |
+| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.3287 | us | ss_hot_low vdd=1.6 | 1.3287 | 1.3287 | met on the schematic |
+| Wake-up at ss, 1.4 V, 85 C | at most 2 | 1.3217 | us | ss_hot_low temp=85 vdd=1.4 | 1.3217 | 1.3217 | met on the schematic |
+| Largest npn13G2 collector-emitter voltage on a 1 us supply ramp from rest, at ss, 1.6 V, -20 C | at most 1.4 | 1.1943 | V | ss_hot_low temp=-20 vdd=1.6 | 1.1943 | 1.1943 | met on the schematic |
+| ENC with the small-signal gain, 20 % under the row, so that a fix for the other sign has room | at most 650 | 717.91 | e | ss_hot_low | 717.91 | 717.91 | missed on the schematic |
+| The gain at 0.25 fC within 3 % of the gain at 4 fC, each peak over the same run's baseline | at most 3 | 2.8403 | % | ss_hot_low | 2.8403 | 2.8403 | met on the schematic |
 
 ## ff_hot_low
 
@@ -53,24 +57,26 @@ Corner: process "ff" vdd 1.4 temp 85 res "bcs"
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 592.28 | e | ff_hot_low | 592.28 | 592.28 | met on the schematic |
+| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 591.76 | e | ff_hot_low | 591.76 | 591.76 | met on the schematic |
 | Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 18.925 | ns | ff_hot_low | 18.925 | 18.925 | met on the schematic |
-| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 1.3459 | % | ff_hot_low | 1.3459 | 1.3459 | met on the schematic |
-| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 0.97132 | us | ff_hot_low | 0.97132 | 0.97132 | met on the schematic |
+| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 1.3458 | % | ff_hot_low | 1.3458 | 1.3458 | met on the schematic |
+| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 0.97032 | us | ff_hot_low | 0.97032 | 0.97032 | met on the schematic |
 | Supply current in power-down | at most 2 | 0.45373 | uA | ff_hot_low | 0.45373 | 0.45373 | met on the schematic |
+| Largest collector-emitter voltage of any npn13G2, in every state, power-down included | at most 1.4 | 1.1696 | V | ff_hot_low | 1.1696 | 1.1696 | met on the schematic |
 | A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 119.21 | mV | ff_hot_low | 119.21 | 119.21 | met on the schematic |
 | A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 119.21 | mV | ff_hot_low | 119.21 | 119.21 | met on the schematic |
-| Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 94.351 | deg | ff_hot_low | 94.351 | 94.351 | met on the schematic |
-| Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.28719 | us | ff_hot_low | 0.28719 | 0.28719 | met on the schematic |
-| ENC stretch goal | at most 700 | 592.28 | e | ff_hot_low | 592.28 | 592.28 | met on the schematic (stretch) |
+| Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 94.35 | deg | ff_hot_low | 94.35 | 94.35 | met on the schematic |
+| Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.27699 | us | ff_hot_low | 0.27699 | 0.27699 | met on the schematic |
+| ENC stretch goal | at most 700 | 591.76 | e | ff_hot_low | 591.76 | 591.76 | met on the schematic (stretch) |
 | Peaking time at the middle trim code: the untrimmed spread | no limit | 16.825 | ns | ff_hot_low | 16.825 | 16.825 | measured on the schematic (stretch) |
-| Linearity at ff, 1.4 V, 85 C | at most 3 | 1.3459 | % | ff_hot_low temp=85 vdd=1.4 | 1.3459 | 1.3459 | met on the schematic |
-| Linearity at ss, 1.4 V, 85 C | at most 3 | 1.3459 | % | ff_hot_low temp=85 vdd=1.4 | 1.3459 | 1.3459 | met on the schematic |
-| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.2791 | us | ff_hot_low temp=-20 | 1.2791 | 1.2791 | met on the schematic |
-| Wake-up at ss, 1.6 V, -20 C | at most 2 | 0.9413 | us | ff_hot_low vdd=1.6 | 0.9413 | 0.9413 | met on the schematic |
-| Wake-up at ss, 1.4 V, 85 C | at most 2 | 0.97132 | us | ff_hot_low temp=85 vdd=1.4 | 0.97132 | 0.97132 | met on the schematic |
-| ENC with the small-signal gain, 20 % under the row, so that a fix for the other sign has room | at most 650 | 592.28 | e | ff_hot_low | 592.28 | 592.28 | met on the schematic |
-| The gain at 0.25 fC within 3 % of the gain at 4 fC, each peak over the same run's baseline | at most 3 | 2.1791 | % | ff_hot_low | 2.1791 | 2.1791 | met on the schematic |
+| Linearity at ff, 1.4 V, 85 C | at most 3 | 1.3458 | % | ff_hot_low temp=85 vdd=1.4 | 1.3458 | 1.3458 | met on the schematic |
+| Linearity at ss, 1.4 V, 85 C | at most 3 | 1.3458 | % | ff_hot_low temp=85 vdd=1.4 | 1.3458 | 1.3458 | met on the schematic |
+| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.2781 | us | ff_hot_low temp=-20 | 1.2781 | 1.2781 | met on the schematic |
+| Wake-up at ss, 1.6 V, -20 C | at most 2 | 0.94027 | us | ff_hot_low vdd=1.6 | 0.94027 | 0.94027 | met on the schematic |
+| Wake-up at ss, 1.4 V, 85 C | at most 2 | 0.97032 | us | ff_hot_low temp=85 vdd=1.4 | 0.97032 | 0.97032 | met on the schematic |
+| Largest npn13G2 collector-emitter voltage on a 1 us supply ramp from rest, at ss, 1.6 V, -20 C | at most 1.4 | 1.1627 | V | ff_hot_low temp=-20 vdd=1.6 | 1.1627 | 1.1627 | met on the schematic |
+| ENC with the small-signal gain, 20 % under the row, so that a fix for the other sign has room | at most 650 | 591.76 | e | ff_hot_low | 591.76 | 591.76 | met on the schematic |
+| The gain at 0.25 fC within 3 % of the gain at 4 fC, each peak over the same run's baseline | at most 3 | 2.1801 | % | ff_hot_low | 2.1801 | 2.1801 | met on the schematic |
 
 ## ff_cold_high
 
@@ -78,24 +84,26 @@ Corner: process "ff" vdd 1.6 temp -20 res "bcs"
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 469.1 | e | ff_cold_high | 469.1 | 469.1 | met on the schematic |
+| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 468.56 | e | ff_cold_high | 468.56 | 468.56 | met on the schematic |
 | Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 18.525 | ns | ff_cold_high | 18.525 | 18.525 | met on the schematic |
-| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 1.7067 | % | ff_cold_high | 1.7067 | 1.7067 | met on the schematic |
-| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.5609 | us | ff_cold_high | 1.5609 | 1.5609 | met on the schematic |
+| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 1.7071 | % | ff_cold_high | 1.7071 | 1.7071 | met on the schematic |
+| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.5602 | us | ff_cold_high | 1.5602 | 1.5602 | met on the schematic |
 | Supply current in power-down | at most 2 | 0.84531 | uA | ff_cold_high | 0.84531 | 0.84531 | met on the schematic |
+| Largest collector-emitter voltage of any npn13G2, in every state, power-down included | at most 1.4 | 1.2038 | V | ff_cold_high | 1.2038 | 1.2038 | met on the schematic |
 | A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 120.88 | mV | ff_cold_high | 120.88 | 120.88 | met on the schematic |
 | A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 120.88 | mV | ff_cold_high | 120.88 | 120.88 | met on the schematic |
-| Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 94.541 | deg | ff_cold_high | 94.541 | 94.541 | met on the schematic |
-| Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.27572 | us | ff_cold_high | 0.27572 | 0.27572 | met on the schematic |
-| ENC stretch goal | at most 700 | 469.1 | e | ff_cold_high | 469.1 | 469.1 | met on the schematic (stretch) |
+| Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 94.539 | deg | ff_cold_high | 94.539 | 94.539 | met on the schematic |
+| Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.27505 | us | ff_cold_high | 0.27505 | 0.27505 | met on the schematic |
+| ENC stretch goal | at most 700 | 468.56 | e | ff_cold_high | 468.56 | 468.56 | met on the schematic (stretch) |
 | Peaking time at the middle trim code: the untrimmed spread | no limit | 16.325 | ns | ff_cold_high | 16.325 | 16.325 | measured on the schematic (stretch) |
-| Linearity at ff, 1.4 V, 85 C | at most 3 | 1.3459 | % | ff_cold_high temp=85 vdd=1.4 | 1.3459 | 1.3459 | met on the schematic |
-| Linearity at ss, 1.4 V, 85 C | at most 3 | 1.3459 | % | ff_cold_high temp=85 vdd=1.4 | 1.3459 | 1.3459 | met on the schematic |
-| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.5609 | us | ff_cold_high temp=-20 | 1.5609 | 1.5609 | met on the schematic |
-| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.5609 | us | ff_cold_high vdd=1.6 | 1.5609 | 1.5609 | met on the schematic |
-| Wake-up at ss, 1.4 V, 85 C | at most 2 | 0.97132 | us | ff_cold_high temp=85 vdd=1.4 | 0.97132 | 0.97132 | met on the schematic |
-| ENC with the small-signal gain, 20 % under the row, so that a fix for the other sign has room | at most 650 | 469.1 | e | ff_cold_high | 469.1 | 469.1 | met on the schematic |
-| The gain at 0.25 fC within 3 % of the gain at 4 fC, each peak over the same run's baseline | at most 3 | 0.61037 | % | ff_cold_high | 0.61037 | 0.61037 | met on the schematic |
+| Linearity at ff, 1.4 V, 85 C | at most 3 | 1.3458 | % | ff_cold_high temp=85 vdd=1.4 | 1.3458 | 1.3458 | met on the schematic |
+| Linearity at ss, 1.4 V, 85 C | at most 3 | 1.3458 | % | ff_cold_high temp=85 vdd=1.4 | 1.3458 | 1.3458 | met on the schematic |
+| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.5602 | us | ff_cold_high temp=-20 | 1.5602 | 1.5602 | met on the schematic |
+| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.5602 | us | ff_cold_high vdd=1.6 | 1.5602 | 1.5602 | met on the schematic |
+| Wake-up at ss, 1.4 V, 85 C | at most 2 | 0.97032 | us | ff_cold_high temp=85 vdd=1.4 | 0.97032 | 0.97032 | met on the schematic |
+| Largest npn13G2 collector-emitter voltage on a 1 us supply ramp from rest, at ss, 1.6 V, -20 C | at most 1.4 | 1.1627 | V | ff_cold_high temp=-20 vdd=1.6 | 1.1627 | 1.1627 | met on the schematic |
+| ENC with the small-signal gain, 20 % under the row, so that a fix for the other sign has room | at most 650 | 468.56 | e | ff_cold_high | 468.56 | 468.56 | met on the schematic |
+| The gain at 0.25 fC within 3 % of the gain at 4 fC, each peak over the same run's baseline | at most 3 | 0.60937 | % | ff_cold_high | 0.60937 | 0.60937 | met on the schematic |
 
 ## ss_cold_high
 
@@ -103,24 +111,26 @@ Corner: process "ss" vdd 1.6 temp -20 res "wcs"
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 554.11 | e | ss_cold_high | 554.11 | 554.11 | met on the schematic |
+| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 553.47 | e | ss_cold_high | 553.47 | 553.47 | met on the schematic |
 | Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 20.175 | ns | ss_cold_high | 20.175 | 20.175 | met on the schematic |
-| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 1.5876 | % | ss_cold_high | 1.5876 | 1.5876 | met on the schematic |
-| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.284 | us | ss_cold_high | 1.284 | 1.284 | met on the schematic |
+| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 1.5908 | % | ss_cold_high | 1.5908 | 1.5908 | met on the schematic |
+| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.2858 | us | ss_cold_high | 1.2858 | 1.2858 | met on the schematic |
 | Supply current in power-down | at most 2 | 0.6216 | uA | ss_cold_high | 0.6216 | 0.6216 | met on the schematic |
+| Largest collector-emitter voltage of any npn13G2, in every state, power-down included | at most 1.4 | 1.1925 | V | ss_cold_high | 1.1925 | 1.1925 | met on the schematic |
 | A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 134.82 | mV | ss_cold_high | 134.82 | 134.82 | met on the schematic |
 | A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 134.82 | mV | ss_cold_high | 134.82 | 134.82 | met on the schematic |
-| Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 90.969 | deg | ss_cold_high | 90.969 | 90.969 | met on the schematic |
-| Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.32118 | us | ss_cold_high | 0.32118 | 0.32118 | met on the schematic |
-| ENC stretch goal | at most 700 | 554.11 | e | ss_cold_high | 554.11 | 554.11 | met on the schematic (stretch) |
+| Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 90.968 | deg | ss_cold_high | 90.968 | 90.968 | met on the schematic |
+| Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.3208 | us | ss_cold_high | 0.3208 | 0.3208 | met on the schematic |
+| ENC stretch goal | at most 700 | 553.47 | e | ss_cold_high | 553.47 | 553.47 | met on the schematic (stretch) |
 | Peaking time at the middle trim code: the untrimmed spread | no limit | 20.175 | ns | ss_cold_high | 20.175 | 20.175 | measured on the schematic (stretch) |
-| Linearity at ff, 1.4 V, 85 C | at most 3 | 2.1203 | % | ss_cold_high temp=85 vdd=1.4 | 2.1203 | 2.1203 | met on the schematic |
-| Linearity at ss, 1.4 V, 85 C | at most 3 | 2.1203 | % | ss_cold_high temp=85 vdd=1.4 | 2.1203 | 2.1203 | met on the schematic |
-| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.284 | us | ss_cold_high temp=-20 | 1.284 | 1.284 | met on the schematic |
-| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.284 | us | ss_cold_high vdd=1.6 | 1.284 | 1.284 | met on the schematic |
-| Wake-up at ss, 1.4 V, 85 C | at most 2 | 1.318 | us | ss_cold_high temp=85 vdd=1.4 | 1.318 | 1.318 | met on the schematic |
-| ENC with the small-signal gain, 20 % under the row, so that a fix for the other sign has room | at most 650 | 554.11 | e | ss_cold_high | 554.11 | 554.11 | met on the schematic |
-| The gain at 0.25 fC within 3 % of the gain at 4 fC, each peak over the same run's baseline | at most 3 | 2.6625 | % | ss_cold_high | 2.6625 | 2.6625 | met on the schematic |
+| Linearity at ff, 1.4 V, 85 C | at most 3 | 2.1215 | % | ss_cold_high temp=85 vdd=1.4 | 2.1215 | 2.1215 | met on the schematic |
+| Linearity at ss, 1.4 V, 85 C | at most 3 | 2.1215 | % | ss_cold_high temp=85 vdd=1.4 | 2.1215 | 2.1215 | met on the schematic |
+| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.2858 | us | ss_cold_high temp=-20 | 1.2858 | 1.2858 | met on the schematic |
+| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.2858 | us | ss_cold_high vdd=1.6 | 1.2858 | 1.2858 | met on the schematic |
+| Wake-up at ss, 1.4 V, 85 C | at most 2 | 1.3217 | us | ss_cold_high temp=85 vdd=1.4 | 1.3217 | 1.3217 | met on the schematic |
+| Largest npn13G2 collector-emitter voltage on a 1 us supply ramp from rest, at ss, 1.6 V, -20 C | at most 1.4 | 1.1943 | V | ss_cold_high temp=-20 vdd=1.6 | 1.1943 | 1.1943 | met on the schematic |
+| ENC with the small-signal gain, 20 % under the row, so that a fix for the other sign has room | at most 650 | 553.47 | e | ss_cold_high | 553.47 | 553.47 | met on the schematic |
+| The gain at 0.25 fC within 3 % of the gain at 4 fC, each peak over the same run's baseline | at most 3 | 2.6633 | % | ss_cold_high | 2.6633 | 2.6633 | met on the schematic |
 
 ## ss_bcs
 
@@ -128,24 +138,26 @@ Corner: process "ss" vdd 1.5 temp 27 res "bcs"
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 523.46 | e | ss_bcs | 523.46 | 523.46 | met on the schematic |
+| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 522.96 | e | ss_bcs | 522.96 | 522.96 | met on the schematic |
 | Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 19.075 | ns | ss_bcs | 19.075 | 19.075 | met on the schematic |
-| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 1.7333 | % | ss_bcs | 1.7333 | 1.7333 | met on the schematic |
-| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 0.9783 | us | ss_bcs | 0.9783 | 0.9783 | met on the schematic |
+| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 1.7322 | % | ss_bcs | 1.7322 | 1.7322 | met on the schematic |
+| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 0.97796 | us | ss_bcs | 0.97796 | 0.97796 | met on the schematic |
 | Supply current in power-down | at most 2 | 0.44823 | uA | ss_bcs | 0.44823 | 0.44823 | met on the schematic |
+| Largest collector-emitter voltage of any npn13G2, in every state, power-down included | at most 1.4 | 1.1303 | V | ss_bcs | 1.1303 | 1.1303 | met on the schematic |
 | A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 117.17 | mV | ss_bcs | 117.17 | 117.17 | met on the schematic |
 | A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 117.17 | mV | ss_bcs | 117.17 | 117.17 | met on the schematic |
-| Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 94.723 | deg | ss_bcs | 94.723 | 94.723 | met on the schematic |
-| Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.30424 | us | ss_bcs | 0.30424 | 0.30424 | met on the schematic |
-| ENC stretch goal | at most 700 | 523.46 | e | ss_bcs | 523.46 | 523.46 | met on the schematic (stretch) |
+| Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 94.722 | deg | ss_bcs | 94.722 | 94.722 | met on the schematic |
+| Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.30217 | us | ss_bcs | 0.30217 | 0.30217 | met on the schematic |
+| ENC stretch goal | at most 700 | 522.96 | e | ss_bcs | 522.96 | 522.96 | met on the schematic (stretch) |
 | Peaking time at the middle trim code: the untrimmed spread | no limit | 16.925 | ns | ss_bcs | 16.925 | 16.925 | measured on the schematic (stretch) |
-| Linearity at ff, 1.4 V, 85 C | at most 3 | 2.0218 | % | ss_bcs temp=85 vdd=1.4 | 2.0218 | 2.0218 | met on the schematic |
-| Linearity at ss, 1.4 V, 85 C | at most 3 | 2.0218 | % | ss_bcs temp=85 vdd=1.4 | 2.0218 | 2.0218 | met on the schematic |
-| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.1309 | us | ss_bcs temp=-20 | 1.1309 | 1.1309 | met on the schematic |
-| Wake-up at ss, 1.6 V, -20 C | at most 2 | 0.97859 | us | ss_bcs vdd=1.6 | 0.97859 | 0.97859 | met on the schematic |
-| Wake-up at ss, 1.4 V, 85 C | at most 2 | 1.5119 | us | ss_bcs temp=85 vdd=1.4 | 1.5119 | 1.5119 | met on the schematic |
-| ENC with the small-signal gain, 20 % under the row, so that a fix for the other sign has room | at most 650 | 523.46 | e | ss_bcs | 523.46 | 523.46 | met on the schematic |
-| The gain at 0.25 fC within 3 % of the gain at 4 fC, each peak over the same run's baseline | at most 3 | 1.5849 | % | ss_bcs | 1.5849 | 1.5849 | met on the schematic |
+| Linearity at ff, 1.4 V, 85 C | at most 3 | 2.0241 | % | ss_bcs temp=85 vdd=1.4 | 2.0241 | 2.0241 | met on the schematic |
+| Linearity at ss, 1.4 V, 85 C | at most 3 | 2.0241 | % | ss_bcs temp=85 vdd=1.4 | 2.0241 | 2.0241 | met on the schematic |
+| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.1305 | us | ss_bcs temp=-20 | 1.1305 | 1.1305 | met on the schematic |
+| Wake-up at ss, 1.6 V, -20 C | at most 2 | 0.97864 | us | ss_bcs vdd=1.6 | 0.97864 | 0.97864 | met on the schematic |
+| Wake-up at ss, 1.4 V, 85 C | at most 2 | 1.5098 | us | ss_bcs temp=85 vdd=1.4 | 1.5098 | 1.5098 | met on the schematic |
+| Largest npn13G2 collector-emitter voltage on a 1 us supply ramp from rest, at ss, 1.6 V, -20 C | at most 1.4 | 1.162 | V | ss_bcs temp=-20 vdd=1.6 | 1.162 | 1.162 | met on the schematic |
+| ENC with the small-signal gain, 20 % under the row, so that a fix for the other sign has room | at most 650 | 522.96 | e | ss_bcs | 522.96 | 522.96 | met on the schematic |
+| The gain at 0.25 fC within 3 % of the gain at 4 fC, each peak over the same run's baseline | at most 3 | 1.5968 | % | ss_bcs | 1.5968 | 1.5968 | met on the schematic |
 
 ## ff_wcs
 
@@ -153,21 +165,23 @@ Corner: process "ff" vdd 1.5 temp 27 res "wcs"
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 632.62 | e | ff_wcs | 632.62 | 632.62 | met on the schematic |
+| ENC with 5 pF and 10 nA leakage, from .noise at the shaper output | at most 900 | 632 | e | ff_wcs | 632 | 632 | met on the schematic |
 | Peaking time, trim code chosen at 27 C and 1.5 V for each process, held across supply and temperature | at least 17, at most 23 | 19.525 | ns | ff_wcs | 19.525 | 19.525 | met on the schematic |
-| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 0.83949 | % | ff_wcs | 0.83949 | 0.83949 | met on the schematic |
-| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.1344 | us | ff_wcs | 1.1344 | 1.1344 | met on the schematic |
+| Largest deviation of the peak from a linear fit, 0.5 to 4 fC | at most 3 | 0.83902 | % | ff_wcs | 0.83902 | 0.83902 | met on the schematic |
+| Power-down release to a baseline within 1% of the 4 fC peak of its final value | at most 2 | 1.1355 | us | ff_wcs | 1.1355 | 1.1355 | met on the schematic |
 | Supply current in power-down | at most 2 | 0.61623 | uA | ff_wcs | 0.61623 | 0.61623 | met on the schematic |
+| Largest collector-emitter voltage of any npn13G2, in every state, power-down included | at most 1.4 | 1.1827 | V | ff_wcs | 1.1827 | 1.1827 | met on the schematic |
 | A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at typical | at least 100 | 137.85 | mV | ff_wcs | 137.85 | 137.85 | met on the schematic |
 | A 4 fC charge gives a shaped pulse at the output, driving 1 pF, at every corner | at least 100 | 137.85 | mV | ff_wcs | 137.85 | 137.85 | met on the schematic |
-| Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 89.763 | deg | ff_wcs | 89.763 | 89.763 | met on the schematic |
-| Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.31216 | us | ff_wcs | 0.31216 | 0.31216 | met on the schematic |
-| ENC stretch goal | at most 700 | 632.62 | e | ff_wcs | 632.62 | 632.62 | met on the schematic (stretch) |
+| Phase margin of the preamplifier's feedback loop with a 5 pF sensor | at least 45 | 89.762 | deg | ff_wcs | 89.762 | 89.762 | met on the schematic |
+| Bias core from a supply ramp or power-down release to within 5% of its final current | at most 2 | 0.30796 | us | ff_wcs | 0.30796 | 0.30796 | met on the schematic |
+| ENC stretch goal | at most 700 | 632 | e | ff_wcs | 632 | 632 | met on the schematic (stretch) |
 | Peaking time at the middle trim code: the untrimmed spread | no limit | 19.525 | ns | ff_wcs | 19.525 | 19.525 | measured on the schematic (stretch) |
-| Linearity at ff, 1.4 V, 85 C | at most 3 | 0.73416 | % | ff_wcs temp=85 vdd=1.4 | 0.73416 | 0.73416 | met on the schematic |
-| Linearity at ss, 1.4 V, 85 C | at most 3 | 0.73416 | % | ff_wcs temp=85 vdd=1.4 | 0.73416 | 0.73416 | met on the schematic |
-| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.2778 | us | ff_wcs temp=-20 | 1.2778 | 1.2778 | met on the schematic |
-| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.1446 | us | ff_wcs vdd=1.6 | 1.1446 | 1.1446 | met on the schematic |
-| Wake-up at ss, 1.4 V, 85 C | at most 2 | 1.2455 | us | ff_wcs temp=85 vdd=1.4 | 1.2455 | 1.2455 | met on the schematic |
-| ENC with the small-signal gain, 20 % under the row, so that a fix for the other sign has room | at most 650 | 632.62 | e | ff_wcs | 632.62 | 632.62 | met on the schematic |
-| The gain at 0.25 fC within 3 % of the gain at 4 fC, each peak over the same run's baseline | at most 3 | 1.3537 | % | ff_wcs | 1.3537 | 1.3537 | met on the schematic |
+| Linearity at ff, 1.4 V, 85 C | at most 3 | 0.73457 | % | ff_wcs temp=85 vdd=1.4 | 0.73457 | 0.73457 | met on the schematic |
+| Linearity at ss, 1.4 V, 85 C | at most 3 | 0.73457 | % | ff_wcs temp=85 vdd=1.4 | 0.73457 | 0.73457 | met on the schematic |
+| Wake-up at ff, 1.6 V, -20 C | at most 2 | 1.2775 | us | ff_wcs temp=-20 | 1.2775 | 1.2775 | met on the schematic |
+| Wake-up at ss, 1.6 V, -20 C | at most 2 | 1.1449 | us | ff_wcs vdd=1.6 | 1.1449 | 1.1449 | met on the schematic |
+| Wake-up at ss, 1.4 V, 85 C | at most 2 | 1.2481 | us | ff_wcs temp=85 vdd=1.4 | 1.2481 | 1.2481 | met on the schematic |
+| Largest npn13G2 collector-emitter voltage on a 1 us supply ramp from rest, at ss, 1.6 V, -20 C | at most 1.4 | 1.1969 | V | ff_wcs temp=-20 vdd=1.6 | 1.1969 | 1.1969 | met on the schematic |
+| ENC with the small-signal gain, 20 % under the row, so that a fix for the other sign has room | at most 650 | 632 | e | ff_wcs | 632 | 632 | met on the schematic |
+| The gain at 0.25 fC within 3 % of the gain at 4 fC, each peak over the same run's baseline | at most 3 | 1.3538 | % | ff_wcs | 1.3538 | 1.3538 | met on the schematic |

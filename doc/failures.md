@@ -786,3 +786,31 @@ said; "scratch" runs were single-block decks outside the project.
     agreed to 1 uV, and plateaus of 3 us read the same; the 4 fC peak, taken in the sweep at a
     1 ns step, read 0.75 % high. The peak at 0 nA now comes from its own transient at the
     0.1 ns step of the other measures, and sample 1 reads 5.95 % again.
+
+## Power-up at slow transistors, 1.6 V and -20 C
+
+85. **QS saw 1.46 V on a fast power-up (mended).** With the supply ramped from 0 to 1.6 V in
+    1 us from rest at ss and -20 C, the bias core's QS (collector vcas) reached 1.460 V
+    against 1.4 V (vce_up, `signoff sim` at ss_cold with 1.6 V and -20 C, on the circuits of
+    488c765). The locked vce bench had not shown it: it runs at 1.6 V only at ff_hot, its ramp
+    takes 5 us, and with `uic` it started from the operating-point hints, every node biased
+    with the supply at 0 V. Cause, read from that run: during the ramp the start-up's sense
+    node s rides up with vdd on the gates of MGP and MV2, which only MK's 0.1 uA discharges,
+    so g stays low and the core waits for the ramp's end. The start-up then fires and
+    chatters for about 0.4 us (g toggles every 30 to 40 ns): each time MD, at 2/2 um since 82,
+    takes vbp to about 0.43 V, MC's four units and MV2 drive tens of uA into vcas, whose only
+    load is gates and about 50 fF. QS's base nb follows through R1 alone (317 kOhm into nb's
+    own capacitance), so the line overshot its 1.19 V before QS sank the current. Fix: CFF,
+    200 fF across R1, so that nb follows a step of vcas and QS clamps the line at once; R1
+    and R2 still set its level. vce_up then reads 1.194 V, the line's final level (scratch
+    copies of that run: 50, 100 and 500 fF give 1.199, 1.195 and 1.192 V; with 200 fF, ramps
+    of 0.1 and 10 us 1.194 and 1.193 V, and tt and ff at 1.6 V, -20 C 1.177 and 1.163 V). MD
+    back at 1/2 um had given 1.326 V in the fault's report, with less wake-up margin (1.84 us
+    at ff, 1.6 V, -20 C); that was not run here and is not kept. The vce bench with CFF, still
+    starting from the hints, read 1.31 and 1.37 V on QP at its first time step at tt and
+    ss_cold, a state that no chip passes through; it now starts from rest like vce_up (1.14,
+    1.19 and 1.37 V at tt, ss_cold and ff_hot, the last the preamplifier's Q3 at -40 fC as
+    before). With CFF the shared vcas line of the array also moves less for charge of the
+    other sign (xtalk, `signoff sim` at the three corners: 9.2 to 11.2 mV for +40 fC and 11.8
+    to 15.0 mV for +100 fC, from 9.9 to 14.2 and 19.1 to 25.5 mV), and array_wake is
+    unchanged (4.50, 4.48 and 4.43 us).
