@@ -265,6 +265,9 @@ def ac_body(name):
     return f"""iac in 0 dc 0 ac 1
 .control
 set num_threads=1
+* hints for the run's temperature, as trim.inc sets them
+alterparam hint_t = $temp
+reset
 op
 let out_dc = v(out)
 echo "operating point: out $&out_dc"

@@ -22,9 +22,9 @@ cl out 0 1p
 * sensor without leakage, the leakage beside it, and the charges of lin
 * The 10 nA source stands in for the sensor's own, as in the leak bench, so that one
 * trim serves the pulse, the linearity and the leakage sweep. The sweep steps it in one
-* transient from the operating point at 0 nA, as a sensor's leakage moves: a fresh
+* transient from the operating point at 10 nA, as a sensor's leakage moves: a fresh
 * operating point at each leakage fell into the preamplifier's false solution (`in` near
-* -1.5 V) on a sample at ss_cold, and a reset and fresh solve failed on one at ff_hot.
+* -1.5 V) on a sample at ss_cold, and fresh solves at 0 nA failed on others.
 .param tq=400n spacing=400n ilk=10n
 .csparam trim_tq={tq}
 .csparam lin_spacing={spacing}
@@ -58,6 +58,7 @@ let q[4] = 3
 let il = vector(5)*2.5n
 let bl = vector(5)
 let j = 0
+let jj = 0
 let v = 0
 let amp0 = 0
 let t0 = 0
@@ -109,17 +110,33 @@ let a = (sy - b*sx)/5
 let fit = a + b*q
 let nonlin_pct = vecmax(abs(pk - fit)/fit)*100
 
+* Both runs below start from the operating point at 10 nA, the one that the trim search and
+* the pulses above found, after a reset that drops the runs before; the leakage then moves
+* within the transient. An operating point at 0 nA is not sought: on a sample at ss_cold it
+* was not found from the hints nor from the end of the pulses' run.
+let tq_run = trim_tq
+let il_top = il[4]
+
 * the 4 fC peak at 0 nA, at the fine step of the other measures (a 1 ns step reads it 0.75 %
-* high)
-alter ileak pwl = [ 0 0 1 0 ]
-tran 0.1n $&w_p1
-meas tran k_top max $n_out from=$&trim_tq to=$&w_p1
-meas tran k_b0 avg $n_out from=$&w_b0 to=$&w_b1
+* high): the leakage falls to 0 nA in the first 100 ns and the charges come 2 us later
+let tq_k = tq_run + 2u
+let k_b0w = tq_k - 50n
+let k_b1w = tq_k - 5n
+let k_p1 = tq_k + 100n
+alterparam tq = $&tq_k
+reset
+alter ileak pwl = [ 0 $&il_top 100n 0 ]
+tran 0.1n $&k_p1
+meas tran k_top max $n_out from=$&tq_k to=$&k_p1
+meas tran k_b0 avg $n_out from=$&k_b0w to=$&k_b1w
 let amp0 = k_top - k_b0
 destroy $curplot
-* baseline at each leakage: 0 nA through the pulses, then a step of 2.5 nA (in 100 ns) at
-* ts and every 1.5 us after it; each baseline is the last 45 ns of its plateau (3 us plateaus
-* read the same to 1 uV on a sample at ss_cold)
+
+* baseline at each leakage: 10 nA through the pulses, then down by 2.5 nA (in 100 ns) at ts
+* and every 1.5 us after it to 0 nA; each baseline is the last 45 ns of its plateau (3 us
+* plateaus read the same to 1 uV on a sample at ss_cold)
+alterparam tq = $&tq_run
+reset
 let ts = w_end + 500n
 let ta = ts + 100n
 let tb = ts + 1.5u
@@ -129,18 +146,19 @@ let te = td + 100n
 let tf = ts + 4.5u
 let tg = tf + 100n
 let w_k1 = ts + 6u
+let i0 = il[0]
 let i1 = il[1]
 let i2 = il[2]
 let i3 = il[3]
-let i4 = il[4]
-alter ileak pwl = [ 0 0 $&ts 0 $&ta $&i1 $&tb $&i1 $&tc $&i2 $&td $&i2 $&te $&i3 $&tf $&i3 $&tg $&i4 ]
+alter ileak pwl = [ 0 $&il_top $&ts $&il_top $&ta $&i3 $&tb $&i3 $&tc $&i2 $&td $&i2 $&te $&i1 $&tf $&i1 $&tg $&i0 ]
 tran 1n $&w_k1 0 1n
 let j = 0
 while j lt 5
   let w0 = ts + j*1.5u - 50n
   let w1 = ts + j*1.5u - 5n
   meas tran k_base avg $n_out from=$&w0 to=$&w1
-  let bl[j] = k_base
+  let jj = 4 - j
+  let bl[jj] = k_base
   let j = j + 1
 end
 destroy $curplot

@@ -49,6 +49,13 @@ def test_linearity_error_either_end(p1, p4):
     assert expect > 1
 
 
+def test_shift_is_over_the_peak_at_0_nA():
+    # the pulses are 10 % lower at 10 nA: a shift over that peak would read 9.26 %
+    figures = measure(kg="1e7")
+    assert figures["shift_pct"] == pytest.approx(10 / 120 * 100, rel=1e-3)
+    assert figures["nonlin_pct"] == pytest.approx(0, abs=1e-3)
+
+
 def test_shift_of_either_sign():
     assert measure(kl="-2e6")["shift_pct"] == pytest.approx(20 / 120 * 100, rel=1e-3)
 

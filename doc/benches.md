@@ -37,7 +37,7 @@ the corner's supply and temperature with that code on the pins, and prints the c
 | enc | channel frame, a 600 ns transient with 0.1 fC for the small-signal gain at `sh`, then `.noise` at `sh` | `gain_uv_per_e`, `noise_uv`, `enc_e`, `code`, and `share_<block>_pct` from `tools/noise_shares.py` | enc, enc_stretch, enc_budget |
 | sign | channel frame, 4 fC at 400 ns, then -4 fC at 1.5 us, -40 fC at 3 us and the test step's rising edge (+100 mV through Ccal) at 5.5 us | `peak_mv`, `exc4_pct`, `rec4_us`, `exc40_pct`, `rec40_us`, `excp_pct`, `recp_us`, `vo_min_mv`, `code` | sign_4fc_excursion, sign_4fc_recovery, sign_40fc_recovery |
 | lin | channel frame, 4, 0.5, 1, 2, 3 and 0.25 fC, 400 ns apart in one transient | the table `q pk fit`, `nonlin_pct`, `gain_small`, `gain_large`, `gain_dev_pct`, `gain_dev_abs_pct` (the gain at 0.25 fC against 4 fC), `code` | linearity, linearity_mc, linearity_ff_hot_low, linearity_ss_hot_low, gain_flatness |
-| samp | channel frame with the leakage as its own source, the charges of lin in one transient, then one transient from 0 nA with the leakage stepped by 2.5 nA every 1.5 us to 10 nA | `tpeak_ns`, `residue_pct`, `nonlin_pct`, `shift_pct`, `code`, with the measures of tpeak, ret, lin and leak on one trim | tpeak_mc_corners, return_mc_corners, baseline_shift_mc_corners, linearity_mc_corners |
+| samp | channel frame with the leakage as its own source, the charges of lin in one transient at 10 nA; the 4 fC peak at 0 nA, 2 us after the leakage falls from 10 nA; then one transient from 10 nA with the leakage stepped down by 2.5 nA every 1.5 us to 0 nA; each transient starts from the operating point at 10 nA | `tpeak_ns`, `residue_pct`, `nonlin_pct`, `shift_pct`, `code`, with the measures of tpeak, ret, lin and leak on one trim | tpeak_mc_corners, return_mc_corners, baseline_shift_mc_corners, linearity_mc_corners |
 | psrr | channel frame with an AC source in series with vdd, then a 10 mV supply step with a 1 ns edge after a 4 fC pulse | `psrr_1m_db`, `psrr_10m_db`, `psrr_30m_db`, `psrr_max_db`, `psrr_max_mhz`, `step_mv`, `step_pct` | none yet (`signoff/pending`) |
 | ret | channel frame, 4 fC in an 800 ns transient | `residue_pct`, `code` | return, return_mc |
 | leak | channel frame with a leakage source beside a sensor that has none, one transient for each leakage | the table `il bl`, `shift_pct`, `code` | baseline_shift, baseline_shift_mc |
@@ -280,7 +280,7 @@ vce_up, which start from rest, leave the hints out.
 
 The deck defines `tb0`, `tb1` and `tb2`. The parameter `hint_t` (27 by default) is the
 temperature that the hints are for, and a deck sets it with `alterparam` before a `reset`,
-as `trim.inc` does.
+as `trim.inc` does and as the model bench's AC decks do with the run's `$temp`.
 
 The values are the channel's levels at tt, 1.5 V and 27 C, with their slopes in temperature
 and supply read from power-up transients of the schematic at -20, 27 and 85 C and at 1.4 and

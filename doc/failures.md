@@ -814,3 +814,20 @@ said; "scratch" runs were single-block decks outside the project.
     other sign (xtalk, `signoff sim` at the three corners: 9.2 to 11.2 mV for +40 fC and 11.8
     to 15.0 mV for +100 fC, from 9.9 to 14.2 and 19.1 to 25.5 mV), and array_wake is
     unchanged (4.50, 4.48 and 4.43 us).
+86. **No operating point in the model bench and on one sample after 85 (mended).** In
+    `signoff run` of bamps on d6886c8 the model bench's AC deck at ss_cold, code 5, and samp's
+    ss_cold sample 8 found no operating point ("timestep too small" after gmin and source
+    stepping). CFF adds a node and, in the mismatch models, an area draw before the
+    preamplifier, so the solver's path and every later draw change. The model bench's AC
+    decks solved at -20 C with the hints for 27 C: they never set hint_t. With `alterparam
+    hint_t = $temp` and a reset, as `trim.inc` does, code 5 converges, and model_agree reads
+    0.54, 2.49 and 0.36 % (`signoff sim` of model). samp solved a fresh operating point at
+    0 nA for the 4 fC peak and for the leakage sweep; on sample 8 it failed both from the end
+    of the pulses' run and, after a reset, from the hints, while the solve at 10 nA (the trim
+    search's and the pulses') converged. Both runs now start from the operating point at
+    10 nA after a reset, and the leakage moves within the transient: the 4 fC peak at 0 nA
+    comes 2 us after the leakage falls to 0 nA, and the sweep steps down from 10 nA to 0 nA.
+    All twenty samples converge (`signoff sim` of samp at ss_cold and ff_hot). On the samples
+    that converged both ways the shift reads at most 0.003 points above the former bench's.
+    The stand-in test's pulses are now 10 % lower at 10 nA, so that a shift taken over the
+    peak at 10 nA would read 9.26 % against 8.33 % and fail.
