@@ -39,20 +39,21 @@ the main curves and the limits of use.
 
 ## Results
 
-The rows at the locked corners come from the CI run of 2026-12-25 on commit 83d3d1b
-(`.ci/run`, that is `make test`; 2300 s, 16,429 CPU-seconds), with the drawn preamplifier
-extracted (selft=0) and the other leaves from their schematics; signoff's own tables say "on
-the schematic" for every row, since the bench decks, not a layout of theirs, hold the
-channel. The trim code (in brackets) is chosen in each run. Rows marked project are the
-project's own budgets. model_agree at ss_cold had no operating point in that run and is from
-`signoff sim` of model at ss_cold with the hint that mends it (`doc/failures.md` 84).
+The rows at the locked corners come from `signoff run signoff/bamps.toml` on commit d6886c8
+(2026-12-25, 3823 s on this machine), with the drawn preamplifier extracted (selft=0) and the
+other leaves from their schematics; signoff's own tables say "on the schematic" for every
+row, since the bench decks, not a layout of theirs, hold the channel. The trim code (in
+brackets) is chosen in each run. Rows marked project are the project's own budgets.
+model_agree and the samples at ss_cold and ff_hot are from `signoff sim` of model and samp
+with the benches of 4cf812a, which mend two runs that found no operating point in that run
+(`doc/failures.md` 86); the circuits are the same.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | pulse_tt, pulse (4 fC, out into 1 pF) | >= 100 mV | 120.2 mV | 131.2 mV | 122.0 mV |
 | tpeak (trimmed code) | 17 to 23 ns | 20.02 ns (1) | 20.57 ns (4) | 18.52 ns (0) |
 | tpeak_untrimmed (code 4) | reported | 18.18 ns | 20.57 ns | 16.43 ns |
-| enc (5 pF, 10 nA, gain of 0.1 fC) | <= 900 e | 569 e | 552 e | 594 e |
+| enc (5 pF, 10 nA, gain of 0.1 fC) | <= 900 e | 568 e | 552 e | 593 e |
 | enc_stretch, enc_budget | <= 700 e, <= 650 e | met | met | met |
 | linearity (0.5 to 4 fC) | <= 3 % | 1.02 % | 2.12 % | 1.03 % |
 | gain_flatness (0.25 fC against 4 fC) | <= 3 % (project) | 2.03 % | 3.64 % | 1.61 % |
@@ -61,25 +62,27 @@ project's own budgets. model_agree at ss_cold had no operating point in that run
 | wakeup | <= 2 us | 1.06 us | 1.31 us | 0.94 us |
 | pd_current | <= 2 uA | 0.53 uA | 0.37 uA | 0.68 uA |
 | power, power_budget | <= 500 uW, <= 400 uW at tt | 395.2 uW |  |  |
-| vce_max | <= 1.4 V | 1.205 V | 1.237 V | 1.365 V |
+| vce_max | <= 1.4 V | 1.143 V | 1.191 V | 1.365 V |
+| vce_power_up (1 us ramp from rest, 1.6 V, -20 C) | <= 1.4 V (project) |  | 1.194 V |  |
 | preamp_pm | >= 45 deg | 92.4 deg | 91.6 deg | 93.5 deg |
-| bias_startup | <= 2 us | 0.30 us | 0.33 us | 0.30 us |
-| model_agree | <= 5 % | 0.54 % | 2.48 % | 0.36 % |
+| bias_startup | <= 2 us | 0.30 us | 0.32 us | 0.30 us |
+| model_agree | <= 5 % | 0.54 % | 2.49 % | 0.36 % |
 | sign_4fc_excursion (after -4 fC) | <= 5 % (project) | 0.40 % | 0.10 % | 0.55 % |
 | sign_4fc_recovery | <= 1 us (project) | 0.097 us | 0.076 us | 0.100 us |
 | sign_40fc_recovery | <= 2 us (project) | 0.38 us | 0.42 us | 0.35 us |
 
-Ten fixed-seed mismatch samples at tt: tpeak_mc 19.68 to 20.32 ns, return_mc at most
-0.014 %, baseline_shift_mc at most 7.20 %, linearity_mc 0.52 to 1.66 %, tau_fb_spread 7.2 %
-(sigma/mean) and baseline_spread 34.6 mV (sigma); at ff_hot, pulse_mc_ff_hot 117.4 to
-127.2 mV. Ten samples each at ss_cold and ff_hot (the short bench samp, CI run of 315444e, same
-circuits): t_p 17.8 to 21.0 ns, return at most 0.013 %, baseline shift at most 7.09 %, linearity 0.52 to 2.94 % but 4.64 % on one sample at
-ss_cold (pending). The crossing rows: linearity at ff, 1.4 V, 85 C 1.35 % and at
-ss, 1.4 V, 85 C 2.12 %; wake-up at ff, 1.6 V, -20 C 1.56 us, at ss, 1.6 V, -20 C 1.28 us and
-at ss, 1.4 V, 85 C 1.32 us.
+Ten fixed-seed mismatch samples at tt: tpeak_mc 19.83 to 20.33 ns, return_mc at most
+0.016 %, baseline_shift_mc at most 7.25 %, linearity_mc 0.24 to 1.84 %, tau_fb_spread 3.8 %
+(sigma/mean) and baseline_spread 21.2 mV (sigma); at ff_hot, pulse_mc_ff_hot 114.8 to
+122.7 mV. Ten samples each at ss_cold and ff_hot (the short bench samp): t_p 17.8 to
+20.9 ns, return at most 0.013 %, baseline shift at most 6.80 %, linearity 0.64 to 2.57 % but
+3.14 and 3.89 % on two samples at ss_cold (pending). The crossing rows: linearity at ff,
+1.4 V, 85 C 1.35 % and at ss, 1.4 V, 85 C 2.12 %; wake-up at ff, 1.6 V, -20 C 1.56 us, at ss,
+1.6 V, -20 C 1.29 us and at ss, 1.4 V, 85 C 1.32 us; the largest Vce on a 1 us supply ramp
+from rest at ss, 1.6 V, -20 C 1.194 V.
 
 The four-channel array, same run: crosstalk 0.010 to 0.022 % of the 4 fC pulse for 4 fC,
-1.6 to 3.2 % for +40 fC and 2.1 to 3.6 % for +100 fC on a neighbour (rows at most 1 % and
+1.4 to 2.6 % for +40 fC and 1.8 to 3.0 % for +100 fC on a neighbour (rows at most 1 % and
 5 %); 361.8 uW per channel at tt against the project's 360 uW; the four channels awake in
 4.50, 4.48 and 4.43 us at tt, ss_cold and ff_hot against 2 us (pending, `doc/failures.md`
 79, 80 and 83; 2.91, 4.03 and 1.34 us before the prebias filters' pull-down that the
@@ -87,34 +90,30 @@ channel's own wake-up at ss, 1.4 V, 85 C needs).
 
 The datasheet (`doc/datasheet.md`) has every row at every corner, the power by block, the
 records on the model (`doc/records.md`) and the main curves; the crossings in
-`doc/crossings.md` are from `make crossings` on the circuits of commit 83d3d1b. The
+`doc/crossings.md` are from `make crossings` on the circuits of commit d6886c8. The
 design review of every step is `doc/design_review.rst`; the shaper's design note is
 `doc/shaper.md`; the model is described in `doc/model.md`; the design failures met while
 building are in `doc/failures.md`.
 
 ## Verdict
 
-In the CI run of 83d3d1b, `signoff run signoff/bamps.toml` met every locked row it could judge
-at every corner, on the samples at tt and at the crossings, the new wakeup_ss_hot_low among
-them, and ended in SIGNOFF FAIL: two ss_cold samples of the samp bench and the model bench's AC
-deck at ss_cold found no operating point, so four sampled rows and model_agree had no value
-there, and the fault model_code_order could not be judged. The hint for the pull-down's node
-and the samp bench's leakage sweep in one transient mend them (`doc/failures.md` 84; `signoff
-sim` of samp at ss_cold and ff_hot and of model at ss_cold). In the CI run of f36121b (2733 s,
-19,377 CPU-seconds), which has them, every row has its value, the figures are those above,
-both planted circuit faults are caught, and the only rows that fail are the project's on the
-pending list: gain_flatness (ss_cold), linearity_mc_corners (one sample at ss_cold),
-array_power_budget and array_wakeup; `signoff run signoff/bamps.toml` ends in SIGNOFF OPEN.
-`signoff/preamp.toml` holds the drawn preamplifier, whose circuit did not change in this step;
-it ended in SIGNOFF PASS in the same run. The CI run of 315444e (2935 s, 20,897 CPU-seconds),
-after the review mended the samp bench's peak, ends the same way: bamps SIGNOFF OPEN on those
-four rows, preamp SIGNOFF PASS.
+In `signoff run signoff/bamps.toml` on d6886c8 (the bias core's CFF and the row
+vce_power_up) every locked row that had a value was met at every corner, on the samples at tt
+and at the crossings, vce_power_up among them, and the run ended in SIGNOFF FAIL: the model
+bench's AC deck at ss_cold and one ss_cold sample of samp found no operating point, so
+model_agree and four sampled rows had no value there, and the fault model_code_order could not
+be judged. The benches of 4cf812a mend them (`doc/failures.md` 86; `signoff sim` of model at
+the three corners and of samp at ss_cold and ff_hot). The CI run of 315444e (2935 s, 20,897
+CPU-seconds), before CFF, ended in SIGNOFF OPEN for bamps, failing only the project's rows on
+the pending list (gain_flatness at ss_cold, linearity_mc_corners, array_power_budget and
+array_wakeup), with both planted circuit faults caught, and in SIGNOFF PASS for
+`signoff/preamp.toml`, the drawn preamplifier, whose circuit did not change in this step.
 
 The channel is not yet released. `signoff/pending`, which CI prints, holds the project's own
 budgets and aims that are not met, each with its best figure and its recorded attempts: the
 trim range, the shaper's share of the noise, the spread of gamma, the vcas line's budget for
-+100 fC in the array, the margin aimed at for linearity on samples, supply rejection, the
-gain at 0.25 fC, linearity on one sample at ss_cold, the array's power and wake-up, and one
++40 and +100 fC in the array, the margin aimed at for linearity on samples, supply rejection, the
+gain at 0.25 fC, linearity on two samples at ss_cold, the array's power and wake-up, and one
 part of the plan not built, the tie-down during a supply ramp.
 
 ## Commands

@@ -80,8 +80,10 @@ at tt, 153 s in all, of which its final transient took 47 s (ngspice's `rusage`)
 
 ## Results
 
-The present figures, after the prebias filters' pull-down, are in `doc/datasheet.md` (CI run of
-83d3d1b; the array wakes in 4.4 to 4.5 us, `doc/failures.md` 83). The rows below come from the
+The present figures, after the prebias filters' pull-down and the bias core's CFF, are in
+`doc/datasheet.md` (signoff run of d6886c8; the array wakes in 4.4 to 4.5 us, `doc/failures.md`
+83; vcas moves 9.2 to 11.2 mV for +40 fC and 11.8 to 15.0 mV for +100 fC, 85). The rows below
+come from the
 CI run of commit b764321 (`.ci/run`), with the drawn preamplifier
 extracted (selft=0) and the other leaves from their schematics, after the core's vcas source
 was raised to four units (`doc/failures.md` 46). The figures before that change are from
