@@ -292,8 +292,8 @@ row of the specification, *medium* eats a margin or a budget, *low* costs time o
        24.8 kOhm and 4 pF to vdd; above 10 MHz ``vo`` follows gn's coupling to vdd and vbpf.
        The larger filter slows the array's wake-up (79)
      - psrr at every corner
-     - open (``psrr`` in ``signoff/pending``): -8.3 to -9.1 dB at 10 MHz, -4.9 to -6.3 dB at
-       the worst, a step of 3.05 to 3.30 % (signoff sim of psrr at each corner on its branch)
+     - open (``psrr`` in ``signoff/pending``): -7.0 dB at 10 MHz, -4.9 dB at the worst, a step
+       of 3.60 % at tt (signoff sim of psrr on d6886c8; the other corners not rerun)
    * - P5
      - a filter in the preamp's supply does not fit
      - medium
