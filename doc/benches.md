@@ -43,7 +43,7 @@ the corner's supply and temperature with that code on the pins, and prints the c
 | leak | channel frame with a leakage source beside a sensor that has none, one transient for each leakage | the table `il bl`, `shift_pct`, `code` | baseline_shift, baseline_shift_mc |
 | wake | channel frame with pd high until 4 us, 4 fC at 10 us | `ipd_ua`, `wake_us`, `st_core_us`, `st_in_us`, `st_vo_us`, `st_sh_us`, `code` | wakeup, pd_current, wakeup_ff_cold_high, wakeup_ss_cold_high |
 | power | the channel wired from its leaves with one sensed supply a block, the supply ramped from zero, 10 us idle | `power_uw`, `i_preamp_ua`, `i_shaper_ua`, `i_outbuf_ua`, `i_bias_ua`, `i_prebias_ua`, `i_channel_ua`, `code` | power, power_budget |
-| vce | channel frame at code 4, a 30 us transient through every state | `vce_max_v`, `vce_max_at_us` and the worst device, from `tools/vce_max.py` | vce_max |
+| vce | channel frame at code 4, a 33 us transient from rest through every state | `vce_max_v`, `vce_max_at_us` and the worst device, from `tools/vce_max.py` | vce_max |
 | vce_up | channel frame at code 4, the supply ramped from 0 in 1 us from rest, a 6 us transient | `vce_max_v`, `vce_max_at_us` and the worst device, from `tools/vce_max.py` | vce_power_up |
 | mc | channel at code 4, 1 fC at 5.001 us | `tau_fb_ns`, `baseline_mv` | tau_fb_spread, baseline_spread |
 | stab | preamplifier with the bias core, its filters and the shaper, the loop broken between `vo` and `fb` | `pm_deg`, `fu_mhz`, `t0_db`, `step_undershoot_pct`, `step_rise_ns` | preamp_pm, in both configurations |
@@ -135,14 +135,14 @@ throughout. The states are:
 
 | time | state |
 |---|---|
-| 0 to 5 us | supply ramp from 0 to vdd, then idle |
-| 8 us | 4 fC of the signal sign from the sensor |
-| 10 us | 40 fC of the signal sign |
-| 12 us | tp falls 100 mV, which is 4 fC of the signal sign through Ccal |
-| 13 us | tp rises back, 4 fC of the other sign |
-| 15 us | 40 fC of the other sign |
-| 18 to 24 us | power-down (pd high) |
-| 24 to 30 us | wake-up |
+| 0 to 5 us | supply ramp from 0 to vdd, the start (about 3 us after the ramp at ss_cold), then idle |
+| 11 us | 4 fC of the signal sign from the sensor |
+| 13 us | 40 fC of the signal sign |
+| 15 us | tp falls 100 mV, which is 4 fC of the signal sign through Ccal |
+| 16 us | tp rises back, 4 fC of the other sign |
+| 18 us | 40 fC of the other sign |
+| 21 to 27 us | power-down (pd high) |
+| 27 to 33 us | wake-up |
 
 The deck writes every node to `vce.raw`. `tools/vce_max.py` finds each npn13G2 in the
 simulated netlist and prints the largest collector-emitter voltage, the device and the time.

@@ -795,9 +795,9 @@ said; "scratch" runs were single-block decks outside the project.
     488c765). The locked vce bench had not shown it: it runs at 1.6 V only at ff_hot, its ramp
     takes 5 us, and with `uic` it started from the operating-point hints, every node biased
     with the supply at 0 V. Cause, read from that run: during the ramp the start-up's sense
-    node s rides up with vdd on the gates of MGP and MV2, which only MK's 0.1 uA discharges,
-    so g stays low and the core waits for the ramp's end. The start-up then fires and
-    chatters for about 0.4 us (g toggles every 30 to 40 ns): each time MD, at 2/2 um since 82,
+    node s rides up with vdd (2.02 V at the ramp's end; only MK's 0.1 uA pulls it down), so g
+    stays low and the core waits for the ramp's end. The start-up then fires and chatters for
+    about 0.4 us (g toggles every 10 to 40 ns): each time MD, at 2/2 um since 82,
     takes vbp to about 0.43 V, MC's four units and MV2 drive tens of uA into vcas, whose only
     load is gates and about 50 fF. QS's base nb follows through R1 alone (317 kOhm into nb's
     own capacitance), so the line overshot its 1.19 V before QS sank the current. Fix: CFF,
@@ -831,3 +831,11 @@ said; "scratch" runs were single-block decks outside the project.
     that converged both ways the shift reads at most 0.003 points above the former bench's.
     The stand-in test's pulses are now 10 % lower at 10 nA, so that a shift taken over the
     peak at 10 nA would read 9.26 % against 8.33 % and fail.
+87. **The vce bench's first charge came before the channel had started, at ss_cold (mended).**
+    Since the vce bench starts from rest (85), the channel comes out of its start about 3 us
+    after the 5 us ramp at ss_cold: `out` sat at vdd and `in` reached 0.782 V only near 8 us,
+    where the first charge (4 fC) came (CI run of 68ddfa8). Every event now comes 3 us later
+    (charges from 11 us, power-down 21 to 27 us, 33 us in all), and `in` is at its level from
+    9 us. vce reads 1.143, 1.191 and 1.365 V at tt, ss_cold and ff_hot, as before (`signoff
+    sim` of vce). The vce figures of `make crossings` on d6886c8 are from the bench before this
+    move and were not run again.
